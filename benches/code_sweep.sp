@@ -1,0 +1,51 @@
+replica pass or fail and first follower error at every code
+* For each code the replica runs four cycles and its comparator result is read; in the fifth
+* cycle the first integrator takes a 150 mV step, the clock stops low for 10 ns so that p2 stays
+* high, and the follower output is judged 2.2 ns after p2 rises against its final value.
+.param code=0
+vsupply vdd 0 {vdd}
+vrefsource refsource 0 0.3
+rref refsource vref 50
+vinsource insource 0 pwl(0 0 19n 0 19.05n 0.3 24n 0.3 24.05n 0)
+rin insource vin 200
+vbase base 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+vrun run 0 pwl(0 {vdd} 24n {vdd} 24.05n 0 35.5n 0 35.55n {vdd})
+aclockin [base run] [based rund] to_digital
+aclockand [based rund] clockd clock_and
+aclockout [clockd] [clocksource] clock_driver
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+.model clock_and d_and rise_delay=1p fall_delay=1p
+.model clock_driver dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+rclock clocksource clk 50
+vhold hold 0 pwl(0 {vdd} 18n {vdd} 18.05n 0)
+vcode0 code0 0 {vdd*(code%2)}
+vcode1 code1 0 {vdd*(floor(code/2)%2)}
+vcode2 code2 0 {vdd*(floor(code/4)%2)}
+vcode3 code3 0 {vdd*(floor(code/8)%2)}
+vcode4 code4 0 {vdd*(floor(code/16)%2)}
+
+xref iref vdd 0 bias_reference
+xdac iref code0 code1 code2 code3 code4 vbp vbc vdd 0 bias_dac
+xladder vref vhalf vtrip 0 reference_ladder
+xphase clk p1 p1a p2 p2a p2d pc vdd 0 phase_generator
+xselect 0 vdd p2 ra rb vdd 0 reference_switch
+xfirst vin x1 out1 tap1 p1 p1a p2 ra rb hold vref vbp vbc vdd 0 first_integrator
+xsecond vin tap1 x2 out2 outt p1 p2 p2a p2d ra rb hold vref vhalf vbp vbc vdd 0 second_integrator
+xreplica outr outtr p1 p2 p2a vdd vref vtrip vbp vbc vdd 0 replica
+xcompare outr outtr pc pass passb vdd 0 comparator scale=0.5
+
+.control
+set num_threads=1
+set wr_vecnames
+foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code=$value
+  reset
+  save v(out1) v(p2) v(pass)
+  tran 20p 36n 0 50p
+  let first = v(out1)
+  let p2 = v(p2)
+  let pass = v(pass)
+  wrdata step_$value first p2 pass
+end
+.endc
+.end

@@ -1,0 +1,39 @@
+leak of both integrators, fixed mid-range code
+* The states are held at zero, then the input is 300 mV for one cycle, so that the first state
+* steps by 150 mV in p2 and the second by 150 mV in the next p1. After that the input is zero,
+* both reference branches stay empty, and each state is read once a cycle while it decays.
+* The gate kick on the shared bias line (vbp) is part of what is measured.
+vsupply vdd 0 {vdd}
+vrefsource refsource 0 0.3
+rref refsource vref 50
+vinsource insource 0 pwl(0 0 24n 0 24.05n 0.3 30.15n 0.3 30.2n 0)
+rin insource vin 200
+vclock clocksource 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+rclock clocksource clk 50
+vhold hold 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 {vdd}
+
+xref iref vdd 0 bias_reference
+xdac iref code0 code1 code2 code3 code4 vbp vbc vdd 0 bias_dac
+xladder vref vhalf vtrip 0 reference_ladder
+xphase clk p1 p1a p2 p2a p2d pc vdd 0 phase_generator
+xselect 0 vdd p2 ra rb vdd 0 reference_switch
+xfirst vin x1 out1 tap1 p1 p1a p2 ra rb hold vref vbp vbc vdd 0 first_integrator
+xsecond vin zero_tap x2 out2 outt p1 p2 p2a p2d ra rb hold vref vhalf vbp vbc vdd 0 second_integrator
+xzero 0 zero_out zero_tap vbp vbc vdd 0 follower size=1
+xcompare out2 outt pc q qb vdd 0 comparator scale=0.2
+
+.control
+set num_threads=1
+set wr_vecnames
+save v(x1) v(x2)
+tran 20p 130n 0 50p
+let first = v(x1)
+let second = v(x2)
+wrdata states.txt first second
+.endc
+.end

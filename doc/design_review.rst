@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan was reviewed once before design. The table keeps each finding as a failing case, its
+severity, what the design does about it, and the test or run that covers it. Findings R1 to R13
+come from that review. Findings C1 to C5 are cases from a second reading of the plan and the
+specification, checked here against the circuit. Findings A1 to A3 were met while the first cut
+was simulated; they changed the architecture, and that change has not yet had a review of its
+own.
+
+"Pending" means the row is listed in ``signoff/pending`` with its reason.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Gate-node capacitance to ground is reset each cycle; with a long-L follower, Cgd alone
+       gives 6 to 16 % leak.
+     - serious
+     - Short-L follower (0.2 um) with its drain bootstrapped by a flipped follower in an
+       isolated p-well; minimum gate switches. The input is also fed forward into the second
+       integrator, so the first state averages zero and its leak no longer moves the DC
+       ones-density to first order.
+     - ``leak`` bench (``leak_first``, pending at 3.7 %); density rows.
+   * - R2
+     - Leak is a DC gain error of the ones-density.
+     - serious
+     - Input feedforward: the density error from first-integrator leak is
+       2 (1 - p) mean(y1) / vref with mean(y1) near zero.
+     - ``density_75mv``, ``density_150mv`` at typical (met), every corner.
+   * - R3
+     - Cgs sits in parallel with Cu in p2, so tau cannot fall below about Cgs/gm.
+     - serious
+     - The follower is sized by fT at L = 0.2 um; the time constant of the transfer is
+       (Cgs + Cs + Cp (1 + (Cgs + Cs)/C)) / gm with Cs the series capacitance of the island.
+     - ``settling`` bench (pending: 1.1 % at 2.2 ns in a design run).
+   * - R4
+     - A replica with its gate on a stiff vref does not see the follower's gate network.
+     - serious
+     - The replica is a three-times copy of the first integrator, state starting from zero,
+       both input branches on vref, so the follower carries the whole step through Cu and Cgs.
+     - ``code_sweep`` bench: pass or fail and first follower error at every code.
+   * - R5
+     - The full-reference step slews, so the code follows I/C.
+     - moderate
+     - The DAC spans 150 to 520 uA; the smallest passing code lands at 14 to 16 at typical.
+     - ``calibration`` and ``code_sweep`` benches at every corner.
+   * - R6
+     - The shared bias line is kicked every p2.
+     - serious
+     - Cascoded current sources with local RC filters on both gates; the cascode gate takes the
+       kick, and it moves the source current only through gds.
+     - ``leak`` bench (the kick is inside the measured leak).
+   * - R7
+     - The second follower settles behind the first in the same phase.
+     - serious
+     - Does not arise any more: the second integrator samples the first follower's settled
+       output at the end of p2 and transfers in p1.
+     - ``settling`` bench (second follower).
+   * - R8
+     - After start-up the code is a fixed bias over supply and temperature.
+     - serious
+     - Constant-gm reference on rppd with a start-up circuit; calibration reruns on rst_n.
+     - ``startup`` bench at every corner; the crossing run (calibrate at fast, run at slow and
+       hot) is pending.
+   * - R9
+     - DC inputs near the rails drive the states out of range.
+     - serious
+     - With input feedforward the first state stays within -0.12 to 0.195 V over 25 to 275 mV
+       in the ideal loop.
+     - ``headroom`` bench; the 15 and 285 mV runs and the overload step are pending.
+   * - R10
+     - The comparator input collapses before a small decision.
+     - moderate
+     - The second follower's gate is reset on p2d, at least 300 ps after pc.
+     - comparator bench (reversed input 250 ps after the clock edge).
+   * - R11
+     - The noise budget has no margin at 125 C.
+     - moderate
+     - Budgeted at 125 C; C1 = C2 = Cu = 1 pF on the first island.
+     - ``model_noise`` (pending, the model is not built yet).
+   * - R12
+     - CI time was not budgeted.
+     - moderate
+     - Power-up with the clock held low, so the 1.5 us bias start costs few time steps; the
+       code sweep runs beside the calibration in one transient; each bench has a cycle count.
+     - CPU times in the design notes.
+   * - R13
+     - Calibration comparator offset, and no fail flag.
+     - moderate
+     - Ten repeated input units per side; cal_fail is a logic output.
+     - ``calibration_code_mismatch`` over 10 samples.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Calibration can run before the bias reference has started.
+     - serious
+     - rst_n must stay low for 1.5 us after vdd reaches its final value; the reference is within
+       1 % of its final current 0.5 us after a 100 ns ramp at typical and cold.
+     - Every modulator bench ramps from 0 V and waits 1.5 us; ``calibration`` checks the code.
+   * - C2
+     - A linear model cannot see follower distortion.
+     - moderate
+     - Not built yet: the model will take the follower's static transfer and settling error
+       over the state swing.
+     - Pending with the model.
+   * - C3
+     - The edge of bit and cal_pass has no defined relation to clk.
+     - serious
+     - p1 follows clk high; both comparators strobe near the falling edge; bit and cal_pass
+       change 2.5 to 3 ns after the rising edge and are sampled on the next rising edge.
+     - Phase generator bench; the logic's input delay in the flow is pending.
+   * - C4
+     - The settling row has no settled value to compare with.
+     - serious
+     - The settling bench stops the clock for 10 ns in the phase under test and takes the final
+       value from a window that starts 8 ns into it.
+     - ``settling``, ``settling_300mhz``.
+   * - C5
+     - Headroom is checked only for a -6 dBFS input.
+     - serious
+     - ``margin_mv`` is taken against the highest state of the ideal loop over 25 to 275 mV DC
+       and a -6 dBFS tone, starting from the states that calibration leaves.
+     - ``headroom``.
+
+Findings of the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - A second integrator that takes the first follower's output in the same phase is a
+       low-pass filter, not an integrator.
+     - serious
+     - Second integrator on opposite phases, sampling the first follower's drain tap.
+     - Density rows.
+   * - A2
+     - With the second state's swing up to 0.43 V after calibration, the second follower's
+       cascode leaves saturation at 1.08 V.
+     - serious
+     - Not fixed in this cut. Halving the second integrator's gains leaves the bitstream of a
+       1-bit loop unchanged and halves its swing.
+     - ``headroom`` (pending).
+   * - A3
+     - A fixed 0.9 vref trip point sits within a few percent of the replica's final value.
+     - serious
+     - Replica as an integrator copy starting from zero (see R4).
+     - ``code_sweep``.

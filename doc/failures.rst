@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the first cut, with its cause and the fix that stands
+in the sources now. Figures come from single design runs at the typical corner with the stand-in
+phases described in the design notes, unless an entry says otherwise.
+
+Second integrator in the same phase as the first
+------------------------------------------------
+
+The plan's second integrator took the first follower's output through a capacitor with one plate
+tied to that output, in the same phase p2. Cause: a capacitor from the integrating node to a node
+that does not follow it makes the transfer passive. The charge balance gives
+``(C + C1 C2 / S) x2' = C x2 + (C1 C2 / S) y1``, a first-order low-pass with no integration.
+Fix: the second integrator samples in p2 and transfers in p1, and the comparator decides at the
+end of p1. The loop equations are unchanged (see the design notes).
+
+Follower pull-down limited by the drain bootstrap sink
+------------------------------------------------------
+
+With the follower's drain held by an nMOS follower and a fixed current sink, the output could fall
+only at (sink - source) / C, about 70 mV/ns, and the reset in p1 did not finish.
+Cause: every extra current of the pMOS follower has to leave through the fixed sink.
+Fix: a flipped follower. The level shifter runs at a fixed 17 uA and a shunt transistor, driven
+from the shifter's drain, sinks whatever the follower passes.
+
+Body effect of the drain bootstrap
+----------------------------------
+
+The bootstrapped drain followed the output with a gain of 0.8, so 20 % of the swing stayed on
+Vsd of the follower and its gds gave an incremental gain of 0.986. Cause: the level shifter's
+source moves against a body tied to ground. Fix: the level shifter sits in an isolated p-well
+(isolbox) tied to its source. The drain now follows with 0.92 to 0.95 and the DC gain is 0.993 to
+0.996 over the corners (DC sweep of the follower alone, ideal bias stand-ins).
+
+Charge injection onto the state
+-------------------------------
+
+The switches that join the state node in p2 released about 8.5 mV onto x1 each time p2 fell, a
+constant -7.5 mV per cycle, worth 15 mV at the input. Cause: five micrometres of switch width
+open onto a 0.667 pF node. A transfer node with a single switch into the state was tried first; it
+floated in p1 at -0.2 V and brought the charge back as a 5.7 % leak. Fix: the switches stay on the
+state, and a half-width dummy on the inverted p2 takes back their channel charge. The residual
+offset was 0.15 mV per cycle in the same bench.
+
+Cascode bias that did not start
+-------------------------------
+
+The cascode gate line was set by 2 uA through a 50 kohm resistor below vbp. At power-up every
+follower's 4 pF cascode decoupling is pulled up with vdd, and 2 uA needed microseconds to bring
+25 pF down, so the cascodes starved the sources and the replica failed at every code. Fix: a
+diode-connected pMOS at a copy of the code current sets the line, stiff enough to charge the
+decoupling within the power-up wait.
+
+Replica test that could not fail
+--------------------------------
+
+A replica whose gate steps onto a hold capacitor charged to vref passed at every code, down to
+60 uA. Cause: the output reached 90 % of its final value through Cgs and the island capacitors in
+a fraction of a nanosecond, so the test did not depend on the follower current; its final value
+also sat only a few percent above the fixed 0.9 vref trip point. A capacitive divider on the hold
+node as the trip point fixed the final value but pumped the reference ladder's tap by 50 mV.
+Fix: the replica is a three-times copy of the first integrator that starts from zero and takes
+vref on both input branches, so the follower itself carries the full-reference step. The
+smallest passing code then moved to the middle of the range (14 to 16 at typical).
+
+Integrator states not held during calibration
+---------------------------------------------
+
+The 0.5 um hold switches could not keep the states at zero against a transfer every cycle; the
+first state sat at 30 mV when calibration ended, and the bit of the first cycle after it was 1.
+Fix: hold switches of 4 um (first) and 2 um (second).
+
+First integrator leak above budget
+----------------------------------
+
+The leak bench gives 1 - p of about 3.7 % for the first integrator against the 1 % budget, and
+10 % for the second. Cause: the stray capacitance of every switched plate node (gate node, input
+and reference plates, island) is reset each cycle against C = 0.667 pF, and the follower's
+incremental gain in transient is 0.985 rather than the DC 0.994. Not fixed in this cut: with the
+input fed forward into the second integrator the first state averages zero, so this leak no
+longer moves the DC ones-density to first order. It stays listed as unmet.

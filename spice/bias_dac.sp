@@ -1,0 +1,57 @@
+.subckt bias_dac iref code0 code1 code2 code3 code4 vbp vbc vdd vss
+* REFERENCE MIRROR
+xmin iref iref vss vss sg13_lv_nmos w=40u l=1u ng=4          ; 10 uA diode, long L for matching
+
+* BASE AND BINARY SINKS
+xmb0 vbp iref vss vss sg13_lv_nmos w=30u l=1u ng=3           ; base 7.5 uA, the smallest follower bias
+xmw0 s0 iref vss vss sg13_lv_nmos w=2.4u l=1u ng=1           ; 0.6 uA, one code step is 12 uA at the first follower
+xmw1 s1 iref vss vss sg13_lv_nmos w=4.8u l=1u ng=1
+xmw2 s2 iref vss vss sg13_lv_nmos w=9.6u l=1u ng=2
+xmw3 s3 iref vss vss sg13_lv_nmos w=19.2u l=1u ng=4
+xmw4 s4 iref vss vss sg13_lv_nmos w=38.4u l=1u ng=8
+
+* BIT SWITCHES
+xms0 vbp bit0 s0 vss sg13_lv_nmos w=1u l=0.13u
+xms1 vbp bit1 s1 vss sg13_lv_nmos w=1u l=0.13u
+xms2 vbp bit2 s2 vss sg13_lv_nmos w=2u l=0.13u
+xms3 vbp bit3 s3 vss sg13_lv_nmos w=4u l=0.13u
+xms4 vbp bit4 s4 vss sg13_lv_nmos w=8u l=0.13u
+
+* CODE BUFFERS
+xbp0 nb0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn0 nb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcp0 bit0 nb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcn0 bit0 nb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp1 nb1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn1 nb1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcp1 bit1 nb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcn1 bit1 nb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp2 nb2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn2 nb2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcp2 bit2 nb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcn2 bit2 nb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp3 nb3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn3 nb3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcp3 bit3 nb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcn3 bit3 nb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp4 nb4 code4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn4 nb4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcp4 bit4 nb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcn4 bit4 nb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* SOURCE DIODE
+xmd vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1             ; diode of the summed current, one twentieth of the follower source
+
+* CASCODE GATE
+* A narrow diode at a copy of the code current sets the cascode gate so that the sources keep
+* about 0.15 V, and is stiff enough to charge every follower's cascode decoupling at power-up.
+xmcp copy vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1             ; copy of the summed current
+xmcn copy copy vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmcs vbc copy vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmcd vbc vbc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1              ; three times the current density of the cascodes, leaves 0.15 V on the sources
+xccx vbc vdd cap_cmim w=25.8u l=25.8u
+
+
+* DECOUPLING
+xcbp vbp vdd cap_cmim w=25.8u l=25.8u
+.ends

@@ -1,0 +1,24 @@
+.subckt follower gate out drain vbp vbc vdd vss size=1
+* FOLLOWER
+xm1 out gate drain out sg13_lv_pmos w={120u*size} l=0.2u ng={24*size}   ; gm 5 mS at 350 uA, Vsg 0.58 V cold; own n-well on its source
+xwell out vss cparasitic c={40f*size}                                  ; n-well of xm1 to substrate
+
+* CURRENT SOURCE AND CASCODE
+xm5 tail vbpl vdd vdd sg13_lv_pmos w={120u*size} l=0.3u ng={max(1,12*size)} ; weak inversion for headroom, 20 times the bias diode
+xm6 out vbcl tail vdd sg13_lv_pmos w={120u*size} l=0.5u ng={max(1,12*size)} ; keeps the output's Cgd kick off the source gate
+
+* DRAIN BOOTSTRAP
+* A flipped follower holds the drain one Vgs below the output. The level shifter sits in an
+* isolated p-well tied to its source, because body effect would leave 20 % of the swing on Vsd of xm1.
+xm3 shift out drain drain sg13_lv_nmos w={40u*size} l=0.3u ng={8*size}   ; level shifter at constant current
+xiso drain vdd vss isolbox w={12u*size} l=8u                             ; isolated p-well of xm3
+xm4 drain shift vss vss sg13_lv_nmos w={10u*size} l=0.13u ng={max(1,2*size)} ; shunt, sinks the follower current and its transients
+xm7 shift vbpl vdd vdd sg13_lv_pmos w={6u*size} l=0.3u ng=1              ; 17 uA into the shifter, one twentieth of xm5
+xcf shift vss cparasitic c={20f*size}                                    ; loop compensation
+
+* LOCAL BIAS FILTERS
+xrp vbp vbpl vss rppd w=0.5u l=20u                                      ; 10 kohm
+xcp vbpl vdd cap_cmim w=25.8u l=25.8u                                   ; 1 pF to the rail the source refers to
+xrc vbc vbcl vss rppd w=0.5u l=20u
+xcc vbcl vdd cap_cmim w=51.6u l=51.6u                                   ; 4 pF, the cascode gate takes the larger kick
+.ends

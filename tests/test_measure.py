@@ -1,0 +1,512 @@
+import io
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+TOOLS = Path(__file__).resolve().parent.parent / "tools"
+sys.path.insert(0, str(TOOLS))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def first_order(t, t_step, start, final, tau):
+    v = np.full_like(t, start)
+    after = t >= t_step
+    v[after] = final + (start - final) * np.exp(-(t[after] - t_step) / tau)
+    return v
+
+
+def second_order(t, t_step, start, final, zeta, omega):
+    v = np.full_like(t, start)
+    after = t >= t_step
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    x = t[after] - t_step
+    response = 1 - np.exp(-zeta * omega * x) / math.sqrt(1 - zeta ** 2) * np.sin(damped * x + math.acos(zeta))
+    v[after] = start + (final - start) * response
+    return v
+
+
+def follower(vin, knee, gain=0.98, curvature=0.5, offset=0.45):
+    # constant gain below the knee, falling by 2 * curvature per volt above it
+    excess = np.clip(vin - knee, 0, None)
+    return offset + gain * vin - curvature * excess ** 2
+
+
+def write_wrdata(path, scale, vectors, names=None, scale_name="time"):
+    lines = []
+    if names:
+        lines.append(" ".join(f"{scale_name} {name}" for name in names))
+    for row in range(len(scale)):
+        lines.append(" ".join(f"{scale[row]:.10e} {vector[row]:.10e}" for vector in vectors))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+class Worst(unittest.TestCase):
+    def test_min_either_order(self):
+        self.assertEqual(measure.worst([3.0, -1.5], "min"), -1.5)
+        self.assertEqual(measure.worst([-1.5, 3.0], "min"), -1.5)
+
+    def test_max_either_order(self):
+        self.assertEqual(measure.worst([0.2, 0.7], "max"), 0.7)
+        self.assertEqual(measure.worst([0.7, 0.2], "max"), 0.7)
+
+    def test_bad_input(self):
+        for values, sense in (([], "min"), ([1.0, float("nan")], "min"), ([1.0], "worst")):
+            with self.assertRaises(MeasureError):
+                measure.worst(values, sense)
+
+
+class IdealLoop(unittest.TestCase):
+    def test_first_bits_at_half_scale(self):
+        # hand-worked from zero states, input fed forward: the period 1100 from the start
+        self.assertEqual(measure.ideal_loop(0.15, 0.3, 12), [1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
+
+    def test_first_bits_at_quarter_scale(self):
+        self.assertEqual(measure.ideal_loop(0.075, 0.3, 8), [1, 0, 0, 0, 1, 0, 0, 0])
+
+    def test_states(self):
+        bits, states = measure.ideal_loop(0.15, 0.3, 4, states=True)
+        expected = [(0.075, 0.1125), (0.0, 0.0375), (-0.075, -0.075), (0.0, 0.0)]
+        for (y1, y2), (e1, e2) in zip(states, expected):
+            self.assertAlmostEqual(y1, e1, places=12)
+            self.assertAlmostEqual(y2, e2, places=12)
+
+    def test_half_scale_density(self):
+        bits = measure.ideal_loop(0.15, 0.3, 204)
+        self.assertEqual(measure.ones_density(bits[4:]), 0.5)
+        self.assertEqual(measure.ones_density(bits[:200]), 0.5)
+
+    def test_window_start_matters(self):
+        bits = measure.ideal_loop(0.1, 0.3, 204)
+        self.assertEqual(measure.ones_density(bits[:200]), 0.335)
+        self.assertEqual(measure.ones_density(bits[4:]), 0.33)
+
+    def test_quarter_scale_density(self):
+        bits = measure.ideal_loop(0.075, 0.3, 200)
+        self.assertAlmostEqual(measure.ones_density(bits), 0.25, delta=0.01)
+
+    def test_zero_input_never_fires(self):
+        self.assertEqual(sum(measure.ideal_loop(0.0, 0.3, 50)), 0)
+
+
+class DensityError(unittest.TestCase):
+    def test_ideal_bits_match(self):
+        bits = measure.ideal_loop(0.075, 0.3, 200)
+        self.assertEqual(measure.density_error(bits, 0.075, 0.3), 0.0)
+
+    def test_sign(self):
+        self.assertAlmostEqual(measure.density_error([1] * 200, 0.075, 0.3), 0.75, places=12)
+        self.assertAlmostEqual(measure.density_error([0] * 200, 0.075, 0.3), -0.25, places=12)
+
+    def test_skip_drops_the_same_cycles(self):
+        window = measure.ideal_loop(0.1, 0.3, 204)[4:]
+        self.assertEqual(measure.density_error(window, 0.1, 0.3, skip=4), 0.0)
+        self.assertAlmostEqual(measure.density_error(window, 0.1, 0.3, skip=0), -0.005, places=12)
+
+    def test_bad_bits(self):
+        for bits in ([], [0, 2, 1]):
+            with self.assertRaises(MeasureError):
+                measure.density_error(bits, 0.15, 0.3)
+
+
+class Settling(unittest.TestCase):
+    t = np.linspace(0, 8e-9, 8001)
+
+    def test_first_order_rising(self):
+        v = first_order(self.t, 1e-9, 0.40, 0.55, 0.3e-9)
+        result = measure.settling(self.t, v, 1e-9, 3.2e-9, 6e-9)
+        self.assertAlmostEqual(result["error_pct"], 100 * math.exp(-2.2 / 0.3), delta=1e-3)
+        self.assertLess(result["overshoot_pct"], 1e-4)
+
+    def test_first_order_falling(self):
+        v = first_order(self.t, 1e-9, 0.55, 0.40, 0.3e-9)
+        result = measure.settling(self.t, v, 1e-9, 3.2e-9, 6e-9)
+        self.assertAlmostEqual(result["error_pct"], 100 * math.exp(-2.2 / 0.3), delta=1e-3)
+        self.assertLess(result["overshoot_pct"], 1e-4)
+
+    def test_error_depends_on_t_at(self):
+        v = first_order(self.t, 1e-9, 0.40, 0.55, 0.3e-9)
+        result = measure.settling(self.t, v, 1e-9, 1.6e-9, 6e-9)
+        self.assertAlmostEqual(result["error_pct"], 100 * math.exp(-2.0), delta=1e-2)
+
+    def test_underdamped_overshoot(self):
+        zeta, omega = 0.5, 1e10
+        expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+        for start, final in ((0.40, 0.55), (0.55, 0.40)):
+            v = second_order(self.t, 1e-9, start, final, zeta, omega)
+            result = measure.settling(self.t, v, 1e-9, 3.2e-9, 6e-9)
+            self.assertAlmostEqual(result["overshoot_pct"], expected, delta=0.05)
+            at = second_order(np.array([3.2e-9]), 1e-9, start, final, zeta, omega)[0]
+            self.assertAlmostEqual(result["error_pct"], 100 * abs(at - final) / 0.15, delta=1e-3)
+
+    def test_refuses_unsettled_tail(self):
+        v = first_order(self.t, 1e-9, 0.40, 0.55, 1e-9)
+        with self.assertRaises(MeasureError):
+            measure.settling(self.t, v, 1e-9, 3.2e-9, 6e-9)
+
+    def test_refuses_bad_times(self):
+        v = first_order(self.t, 1e-9, 0.40, 0.55, 0.3e-9)
+        for times in ((1e-9, 9e-9, 6e-9), (3.2e-9, 1e-9, 6e-9), (1e-9, 3.2e-9, 8e-9)):
+            with self.assertRaises(MeasureError):
+                measure.settling(self.t, v, *times)
+
+    def test_window_ends_before_the_next_phase(self):
+        # a second step after 7 ns must not enter the final value when the window ends at 7 ns
+        v = first_order(self.t, 1e-9, 0.40, 0.55, 0.3e-9) + np.where(self.t > 7e-9, 0.1, 0.0)
+        result = measure.settling(self.t, v, 1e-9, 3.2e-9, 6e-9, t_end=7e-9)
+        self.assertAlmostEqual(result["error_pct"], 100 * math.exp(-2.2 / 0.3), delta=1e-3)
+        with self.assertRaises(MeasureError):
+            measure.settling(self.t, v, 1e-9, 3.2e-9, 6e-9)
+
+    def test_refuses_flat_trace(self):
+        with self.assertRaises(MeasureError):
+            measure.settling(self.t, np.full_like(self.t, 0.4), 1e-9, 3.2e-9, 6e-9)
+
+
+class SaturationEdge(unittest.TestCase):
+    vin = np.linspace(0.0, 0.6, 601)
+
+    def test_known_knee(self):
+        # the gain falls 1 % (0.0098) at 0.0098 V above the knee
+        edge = measure.saturation_edge(self.vin, follower(self.vin, 0.40), 0.15)
+        self.assertAlmostEqual(edge, 0.4098, delta=2e-4)
+
+    def test_descending_sweep(self):
+        edge = measure.saturation_edge(self.vin[::-1], follower(self.vin, 0.40)[::-1], 0.15)
+        self.assertAlmostEqual(edge, 0.4098, delta=2e-4)
+
+    def test_scan_starts_at_vmid(self):
+        # a gain droop below vmid must not count as the edge
+        vout = follower(self.vin, 0.40) + 0.5 * np.clip(0.05 - self.vin, 0, None) ** 2
+        edge = measure.saturation_edge(self.vin, vout, 0.15)
+        self.assertAlmostEqual(edge, 0.4098, delta=2e-4)
+
+    def test_gain_rising_above_band(self):
+        vout = 0.45 + 0.98 * self.vin + 0.5 * np.clip(self.vin - 0.30, 0, None) ** 2
+        self.assertAlmostEqual(measure.saturation_edge(self.vin, vout, 0.15), 0.3098, delta=2e-4)
+
+    def test_refuses_sweep_without_edge(self):
+        with self.assertRaises(MeasureError):
+            measure.saturation_edge(self.vin, 0.45 + 0.98 * self.vin, 0.15)
+
+    def test_refuses_vmid_outside(self):
+        with self.assertRaises(MeasureError):
+            measure.saturation_edge(self.vin, follower(self.vin, 0.40), 0.7)
+
+
+class StepFromPhase(unittest.TestCase):
+    def test_rising_crossing(self):
+        t = np.linspace(0, 10e-9, 1001)
+        phase = np.where((t > 2e-9) & (t < 4e-9), 1.2, 0.0) + np.where(t > 6e-9, 1.2, 0.0)
+        self.assertAlmostEqual(measure.rising_crossing(t, phase, 0.6, 0), 2e-9, delta=1e-11)
+        self.assertAlmostEqual(measure.rising_crossing(t, phase, 0.6, 3e-9), 6e-9, delta=1e-11)
+        with self.assertRaises(MeasureError):
+            measure.rising_crossing(t, phase, 0.6, 7e-9)
+
+    def test_settling_from_phase(self):
+        t = np.linspace(0, 12e-9, 12001)
+        phase = np.where(t >= 3e-9, 1.2, 0.0)
+        out = first_order(t, 3e-9, 0.50, 0.65, 0.3e-9)
+        path = Path(tempfile.mkdtemp()) / "step.txt"
+        with path.open("w") as stream:
+            stream.write("time out time p2\n")
+            for row in zip(t, out, t, phase):
+                stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        args = ["settling", "--wave", path, "--column", "out", "--phase", "p2", "--after", 1e-9,
+                "--delay", 2.2e-9, "--final-delay", 8e-9, "--prefix", "first_"]
+        output = io.StringIO()
+        with redirect_stdout(output):
+            self.assertEqual(measure.main([str(arg) for arg in args]), 0)
+        figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        self.assertAlmostEqual(float(figures["first_error_pct"]), 100 * math.exp(-2.2 / 0.3), delta=2e-3)
+        # no rising edge after the one that starts the step, and a mixed call, must both fail
+        late = [str(arg) for arg in args[:8]] + ["5e-9"] + [str(arg) for arg in args[9:]]
+        mixed = [str(arg) for arg in args] + ["--t-step", "3e-9"]
+        for call in (late, mixed):
+            with redirect_stdout(io.StringIO()), redirect_stderr(io.StringIO()):
+                self.assertNotEqual(measure.main(call), 0)
+
+
+class Leak(unittest.TestCase):
+    def test_known_leak_and_offset(self):
+        states = [0.15]
+        for _ in range(20):
+            states.append(states[-1] * (1 - 0.02) + 0.0005)
+        loss, offset = measure.leak(states)
+        self.assertAlmostEqual(loss, 0.02, places=9)
+        self.assertAlmostEqual(offset, 0.0005, places=9)
+        # a growing state is a negative leak, not a positive one
+        self.assertAlmostEqual(measure.leak([0.1 * 1.01 ** n for n in range(10)])[0], -0.01, places=9)
+
+    def test_refuses_flat_or_short(self):
+        for states in ([0.1] * 10, [0.1, 0.09, 0.08]):
+            with self.assertRaises(MeasureError):
+                measure.leak(states)
+
+
+class Calibration(unittest.TestCase):
+    def test_expected_code(self):
+        self.assertEqual(measure.expected_code([False] * 13 + [True] * 19), (13, 15))
+        self.assertEqual(measure.expected_code([True] * 32), (0, 2))
+        self.assertEqual(measure.expected_code([False] * 30 + [True] * 2), (30, 31))
+        self.assertEqual(measure.expected_code([False] * 32), (None, 31))
+        # a pass below a failing code does not count as the smallest passing code
+        self.assertEqual(measure.expected_code([False] * 5 + [True] + [False] * 6 + [True] * 20), (12, 14))
+        with self.assertRaises(MeasureError):
+            measure.expected_code([True] * 31)
+
+    def test_sweep_command(self):
+        step, start = 30e-9, 1e-6
+        t = np.linspace(0, start + 33 * step, 40001)
+        code = np.floor((t - start) / step)
+        passing = np.where(code >= 9, 1.2, 0.0)
+        path = Path(tempfile.mkdtemp()) / "sweep.txt"
+        for result, error in ((11, 0), (12, 1), (9, 2)):
+            with path.open("w") as stream:
+                stream.write("time pass time done time fail time result\n")
+                for when, value in zip(t, passing):
+                    stream.write(f"{when:.9e} {value:.3e} {when:.9e} 1.2 {when:.9e} 0 {when:.9e} {result}\n")
+            output = io.StringIO()
+            with redirect_stdout(output):
+                self.assertEqual(measure.main(["sweep", "--wave", str(path), "--start", str(start), "--step", str(step),
+                                               "--offset", "29.5e-9"]), 0)
+            figures = {name: float(value) for name, value in (line.split(" = ") for line in output.getvalue().splitlines())}
+            self.assertEqual(figures["smallest_passing_code"], 9)
+            self.assertEqual(figures["code_error"], error)
+        with redirect_stdout(io.StringIO()), redirect_stderr(io.StringIO()):
+            self.assertNotEqual(measure.main(["sweep", "--wave", str(path), "--start", str(start + 10 * step),
+                                              "--step", str(step), "--offset", "29.5e-9"]), 0)
+
+
+class HighestStates(unittest.TestCase):
+    def test_headroom_against_ideal_states(self):
+        # ranges of the ideal loop over 25 to 275 mV: first -0.12 to 0.195, second 0 V cap -0.05625 to 0.43125
+        gate = np.linspace(-0.2, 0.7, 901)
+        for knees, expected in (((0.30, 0.45), (114.8, 28.55)), ((0.45, 0.30), (264.8, -121.45))):
+            path = Path(tempfile.mkdtemp()) / "ramp.txt"
+            outputs = [follower(gate, knee) for knee in knees]
+            with path.open("w") as stream:
+                stream.write("time g1 time o1 time g2 time o2\n")
+                for row in zip(gate, gate, gate, outputs[0], gate, gate, gate, outputs[1]):
+                    stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+            output = io.StringIO()
+            with redirect_stdout(output):
+                self.assertEqual(measure.main(["headroom", "--wave", str(path), "--gate", "g1", "g2",
+                                               "--column", "o1", "o2"]), 0)
+            figures = {name: float(value) for name, value in (line.split(" = ") for line in output.getvalue().splitlines())}
+            self.assertAlmostEqual(figures["margin_1_mv"], expected[0], delta=0.3)
+            self.assertAlmostEqual(figures["margin_2_mv"], expected[1], delta=0.3)
+            self.assertAlmostEqual(figures["margin_mv"], min(expected), delta=0.3)
+
+    def test_single_input(self):
+        # u = 150 mV from the reset states (y1 = 0, y2 = -0.15): y1 0.075 then 0.15, y2 -0.0375 then 0.1125
+        first, second = measure.highest_states(0.3, 0.15, 0.15, cycles=2, tone=False)
+        self.assertAlmostEqual(first, 0.15, places=12)
+        self.assertAlmostEqual(second, 0.1125 + 0.15, places=12)
+
+    def test_wider_range_is_higher(self):
+        narrow = measure.highest_states(0.3, 0.1, 0.2, cycles=300, tone=False)
+        wide = measure.highest_states(0.3, 0.025, 0.275, cycles=300, tone=False)
+        self.assertGreaterEqual(wide[0] + 1e-12, narrow[0])
+        self.assertAlmostEqual(narrow[1], 0.36, places=9)
+        self.assertAlmostEqual(wide[1], 0.43125, places=9)
+
+
+def clocked_wave(bits, period=5e-9, done_at=12e-9, lag=2.6e-9, points=50):
+    """clk high for the first half of each period, done rising at done_at, and each bit
+    changing lag after the rising edge that it follows."""
+    t = np.arange(0, (len(bits) + 4) * period, period / points)
+    clk = np.where((t % period) < period / 2, 1.2, 0.0)
+    done = np.where(t >= done_at, 1.2, 0.0)
+    bit = np.zeros_like(t)
+    for index, value in enumerate(bits):
+        bit[t >= index * period + lag] = 1.2 * value
+    return t, bit, clk, done
+
+
+class SampleBits(unittest.TestCase):
+    def test_reads_at_rising_edges_after_done(self):
+        pattern = [1, 0, 0, 1, 1, 0, 1, 0]
+        t, bit, clk, done = clocked_wave(pattern)
+        # edges at 15, 20, ... ns follow done at 12 ns; the edge at 15 ns reads the bit set at 12.6 ns
+        self.assertEqual(measure.sample_bits(t, bit, clk, done, 0.6)[:5], pattern[2:7])
+
+    def test_late_bit_is_missed(self):
+        # a bit that changes after the edge belongs to the next cycle (a swapped edge would pass this)
+        t, bit, clk, done = clocked_wave([0, 0, 1, 0, 0, 0], lag=5.2e-9)
+        self.assertEqual(measure.sample_bits(t, bit, clk, done, 0.6)[:3], [0, 1, 0])
+        t, bit, clk, done = clocked_wave([0, 0, 1, 0, 0, 0])
+        self.assertEqual(measure.sample_bits(t, bit, clk, done, 0.6)[:3], [1, 0, 0])
+
+    def test_done_never_rises(self):
+        t, bit, clk, done = clocked_wave([1, 0, 1, 0])
+        with self.assertRaises(MeasureError):
+            measure.sample_bits(t, bit, clk, np.zeros_like(done), 0.6)
+
+
+class CommandLine(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_tool(self, *args):
+        output, errors = io.StringIO(), io.StringIO()
+        with redirect_stdout(output), redirect_stderr(errors):
+            try:
+                code = measure.main([str(arg) for arg in args])
+            except SystemExit as stop:
+                code = stop.code
+        return SimpleNamespace(returncode=code, stdout=output.getvalue(), stderr=errors.getvalue())
+
+    def run_script(self, *args):
+        environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+        return subprocess.run([sys.executable, str(TOOLS / "measure.py"), *map(str, args)],
+                              capture_output=True, text=True, timeout=30, env=environment)
+
+    def figures(self, run):
+        self.assertEqual(run.returncode, 0, run.stderr)
+        pairs = [line.split(" = ") for line in run.stdout.splitlines()]
+        return {name: float(value) for name, value in pairs}
+
+    def assert_fails(self, run):
+        self.assertNotEqual(run.returncode, 0)
+        self.assertEqual(run.stdout, "")
+        self.assertTrue(run.stderr.strip())
+
+    # DENSITY
+
+    def write_bits(self, bits):
+        path = self.path / "bits.txt"
+        path.write_text("".join(f"{bit}\n" for bit in bits))
+        return path
+
+    def test_density(self):
+        path = self.write_bits(measure.ideal_loop(0.15, 0.3, 204))
+        run = self.run_tool("density", "--bits", path, "--u", 0.15, "--vref", 0.3, "--cycles", 200, "--skip", 4)
+        self.assertEqual(self.figures(run), {"density_error": 0.0, "density": 0.5, "ideal_density": 0.5})
+
+    def test_density_from_wave(self):
+        bits = measure.ideal_loop(0.075, 0.3, 210)
+        t, bit, clk, done = clocked_wave([0, 0] + bits, done_at=7e-9)
+        path = self.path / "wave.txt"
+        with path.open("w") as stream:
+            stream.write("time bit time clk time done\n")
+            for row in zip(t, bit, t, clk, t, done):
+                stream.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+        run = self.run_tool("density", "--wave", path, "--u", 0.075, "--vref", 0.3, "--cycles", 200)
+        self.assertEqual(self.figures(run), {"density_error": 0.0, "density": 0.25, "ideal_density": 0.25})
+        self.assert_fails(self.run_tool("density", "--wave", path, "--u", 0.075, "--vref", 0.3, "--cycles", 300))
+        self.assert_fails(self.run_tool("density", "--wave", path, "--bits", path, "--u", 0.075, "--vref", 0.3,
+                                        "--cycles", 200))
+
+    def test_density_error_is_magnitude(self):
+        path = self.write_bits([0] * 200)
+        run = self.run_tool("density", "--bits", path, "--u", 0.1, "--vref", 0.3, "--cycles", 200)
+        self.assertEqual(self.figures(run), {"density_error": 0.335, "density": 0.0, "ideal_density": 0.335})
+
+    def test_script_exit_codes(self):
+        good = self.write_bits(measure.ideal_loop(0.075, 0.3, 200))
+        run = self.run_script("density", "--bits", good, "--u", 0.075, "--vref", 0.3, "--cycles", 200)
+        self.assertEqual(self.figures(run)["density_error"], 0.0)
+        self.assert_fails(self.run_script("density", "--bits", good, "--u", 0.075, "--vref", 0.3, "--cycles", 201))
+        self.assert_fails(self.run_script("density", "--bits", good, "--u", "x", "--vref", 0.3, "--cycles", 200))
+
+    def test_density_bad_inputs(self):
+        short = self.write_bits([1, 0] * 50)
+        self.assert_fails(self.run_tool("density", "--bits", short, "--u", 0.15, "--vref", 0.3, "--cycles", 200))
+        self.assert_fails(self.run_tool("density", "--bits", self.path / "none.txt",
+                                        "--u", 0.15, "--vref", 0.3, "--cycles", 200))
+        empty = self.path / "empty.txt"
+        empty.write_text("")
+        self.assert_fails(self.run_tool("density", "--bits", empty, "--u", 0.15, "--vref", 0.3, "--cycles", 200))
+        for garbage in ("2", "0.5", "x", ""):
+            garbled = self.path / "garbled.txt"
+            garbled.write_text("1\n0\n" * 60 + garbage + "\n" + "1\n0\n" * 60)
+            self.assert_fails(self.run_tool("density", "--bits", garbled,
+                                            "--u", 0.15, "--vref", 0.3, "--cycles", 200))
+
+    # SETTLING
+
+    def step_file(self, names=True):
+        t = np.linspace(0, 8e-9, 2001)
+        path = self.path / "step.txt"
+        write_wrdata(path, t, [np.full_like(t, 0.1), first_order(t, 1e-9, 0.40, 0.55, 0.3e-9)],
+                     ["v(other)", "v(out1)"] if names else None)
+        return path
+
+    def test_settling(self):
+        expected = 100 * math.exp(-2.2 / 0.3)
+        for key, names in (("v(out1)", True), ("1", True), ("1", False)):
+            run = self.run_tool("settling", "--wave", self.step_file(names), "--column", key,
+                                "--t-step", 1e-9, "--t-at", 3.2e-9, "--t-final", 6e-9, "--prefix", "first_")
+            figures = self.figures(run)
+            self.assertEqual(sorted(figures), ["first_error_pct", "first_overshoot_pct"])
+            self.assertAlmostEqual(figures["first_error_pct"], expected, delta=2e-3)
+            self.assertLess(figures["first_overshoot_pct"], 1e-4)
+
+    def test_settling_bad_inputs(self):
+        args = ("--t-step", 1e-9, "--t-at", 3.2e-9, "--t-final", 6e-9)
+        good = self.step_file().read_text().splitlines()
+        cases = {
+            "garbled": good[:50] + [good[50].replace("e-", "x-", 1)] + good[51:],
+            "ragged": good[:50] + [good[50] + " 1.0"] + good[51:],
+            "odd": [line.rsplit(" ", 1)[0] for line in good],
+            "blank": good[:50] + [""] + good[51:],
+            "short": good[:2],
+            "empty": [],
+            "header only": good[:1],
+        }
+        for name, lines in cases.items():
+            path = self.path / "bad.txt"
+            path.write_text("\n".join(lines) + "\n" if lines else "")
+            with self.subTest(name):
+                self.assert_fails(self.run_tool("settling", "--wave", path, "--column", "1", *args))
+        self.assert_fails(self.run_tool("settling", "--wave", self.path / "none.txt", "--column", "1", *args))
+        self.assert_fails(self.run_tool("settling", "--wave", self.step_file(), "--column", "v(missing)", *args))
+        self.assert_fails(self.run_tool("settling", "--wave", self.step_file(), "--column", "2", *args))
+
+    def test_single_scale_file_is_refused(self):
+        t = np.linspace(0, 8e-9, 2001)
+        path = self.path / "single.txt"
+        rows = [f"{x:.10e} {y:.10e} {0.2:.10e} {0.3:.10e}"
+                for x, y in zip(t, first_order(t, 1e-9, 0.40, 0.55, 0.3e-9))]
+        path.write_text("\n".join(rows) + "\n")
+        self.assert_fails(self.run_tool("settling", "--wave", path, "--column", "0", "--t-step", 1e-9,
+                                        "--t-at", 3.2e-9, "--t-final", 6e-9))
+
+    # HEADROOM
+
+    def test_headroom_worst_of_two_in_either_order(self):
+        vin = np.linspace(0.0, 0.6, 601)
+        for knees in ((0.40, 0.42), (0.42, 0.40)):
+            path = self.path / "sweep.txt"
+            write_wrdata(path, vin, [follower(vin, knee) for knee in knees], ["v(y1)", "v(y2)"], "v-sweep")
+            run = self.run_tool("headroom", "--wave", path, "--vmid", 0.15, "--state-max", 0.35)
+            self.assertAlmostEqual(self.figures(run)["margin_mv"], 59.8, delta=0.2)
+            run = self.run_tool("headroom", "--wave", path, "--vmid", 0.15, "--state-max", 0.35,
+                                "--column", "v(y1)")
+            self.assertAlmostEqual(self.figures(run)["margin_mv"], 1000 * (knees[0] + 0.0098 - 0.35), delta=0.2)
+
+    def test_headroom_bad_inputs(self):
+        vin = np.linspace(0.0, 0.6, 601)
+        path = self.path / "flat.txt"
+        write_wrdata(path, vin, [follower(vin, 0.40), 0.45 + 0.98 * vin], ["v(y1)", "v(y2)"], "v-sweep")
+        self.assert_fails(self.run_tool("headroom", "--wave", path, "--vmid", 0.15, "--state-max", 0.35))
+        self.assert_fails(self.run_tool("headroom", "--wave", self.path / "none.txt",
+                                        "--vmid", 0.15, "--state-max", 0.35))
+
+
+if __name__ == "__main__":
+    unittest.main()

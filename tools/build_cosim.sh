@@ -1,0 +1,43 @@
+#!/bin/sh
+# Usage: tools/build_cosim.sh [OUTDIR]   (default: build/cosim under the project root)
+set -eu
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${1:-$root/build/cosim}
+
+fail() {
+    echo "build_cosim: $*" >&2
+    exit 1
+}
+
+# TOOLS
+command -v iverilog >/dev/null 2>&1 || fail "iverilog not found on PATH"
+command -v ngspice >/dev/null 2>&1 || fail "ngspice not found on PATH"
+libdir=${NGSPICE_LIBDIR:-$(dirname "$(command -v ngspice)")/../lib/ngspice}
+for file in ivlng.so ivlng.vpi; do
+    [ -f "$libdir/$file" ] || fail "$libdir/$file not found (ngspice without Icarus support, or set NGSPICE_LIBDIR)"
+done
+if [ ! -f "$libdir/libvvp.so" ] && ! ldconfig -p 2>/dev/null | grep -q 'libvvp\.so'; then
+    fail "libvvp.so is neither in $libdir nor on the loader path (Icarus built without --enable-libvvp)"
+fi
+
+# COMPILE
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+iverilog -g2012 -Wall -s calibration_cosim -o "$out/calibration_cosim.vvp" \
+    "$root/rtl/calibration_cosim.sv" "$root/rtl/calibration.sv"
+
+# MODEL CARD
+# ngspice lowercases d_cosim string parameters, so an absolute path with
+# capitals would not load. The image is copied into the run folder instead and
+# loaded by its plain name.
+cat > "$out/calibration_cosim.inc" <<EOF
+* calibration logic image for d_cosim, written by tools/build_cosim.sh
+.model calibration_logic d_cosim simulation="ivlng" sim_args=["calibration_cosim.vvp"] delay=50p
+.control
+setcs calibration_image = "$out/calibration_cosim.vvp"
+shell cp -f "\$calibration_image" .
+.endc
+EOF
+
+echo "build_cosim: wrote $out/calibration_cosim.vvp and calibration_cosim.inc"

@@ -1,0 +1,548 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+SETTLED_FRACTION = 2e-4  # largest drift after t_final, as a fraction of the step
+GAIN_BAND = 0.01
+SMALLEST_STEP = 1e-6  # V
+
+
+class MeasureError(Exception):
+    pass
+
+
+def worst(values, sense):
+    """Smallest value for sense "min", largest for sense "max"."""
+    if sense not in ("min", "max"):
+        raise MeasureError(f"unknown sense {sense!r}, expected 'min' or 'max'")
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to pick the worst from")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values are not all finite")
+    return float(values.min() if sense == "min" else values.max())
+
+
+# INPUT FILES
+
+def read_wrdata(path):
+    """Names (or None), scale and vectors from an ngspice wrdata file with one scale column before each vector."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})")
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = None
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        tokens = line.split()
+        if not tokens:
+            raise MeasureError(f"{path}:{number}: blank line inside the data")
+        try:
+            row = [float(token) for token in tokens]
+        except ValueError:
+            if number == 1:
+                names = tokens
+                continue
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+        if not all(np.isfinite(row)):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        if rows and len(row) != len(rows[0]):
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {len(rows[0])}")
+        rows.append(row)
+
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    data = np.array(rows)
+    columns = data.shape[1]
+    if columns % 2:
+        raise MeasureError(f"{path}: {columns} columns, expected (scale, value) pairs")
+    if names is not None and len(names) != columns:
+        raise MeasureError(f"{path}: header has {len(names)} names for {columns} columns")
+    scale = data[:, 0]
+    for column in range(2, columns, 2):
+        if not np.array_equal(data[:, column], scale):
+            raise MeasureError(f"{path}: column {column + 1} is not the scale, expected (scale, value) pairs")
+    vectors = [data[:, column] for column in range(1, columns, 2)]
+    return (names[1::2] if names else None), scale, vectors
+
+
+def select(path, names, vectors, key):
+    """Vector by header name, or by its position among the vectors counted from 0."""
+    if key.isdigit():
+        index = int(key)
+        if index >= len(vectors):
+            raise MeasureError(f"{path}: vector {index} requested, file has {len(vectors)}")
+        return vectors[index]
+    if names is None:
+        raise MeasureError(f"{path}: no header line, select the vector by position")
+    if names.count(key) != 1:
+        raise MeasureError(f"{path}: vector {key!r} found {names.count(key)} times in {' '.join(names)}")
+    return vectors[names.index(key)]
+
+
+def read_bits(path, count, skip=0):
+    """Bits skip to skip + count from a file with one 0 or 1 per line."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})")
+    bits = []
+    for number, line in enumerate(lines, start=1):
+        if line.strip() not in ("0", "1"):
+            raise MeasureError(f"{path}:{number}: expected 0 or 1, found {line!r}")
+        bits.append(int(line))
+    if len(bits) < skip + count:
+        raise MeasureError(f"{path}: {len(bits)} bits, need {skip + count}")
+    return bits[skip:skip + count]
+
+
+def trace(x, y, points, what):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"{what}: scale and values differ in shape")
+    if x.size < points:
+        raise MeasureError(f"{what}: {x.size} points, need at least {points}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{what}: values are not all finite")
+    return x, y
+
+
+# IDEAL LOOP
+
+def exact(value):
+    # Decimal inputs are kept exact, so a state landing on zero (u = vref / 2 does)
+    # compares the way the loop equations say rather than by rounding.
+    if isinstance(value, str):
+        return Fraction(value)
+    value = float(value)
+    if not np.isfinite(value):
+        raise MeasureError(f"input {value} is not finite")
+    return Fraction(repr(value))
+
+
+def ideal_loop(u, vref, cycles, states=False):
+    """Bits b[1..cycles] of the ideal second-order loop from zero states, optionally with (y1, y2).
+
+    The input is fed forward into the second integrator as in the circuit:
+    y1 += (u - vref b) / 2, then y2 += (y1 + u - vref b) / 2, then b = (y2 > 0).
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, got {cycles}")
+    u, vref = exact(u), exact(vref)
+    half = Fraction(1, 2)
+    first = second = Fraction(0)
+    bit = 0
+    bits, history = [], []
+    for _ in range(int(cycles)):
+        first += half * (u - vref * bit)
+        second += half * (first + u - vref * bit)
+        bit = 1 if second > 0 else 0
+        bits.append(bit)
+        history.append((float(first), float(second)))
+    return (bits, history) if states else bits
+
+
+def sample_bits(t, bit, clock, done, threshold):
+    """The bit at each rising clock edge after done has risen, read as bit > threshold.
+
+    The logic samples bit on the rising edge of clk, so the bench's own reading is taken there too.
+    """
+    t, bit = trace(t, bit, 3, "bits")
+    _, clock = trace(t, clock, 3, "bits clock")
+    _, done = trace(t, done, 3, "bits done")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("bits: time is not strictly increasing")
+    finished = np.nonzero(done > threshold)[0]
+    if finished.size == 0:
+        raise MeasureError("bits: done never rises, calibration did not end")
+    high = clock > threshold
+    edges = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    edges = edges[edges > finished[0]]
+    # interpolate each edge's crossing, then the bit there
+    crossing = t[edges - 1] + (threshold - clock[edges - 1]) / (clock[edges] - clock[edges - 1]) * (t[edges] - t[edges - 1])
+    return [int(np.interp(when, t, bit) > threshold) for when in crossing]
+
+
+def ones_density(bits):
+    bits = list(bits)
+    if not bits:
+        raise MeasureError("no bits")
+    if any(bit not in (0, 1) for bit in bits):
+        raise MeasureError("bits must be 0 or 1")
+    return sum(bits) / len(bits)
+
+
+def density_error(bits, u, vref, skip=0):
+    """Ones-density of bits minus that of the ideal loop over the same cycles after skip."""
+    density = ones_density(bits)
+    ideal = ideal_loop(u, vref, skip + len(bits))[skip:]
+    return density - ones_density(ideal)
+
+
+def state_ranges(vref, low, high, step=0.005, cycles=2000, tone=True):
+    """Lowest and highest first state and second state of the ideal loop over DC inputs from low to
+    high, and over a -6 dBFS tone at a quarter of the 1 MHz band when tone is set.
+
+    The states start where the circuit leaves them after calibration: both integrating capacitors at
+    0 V, which puts the second state vref / 2 below the comparator threshold. The second state is
+    returned as a voltage on its capacitor, the threshold being at vref / 2.
+    """
+    inputs = [np.full(cycles, u) for u in np.arange(low, high + step / 2, step)]
+    if tone:
+        n = np.arange(cycles)
+        inputs.append(vref / 2 + vref / 4 * np.sin(2 * np.pi * 0.25e6 / 200e6 * n))
+    first_range, second_range = [np.inf, -np.inf], [np.inf, -np.inf]
+    for u in inputs:
+        first, second = 0.0, -vref / 2
+        bit = 0
+        for value in u:
+            first += 0.5 * (value - vref * bit)
+            second += 0.5 * (first + value - vref * bit)
+            bit = 1 if second > 0 else 0
+            first_range = [min(first_range[0], first), max(first_range[1], first)]
+            second_range = [min(second_range[0], second), max(second_range[1], second)]
+    return tuple(map(float, first_range)), tuple(float(value + vref / 2) for value in second_range)
+
+
+def highest_states(vref, low, high, step=0.005, cycles=2000, tone=True):
+    """Highest first state and highest second-state capacitor voltage, as state_ranges gives them."""
+    first, second = state_ranges(vref, low, high, step, cycles, tone)
+    return first[1], second[1]
+
+
+def rising_crossing(t, v, level, after):
+    """First time after `after` at which v rises through level, linearly interpolated."""
+    t, v = trace(t, v, 2, "crossing")
+    index = np.nonzero((t[1:] > after) & (v[:-1] <= level) & (v[1:] > level))[0]
+    if index.size == 0:
+        raise MeasureError(f"no rising crossing of {level:g} after {after:g}")
+    i = index[0]
+    return float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
+
+
+# CALIBRATION
+
+def expected_code(passes):
+    """The code the search must end at, from the sweep's pass or fail of every code (0 first):
+    the smallest code from which every higher code passes, plus two, at most 31; 31 if none."""
+    if len(passes) != 32:
+        raise MeasureError(f"the sweep has {len(passes)} codes, expected 32")
+    smallest = None
+    for code in range(31, -1, -1):
+        if not passes[code]:
+            break
+        smallest = code
+    return (None, 31) if smallest is None else (smallest, min(smallest + 2, 31))
+
+
+def sample_sweep(t, values, start, step, offset, count=32):
+    """values read at start + k step + offset for k = 0 .. count - 1."""
+    t, values = trace(t, values, 2, "sweep")
+    times = start + step * np.arange(count) + offset
+    if times[-1] > t[-1] or times[0] < t[0]:
+        raise MeasureError(f"sweep: samples run from {times[0]:g} to {times[-1]:g}, the trace from {t[0]:g} to {t[-1]:g}")
+    return np.interp(times, t, values)
+
+
+# LEAK
+
+def leak(states):
+    """Leak 1 - p and offset per cycle from a state sampled once a cycle with no input:
+    x[n+1] - x[n] = offset - (1 - p) x[n], fitted by least squares."""
+    states = np.asarray(states, dtype=float)
+    if states.size < 4 or not np.all(np.isfinite(states)):
+        raise MeasureError("leak: need at least four finite samples")
+    if np.ptp(states) < 1e-3:
+        raise MeasureError("leak: the state hardly moves, there is no step to fit")
+    change = np.diff(states)
+    design = np.vstack([np.ones(states.size - 1), states[:-1]]).T
+    (offset, slope), *_ = np.linalg.lstsq(design, change, rcond=None)
+    return float(-slope), float(offset)
+
+
+# FOLLOWER STEP
+
+def settling(t, v, t_step, t_at, t_final, t_end=None):
+    """Error and overshoot in percent of a step that starts at t_step.
+
+    The final value is the mean over t_final to t_end (the end of the trace if not given), and
+    overshoot is looked for from t_step to t_end.
+    """
+    t, v = trace(t, v, 3, "settling")
+    if t_end is not None:
+        if not t_final < t_end <= t[-1]:
+            raise MeasureError(f"settling: need t_final < t_end <= {t[-1]:g}")
+        keep = t <= t_end
+        t, v = t[keep], v[keep]
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("settling: time is not strictly increasing")
+    if not t[0] <= t_step < t_at <= t[-1]:
+        raise MeasureError(f"settling: need {t[0]:g} <= t_step < t_at <= {t[-1]:g}")
+    if not t_step < t_final < t[-1]:
+        raise MeasureError(f"settling: need t_step < t_final < {t[-1]:g}")
+
+    window = t >= t_final
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("settling: fewer than two samples after t_final")
+    tail_t, tail_v = t[window], v[window]
+    final = np.sum(0.5 * (tail_v[1:] + tail_v[:-1]) * np.diff(tail_t)) / (tail_t[-1] - tail_t[0])
+    start = np.interp(t_step, t, v)
+    step = final - start
+    if abs(step) < SMALLEST_STEP:
+        raise MeasureError(f"settling: step of {step:.3g} V is too small to measure")
+    drift = np.ptp(tail_v)
+    if drift > SETTLED_FRACTION * abs(step):
+        raise MeasureError(f"settling: still moving by {100 * drift / abs(step):.3g} % of the step "
+                           f"after t_final, hold the phase longer")
+
+    error = 100 * abs(np.interp(t_at, t, v) - final) / abs(step)
+    beyond = np.max((v[t >= t_step] - final) * np.sign(step))
+    overshoot = 100 * max(0.0, beyond) / abs(step)
+    return {"error_pct": float(error), "overshoot_pct": float(overshoot)}
+
+
+# FOLLOWER HEADROOM
+
+def saturation_edge(vin, vout, vmid):
+    """Highest vin above vmid at which dvout/dvin stays within 1 % of its value at vmid."""
+    vin, vout = trace(vin, vout, 5, "headroom")
+    steps = np.diff(vin)
+    if np.all(steps < 0):
+        vin, vout = vin[::-1], vout[::-1]
+    elif not np.all(steps > 0):
+        raise MeasureError("headroom: sweep is not monotonic")
+    if not vin[1] <= vmid <= vin[-2]:
+        raise MeasureError(f"headroom: vmid {vmid:g} is not inside the sweep {vin[0]:g} to {vin[-1]:g}")
+
+    gain = np.gradient(vout, vin)
+    reference = np.interp(vmid, vin, gain)
+    if reference <= 0:
+        raise MeasureError(f"headroom: gain {reference:g} at vmid is not positive")
+    outside = np.abs(gain - reference) > GAIN_BAND * reference
+    leaving = np.nonzero((vin > vmid) & outside)[0]
+    if leaving.size == 0:
+        raise MeasureError(f"headroom: gain stays within the band up to {vin[-1]:g}, extend the sweep")
+
+    # interpolate the band crossing
+    last = leaving[0]
+    if vin[last - 1] > vmid:
+        x0, g0 = vin[last - 1], gain[last - 1]
+    else:
+        x0, g0 = vmid, reference
+    bound = reference * (1 + GAIN_BAND * np.sign(gain[last] - reference))
+    return float(x0 + (bound - g0) / (gain[last] - g0) * (vin[last] - x0))
+
+
+# COMMAND LINE
+
+def run_density(args):
+    if args.cycles < 1 or args.skip < 0:
+        raise MeasureError("cycles must be positive and skip not negative")
+    if (args.bits is None) == (args.wave is None):
+        raise MeasureError("give either --bits or --wave")
+    if args.bits is not None:
+        bits = read_bits(args.bits, args.cycles, args.skip)
+    else:
+        names, time, vectors = read_wrdata(args.wave)
+        found = sample_bits(time, *(select(args.wave, names, vectors, key) for key in ("bit", "clk", "done")),
+                            args.threshold)
+        if len(found) < args.skip + args.cycles:
+            raise MeasureError(f"{args.wave}: {len(found)} cycles after done, need {args.skip + args.cycles}")
+        bits = found[args.skip:args.skip + args.cycles]
+    error = density_error(bits, args.u, args.vref, args.skip)
+    ideal = ideal_loop(args.u, args.vref, args.skip + args.cycles)[args.skip:]
+    return [("density_error", abs(error)),
+            ("density", ones_density(bits)),
+            ("ideal_density", ones_density(ideal))]
+
+
+def run_settling(args):
+    names, time, vectors = read_wrdata(args.wave)
+    if args.phase is not None:
+        if None in (args.after, args.delay, args.final_delay) or args.t_step is not None:
+            raise MeasureError("--phase needs --after, --delay and --final-delay, and no --t-step")
+        after = args.after
+        if args.after_rise is not None:
+            after = rising_crossing(time, select(args.wave, names, vectors, args.after_rise), args.threshold, after)
+        t_step = rising_crossing(time, select(args.wave, names, vectors, args.phase), args.threshold, after)
+        t_at, t_final = t_step + args.delay, t_step + args.final_delay
+        t_end = None if args.final_span is None else t_final + args.final_span
+    else:
+        if None in (args.t_step, args.t_at, args.t_final):
+            raise MeasureError("give --t-step, --t-at and --t-final, or --phase")
+        t_step, t_at, t_final, t_end = args.t_step, args.t_at, args.t_final, None
+    result = settling(time, select(args.wave, names, vectors, args.column), t_step, t_at, t_final, t_end)
+    return [(args.prefix + "error_pct", result["error_pct"]),
+            (args.prefix + "overshoot_pct", result["overshoot_pct"])]
+
+
+def run_headroom(args):
+    names, scale, vectors = read_wrdata(args.wave)
+    if args.gate is None:
+        outputs = [select(args.wave, names, vectors, key) for key in args.column] if args.column else vectors
+        margins = [1000 * (saturation_edge(scale, output, args.vmid) - args.state_max) for output in outputs]
+        return [("margin_mv", worst(margins, "min"))]
+    # followers in the circuit: gate and output vectors in pairs, first follower then second, each
+    # against the middle and the top of its own state range in the ideal loop
+    if len(args.gate) != 2 or len(args.column or []) != 2:
+        raise MeasureError("--gate and --column need the first follower's vector, then the second's")
+    ranges = state_ranges(args.vref, args.low, args.high)
+    margins = []
+    for gate, output, (lowest, highest) in zip(args.gate, args.column, ranges):
+        vmid, state = (lowest + highest) / 2, highest
+        edge = saturation_edge(select(args.wave, names, vectors, gate), select(args.wave, names, vectors, output), vmid)
+        margins.append(1000 * (edge - state))
+    figures = [(f"margin_{index}_mv", margin) for index, margin in enumerate(margins, start=1)]
+    return figures + [("margin_mv", worst(margins, "min"))]
+
+
+def run_sweep(args):
+    names, time, vectors = read_wrdata(args.wave)
+    passes = [bool(value > args.threshold) for value in
+              sample_sweep(time, select(args.wave, names, vectors, "pass"), args.start, args.step, args.offset)]
+    smallest, expected = expected_code(passes)
+    done = select(args.wave, names, vectors, "done") > args.threshold
+    if not done[-1]:
+        raise MeasureError(f"{args.wave}: done is low at the end, calibration did not end")
+    result = select(args.wave, names, vectors, "result")[-1]
+    failed = select(args.wave, names, vectors, "fail")[-1] > args.threshold
+    monotonic = all(passes[code] <= passes[code + 1] for code in range(31))
+    return [("smallest_passing_code", -1 if smallest is None else smallest), ("expected_code", expected),
+            ("final_code", result), ("code_error", abs(result - expected)),
+            ("cal_fail", int(failed)), ("cal_fail_expected", int(smallest is None)),
+            ("sweep_monotonic", int(monotonic))]
+
+
+def run_leak(args):
+    names, time, vectors = read_wrdata(args.wave)
+    states = sample_sweep(time, select(args.wave, names, vectors, args.column), args.start, args.period, 0.0, args.cycles)
+    loss, offset = leak(states)
+    return [(args.prefix + "leak_pct", 100 * loss), (args.prefix + "offset_mv", 1000 * offset)]
+
+
+def run_codesweep(args):
+    folder = Path(args.folder)
+    passes, errors = [], []
+    for code in range(32):
+        path = folder / f"step_{code}"
+        names, time, vectors = read_wrdata(path)
+        passes.append(bool(np.interp(args.read_at, time, select(path, names, vectors, "pass")) > args.threshold))
+        t_step = rising_crossing(time, select(path, names, vectors, "p2"), args.threshold, args.after)
+        result = settling(time, select(path, names, vectors, "first"), t_step, t_step + args.delay,
+                          t_step + args.final_delay, t_step + args.final_delay + args.final_span)
+        errors.append(result["error_pct"])
+    smallest, expected = expected_code(passes)
+    figures = [(f"pass_{code}", int(passed)) for code, passed in enumerate(passes)]
+    figures += [(f"error_{code}_pct", error) for code, error in enumerate(errors)]
+    return figures + [("smallest_passing_code", -1 if smallest is None else smallest),
+                      ("error_at_result_pct", errors[expected])]
+
+
+def run_states(args):
+    first, second = state_ranges(args.vref, args.low, args.high)
+    return [("first_state_min", first[0]), ("first_state_max", first[1]),
+            ("second_state_min", second[0]), ("second_state_max", second[1])]
+
+
+def parser():
+    main = argparse.ArgumentParser(description="Figures from modulator testbench output.")
+    commands = main.add_subparsers(dest="command", required=True)
+
+    density = commands.add_parser("density", help="ones-density against the ideal loop")
+    density.add_argument("--bits", help="file with one bit per line")
+    density.add_argument("--wave", help="wrdata file with the vectors bit, clk and done, named in its header")
+    density.add_argument("--threshold", type=float, default=0.6, help="logic threshold of --wave in V")
+    density.add_argument("--u", required=True, help="input in V")
+    density.add_argument("--vref", required=True, help="reference in V")
+    density.add_argument("--cycles", required=True, type=int)
+    density.add_argument("--skip", type=int, default=0, help="leading cycles dropped from both")
+    density.set_defaults(run=run_density)
+
+    step = commands.add_parser("settling", help="follower step error and overshoot")
+    step.add_argument("--wave", required=True, help="wrdata file")
+    step.add_argument("--column", required=True, help="vector name, or position from 0")
+    step.add_argument("--t-step", type=float)
+    step.add_argument("--t-at", type=float)
+    step.add_argument("--t-final", type=float)
+    step.add_argument("--phase", help="vector whose rising edge after --after starts the step")
+    step.add_argument("--after", type=float)
+    step.add_argument("--after-rise", help="vector whose first rising edge after --after the phase edge must follow")
+    step.add_argument("--delay", type=float, help="from the step to the time judged, in s")
+    step.add_argument("--final-delay", type=float, help="from the step to the start of the final-value window")
+    step.add_argument("--final-span", type=float, help="length of the final-value window, to the end if omitted")
+    step.add_argument("--threshold", type=float, default=0.6, help="logic threshold of --phase in V")
+    step.add_argument("--prefix", default="")
+    step.set_defaults(run=run_settling)
+
+    headroom = commands.add_parser("headroom", help="follower saturation edge against the highest state")
+    headroom.add_argument("--wave", required=True, help="wrdata file of a DC sweep, gate voltage as scale")
+    headroom.add_argument("--vmid", type=float)
+    headroom.add_argument("--state-max", type=float)
+    headroom.add_argument("--column", nargs="+", help="output vectors, all of them if omitted")
+    headroom.add_argument("--gate", nargs="+", help="gate vectors of a transient ramp, one per --column")
+    headroom.add_argument("--vref", type=float, default=0.3, help="with --gate: reference of the ideal loop")
+    headroom.add_argument("--low", type=float, default=0.025, help="with --gate: lowest input of the range")
+    headroom.add_argument("--high", type=float, default=0.275, help="with --gate: highest input of the range")
+    headroom.set_defaults(run=run_headroom)
+
+    sweep = commands.add_parser("sweep", help="final code of the search against a sweep of every code")
+    sweep.add_argument("--wave", required=True, help="wrdata file with pass, done, fail and result")
+    sweep.add_argument("--start", required=True, type=float, help="time the sweep starts at code 0")
+    sweep.add_argument("--step", required=True, type=float, help="time each code is held")
+    sweep.add_argument("--offset", required=True, type=float, help="from the start of a step to its reading")
+    sweep.add_argument("--threshold", type=float, default=0.6)
+    sweep.set_defaults(run=run_sweep)
+
+    decay = commands.add_parser("leak", help="leak and offset per cycle of a state left alone")
+    decay.add_argument("--wave", required=True)
+    decay.add_argument("--column", required=True)
+    decay.add_argument("--start", required=True, type=float, help="time of the first sample")
+    decay.add_argument("--period", required=True, type=float)
+    decay.add_argument("--cycles", required=True, type=int)
+    decay.add_argument("--prefix", default="")
+    decay.set_defaults(run=run_leak)
+
+    codes = commands.add_parser("codesweep", help="replica pass and first follower error at every code")
+    codes.add_argument("--folder", required=True, help="folder of the files step_0 to step_31")
+    codes.add_argument("--read-at", required=True, type=float, help="time the replica result is read")
+    codes.add_argument("--after", required=True, type=float, help="p2 rises after this time in the step cycle")
+    codes.add_argument("--delay", type=float, default=2.2e-9)
+    codes.add_argument("--final-delay", type=float, default=8e-9)
+    codes.add_argument("--final-span", type=float, default=4e-9)
+    codes.add_argument("--threshold", type=float, default=0.6)
+    codes.set_defaults(run=run_codesweep)
+
+    states = commands.add_parser("states", help="highest ideal-loop states over an input range")
+    states.add_argument("--vref", type=float, default=0.3)
+    states.add_argument("--low", type=float, default=0.025)
+    states.add_argument("--high", type=float, default=0.275)
+    states.set_defaults(run=run_states)
+    return main
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        figures = args.run(args)
+    except (MeasureError, ValueError, ZeroDivisionError) as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
