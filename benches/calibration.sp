@@ -2,11 +2,11 @@ calibration after a power-up from 0 V, against a sweep of all 32 codes
 * The modulator calibrates with its logic. Beside it, a second bias reference, DAC, ladder,
 * phase generator, replica and comparator step through the codes 0 to 31, six cycles each, and
 * cal_pass is read at the end of each step. Both start from the same power-up.
-.param u=0 tclock=1.5u
+.param u=0 tclock=1.0u
 .include benches/modulator_tb.inc
 vinsource insource 0 {u}
 vbase base 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
-vrun run 0 pwl(0 {vdd} 1.8425u {vdd} 1.84255u 0)
+vrun run 0 pwl(0 {vdd} 1.3425u {vdd} 1.34255u 0)
 aclockin [base run] [based rund] to_digital
 aclockand [based rund] clockd clock_and
 aclockout [clockd] [clocksource] clock_driver
@@ -38,7 +38,7 @@ xsweep_compare sweep_out sweep_outt spc sweep_pass sweep_passb vdd 0 comparator 
 set num_threads=1
 set wr_vecnames
 save v(rst_n) v(done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(sweep_pass)
-tran 100p 2.461u 0 100p uic
+tran 100p 1.961u 0 100p uic
 
 * LOGIC
 meas tran t_release when v(rst_n)=0.6 rise=1

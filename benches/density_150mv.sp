@@ -1,5 +1,5 @@
 ones-density at 150 mV after a power-up with calibration
-.param u=0.15 tclock=1.5u
+.param u=0.15 tclock=1.0u
 .include benches/modulator_tb.inc
 vinsource insource 0 {u}
 vclock clocksource 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
@@ -8,7 +8,7 @@ vclock clocksource 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
 set num_threads=1
 set wr_vecnames
 save v(bit) v(clk) v(done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 100p 2.86u 0 100p uic
+tran 100p 2.36u 0 100p uic
 let bit = v(bit)
 let clk = v(clk)
 let done = v(done)

@@ -2,11 +2,11 @@ follower saturation edge at the calibrated code
 * After calibration the clock stops, so the modulator stands still. Copies of the first and the
 * second follower, biased by their own reference and DAC at the code that the logic chose, take a
 * slow gate ramp; 1 mV/ns is quasi-static against their 0.3 ns settling.
-.param u=0.15 tclock=1.5u
+.param u=0.15 tclock=1.0u
 .include benches/modulator_tb.inc
 vinsource insource 0 {u}
 vbase base 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
-vrun run 0 pwl(0 {vdd} 1.8425u {vdd} 1.84255u 0)
+vrun run 0 pwl(0 {vdd} 1.3425u {vdd} 1.34255u 0)
 aclockin [base run] [based rund] to_digital
 aclockand [based rund] clockd clock_and
 aclockout [clockd] [clocksource] clock_driver
@@ -16,7 +16,7 @@ aclockout [clockd] [clocksource] clock_driver
 * FOLLOWER COPIES
 xprobe_ref probe_iref vdd 0 bias_reference
 xprobe_dac probe_iref code0 code1 code2 code3 code4 probe_vbp probe_vbc vdd 0 bias_dac
-vramp ramp 0 pwl(0 -0.15 1.86u -0.15 2.61u 0.6)
+vramp ramp 0 pwl(0 -0.15 1.36u -0.15 2.11u 0.6)
 xfirst ramp first_out first_drain probe_vbp probe_vbc vdd 0 follower size=1
 xsecond ramp second_out second_drain probe_vbp probe_vbc vdd 0 follower size=0.5
 
@@ -24,7 +24,7 @@ xsecond ramp second_out second_drain probe_vbp probe_vbc vdd 0 follower size=0.5
 set num_threads=1
 set wr_vecnames
 save v(done) v(ramp) v(first_out) v(second_out) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 100p 2.61u 1.861u 100p uic
+tran 100p 2.11u 1.361u 100p uic
 let code = 16*(v(code4)[0] gt 0.6) + 8*(v(code3)[0] gt 0.6) + 4*(v(code2)[0] gt 0.6) + 2*(v(code1)[0] gt 0.6) + (v(code0)[0] gt 0.6)
 let finished = v(done)[0] gt 0.6
 echo "calibrated_code = $&code"

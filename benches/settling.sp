@@ -5,7 +5,7 @@ follower step response after calibration
 * then steps by 150 mV in that cycle's p2 and the second by 150 mV in the next p1. The clock stops
 * low for 10 ns in the first step and high for 10 ns in the second, so that each follower's output
 * reaches its final value while its phase stays open.
-.param tclock=1.5u
+.param tclock=1.0u
 .include benches/modulator_tb.inc
 
 * TEST SEQUENCE FROM DONE
@@ -42,7 +42,7 @@ amarkout [marked] [mark] clock_driver
 set num_threads=1
 set wr_vecnames
 save v(done) v(mark) v(xdut.out1) v(xdut.out2) v(xdut.p1) v(xdut.p2)
-tran 20p 1.9u 0 50p uic
+tran 20p 1.4u 0 50p uic
 let mark = v(mark)
 let first = v(xdut.out1)
 let second = v(xdut.out2)

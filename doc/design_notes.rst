@@ -42,14 +42,57 @@ phases it samples the settled first state at the end of p2 and integrates it in 
 decided at the end of p1 and drives the first integrator's reference branch in the p2 that
 follows, which is the plan's loop timing.
 
-| phase | rises | falls |
-|---|---|---|
-| p1 | clk rise + 0.3 ns | clk fall + 0.15 ns |
-| p1a | with p1 | 0.1 ns before p1 |
-| pc | clk fall + 0.05 ns | clk rise |
-| p2 | pc + 0.35 ns | clk rise + 0.1 ns |
-| p2a | with p2 | 0.1 ns before p2 |
-| p2d | pc + 0.3 ns or later | with p2 |
+The phase generator takes every edge from taps of one inverter line, about 35 ps a stage at
+typical, so its gaps scale together over the corners. Measured in a design run into 60 fF on p1
+and p2 and both comparator clocks on pc (times after the clk edge that starts each phase):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+     - cold
+   * - gap, p2 falling to p1 rising (ps)
+     - 199
+     - 322
+     - 130
+     - 328
+   * - gap, p1 falling to p2 rising (ps)
+     - 213
+     - 345
+     - 139
+     - 349
+   * - p1a and p2a ahead of p1 and p2 (ps)
+     - 171
+     - 272
+     - 112
+     - 270
+   * - pc after p1 rises (ps)
+     - 2119
+     - 1911
+     - 2240
+     - 1912
+   * - p2 after pc rises (ps)
+     - 452
+     - 696
+     - 304
+     - 696
+   * - p2d after pc rises (ps)
+     - 737
+     - 1163
+     - 488
+     - 1171
+   * - p2 width (ns)
+     - 2.23
+     - 2.07
+     - 2.33
+     - 2.06
+
+The gaps at slow and cold exceed the plan's 250 ps; an inverter line spreads 2.5 times between
+fast and slow, so 100 to 250 ps at every corner would need a delay locked to the clock. At slow
+p2 is 2.07 ns wide, shorter than the 2.2 ns at which settling is judged.
 
 Integrators
 -----------
@@ -86,12 +129,24 @@ The states are held at zero while calibrating, by 4 um and 2 um switches.
 Follower
 --------
 
-| device | size | role |
-|---|---|---|
-| xm1 | 120 um / 0.2 um, own n-well on its source | follower, about 380 uA at typical code 18 |
-| xm5, xm6 | 120 um / 0.3 um, 120 um / 0.5 um | current source and cascode from vbp and vbc through local RC filters |
-| xm3 | 40 um / 0.3 um in an isolated p-well | level shifter of the drain bootstrap, 17 uA |
-| xm4 | 10 um / 0.13 um | shunt of the drain bootstrap |
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size
+     - role
+   * - xm1
+     - 120 um / 0.2 um, own n-well on its source
+     - follower, about 380 uA at typical code 18
+   * - xm5, xm6
+     - 120 um / 0.3 um, 120 um / 0.5 um
+     - current source and cascode from vbp and vbc through local RC filters
+   * - xm3
+     - 40 um / 0.3 um in an isolated p-well
+     - level shifter of the drain bootstrap, 17 uA
+   * - xm4
+     - 10 um / 0.13 um
+     - shunt of the drain bootstrap
 
 From the gm/ID tables (``tables/gmid``, L = 0.2 um, |Vds| = 0.3 V), xm1 at 3.2 uA/um runs at
 gm/ID of about 12 at typical: gm 4.7 mS, |Vgs| 0.52 V, gm/gds 22, fT 3.5 GHz, so Cgg is about
@@ -113,12 +168,24 @@ The leak of the first integrator is
 where Cplates is the stray capacitance of the switched plate nodes that are reset to ground each
 cycle. Estimates for the first cut, C = 0.667 pF:
 
-| term | value | share of C |
-|---|---|---|
-| Cg,gnd: two gate switches and 1 fF of wire | about 3 fF | 0.45 % |
-| Cgs (1 - A), Cgs about 0.15 pF, A = 0.994 | 0.9 fF | 0.13 % |
-| Cs (1 - A), Cs = 0.667 pF | 4 fF | 0.6 % |
-| plate and island strays, junctions of eight switches | 8 to 10 fF | 1.2 to 1.5 % |
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - value
+     - share of C
+   * - Cg,gnd: two gate switches and 1 fF of wire
+     - about 3 fF
+     - 0.45 %
+   * - Cgs (1 - A), Cgs about 0.15 pF, A = 0.994
+     - 0.9 fF
+     - 0.13 %
+   * - Cs (1 - A), Cs = 0.667 pF
+     - 4 fF
+     - 0.6 %
+   * - plate and island strays, junctions of eight switches
+     - 8 to 10 fF
+     - 1.2 to 1.5 %
 
 The sum is 2.4 to 2.7 %, so the plan's 1 % budget does not close with C = 0.667 pF. The leak
 bench measured 3.7 % for the first integrator and 10 % for the second (design run with stand-in

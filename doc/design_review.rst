@@ -91,7 +91,7 @@ Findings of the plan review
    * - R12
      - CI time was not budgeted.
      - moderate
-     - Power-up with the clock held low, so the 1.5 us bias start costs few time steps; the
+     - Power-up with the clock held low, so the 1 us bias start costs few time steps; the
        code sweep runs beside the calibration in one transient; each bench has a cycle count.
      - CPU times in the design notes.
    * - R13
@@ -115,9 +115,11 @@ Cases from the second reading
    * - C1
      - Calibration can run before the bias reference has started.
      - serious
-     - rst_n must stay low for 1.5 us after vdd reaches its final value; the reference is within
-       1 % of its final current 0.5 us after a 100 ns ramp at typical and cold.
-     - Every modulator bench ramps from 0 V and waits 1.5 us; ``calibration`` checks the code.
+     - rst_n must stay low for 1 us after vdd reaches its final value. After a 100 ns ramp the
+       reference is within 0.01 % of its final current at 1 us at all four corners (design runs of
+       the start-up bench with the shorter ramp); at slow it is 5 % short at 0.5 us.
+     - Every modulator bench ramps from 0 V in 100 ns and holds the clock for 1 us;
+       ``calibration`` checks the code.
    * - C2
      - A linear model cannot see follower distortion.
      - moderate

@@ -48,9 +48,13 @@ Cascode bias that did not start
 
 The cascode gate line was set by 2 uA through a 50 kohm resistor below vbp. At power-up every
 follower's 4 pF cascode decoupling is pulled up with vdd, and 2 uA needed microseconds to bring
-25 pF down, so the cascodes starved the sources and the replica failed at every code. Fix: a
-diode-connected pMOS at a copy of the code current sets the line, stiff enough to charge the
-decoupling within the power-up wait.
+25 pF down, so the cascodes starved the sources and the replica failed at every code. A first fix, a diode-connected pMOS at a copy of the code current, still needed about 1 us to
+slew the line down at 17 uA, and with the real phase generator the calibration began before it
+had: the cascodes starved every source (0.005 V across them), the replica failed at every code,
+and the loop came out of calibration stuck at a ones-density of 1 (signoff sim of
+``density_150mv`` at typical). Fix: the diode runs at four times the code current, and each
+follower decouples its cascode gate with 1 pF instead of 4 pF, so the line settles within the
+1 us power-up wait.
 
 Replica test that could not fail
 --------------------------------

@@ -43,12 +43,13 @@ xcn4 bit4 nb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmd vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1             ; diode of the summed current, one twentieth of the follower source
 
 * CASCODE GATE
-* A narrow diode at a copy of the code current sets the cascode gate so that the sources keep
-* about 0.15 V, and is stiff enough to charge every follower's cascode decoupling at power-up.
+* A narrow diode at four times the code current sets the cascode gate so that the sources keep
+* about 0.15 V. The current is large so that the line, which every follower decouples to vdd,
+* comes down from vdd within the power-up wait and follows each code step of the search.
 xmcp copy vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1             ; copy of the summed current
 xmcn copy copy vss vss sg13_lv_nmos w=4u l=1u ng=1
-xmcs vbc copy vss vss sg13_lv_nmos w=4u l=1u ng=1
-xmcd vbc vbc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1              ; three times the current density of the cascodes, leaves 0.15 V on the sources
+xmcs vbc copy vss vss sg13_lv_nmos w=16u l=1u ng=4              ; four times the copy
+xmcd vbc vbc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2              ; three times the current density of the cascodes
 xccx vbc vdd cap_cmim w=25.8u l=25.8u
 
 

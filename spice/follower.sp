@@ -20,5 +20,5 @@ xcf shift vss cparasitic c={20f*size}                                    ; loop 
 xrp vbp vbpl vss rppd w=0.5u l=20u                                      ; 10 kohm
 xcp vbpl vdd cap_cmim w=25.8u l=25.8u                                   ; 1 pF to the rail the source refers to
 xrc vbc vbcl vss rppd w=0.5u l=20u
-xcc vbcl vdd cap_cmim w=51.6u l=51.6u                                   ; 4 pF, the cascode gate takes the larger kick
+xcc vbcl vdd cap_cmim w=25.8u l=25.8u                                   ; 1 pF
 .ends

@@ -46,7 +46,7 @@ schematics with estimated wire loads. Nothing is drawn yet.
 | cal_en | input | high while calibrating: replica on, integrator states held at zero |
 
 The calibration logic (`rtl/calibration.sv`) takes clk, rst_n and cal_pass and drives code[4:0],
-cal_en, done and cal_fail. rst_n must stay low for at least 1.5 us after vdd has reached its
+cal_en, done and cal_fail. rst_n must stay low for at least 1 us after vdd has reached its
 final value, so that the bias reference has started; a new low pulse reruns the calibration.
 
 ## Results
