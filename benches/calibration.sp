@@ -38,7 +38,7 @@ xsweep_compare sweep_out sweep_outt spc sweep_pass sweep_passb vdd 0 comparator 
 set num_threads=1
 set wr_vecnames
 save v(rst_n) v(done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(sweep_pass)
-tran 100p 1.961u 0 100p uic
+tran 100p 1.961u 0 500p uic
 
 * LOGIC
 meas tran t_release when v(rst_n)=0.6 rise=1

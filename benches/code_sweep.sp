@@ -34,6 +34,9 @@ xsecond vin tap1 x2 out2 outt p1 p2 p2a p2d ra rb hold vref vhalf vbp vbc vdd 0 
 xreplica outr outtr p1 p2 p2a vdd vref vtrip vbp vbc vdd 0 replica
 xcompare outr outtr pc pass passb vdd 0 comparator scale=0.5
 
+* The settling error is judged to 0.02 % of the step, so this deck keeps the tighter tolerance.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set wr_vecnames

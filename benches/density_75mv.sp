@@ -8,7 +8,7 @@ vclock clocksource 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
 set num_threads=1
 set wr_vecnames
 save v(bit) v(clk) v(done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 100p 2.36u 0 100p uic
+tran 100p 2.36u 0 500p uic
 let bit = v(bit)
 let clk = v(clk)
 let done = v(done)

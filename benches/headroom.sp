@@ -24,7 +24,7 @@ xsecond ramp second_out second_drain probe_vbp probe_vbc vdd 0 follower size=0.5
 set num_threads=1
 set wr_vecnames
 save v(done) v(ramp) v(first_out) v(second_out) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 100p 2.11u 1.361u 100p uic
+tran 100p 2.11u 1.361u 500p uic
 let code = 16*(v(code4)[0] gt 0.6) + 8*(v(code3)[0] gt 0.6) + 4*(v(code2)[0] gt 0.6) + 2*(v(code1)[0] gt 0.6) + (v(code0)[0] gt 0.6)
 let finished = v(done)[0] gt 0.6
 echo "calibrated_code = $&code"

@@ -27,6 +27,9 @@ xsecond vin zero_tap x2 out2 outt p1 p2 p2a p2d ra rb hold vref vhalf vbp vbc vd
 xzero 0 zero_out zero_tap vbp vbc vdd 0 follower size=1
 xcompare out2 outt pc q qb vdd 0 comparator scale=0.2
 
+* The leak is a fraction of a percent a cycle, so this deck keeps the tighter tolerance.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set wr_vecnames

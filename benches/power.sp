@@ -7,7 +7,7 @@ vclock clocksource 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
 .control
 set num_threads=1
 save v(done) v(supply) v(refsource) i(vsupply) i(vrefsource)
-tran 100p 1.86u 0 100p uic
+tran 100p 1.86u 0 500p uic
 
 * 100 CYCLES AFTER THE LATEST DONE
 * Calibration ends by 1.335 us even with the longest search, so the window is fixed; t_done

@@ -38,6 +38,9 @@ ainput [input_start input_step] [start_level step_level] level_driver
 binput insource 0 v=0.3*v(start_level)-0.15*v(step_level)
 amarkout [marked] [mark] clock_driver
 
+* The settling error is judged to 0.02 % of the step, so this deck keeps the tighter tolerance.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set wr_vecnames
