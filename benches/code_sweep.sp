@@ -28,7 +28,7 @@ xref iref vdd 0 bias_reference
 xdac iref code0 code1 code2 code3 code4 vbp vbc vdd 0 bias_dac
 xladder vref vhalf vtrip 0 reference_ladder
 xphase clk p1 p1a p2 p2a p2d pc vdd 0 phase_generator
-xselect 0 vdd p2 ra rb vdd 0 reference_switch
+xselect 0 vdd p2d ra rb vdd 0 reference_switch
 xfirst vin x1 out1 tap1 p1 p1a p2 ra rb hold vref vbp vbc vdd 0 first_integrator
 xsecond vin tap1 x2 out2 outt p1 p2 p2a p2d ra rb hold vref vhalf vbp vbc vdd 0 second_integrator
 xreplica outr outtr p1 p2 p2a vdd vref vtrip vbp vbc vdd 0 replica

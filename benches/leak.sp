@@ -21,7 +21,7 @@ xref iref vdd 0 bias_reference
 xdac iref code0 code1 code2 code3 code4 vbp vbc vdd 0 bias_dac
 xladder vref vhalf vtrip 0 reference_ladder
 xphase clk p1 p1a p2 p2a p2d pc vdd 0 phase_generator
-xselect 0 vdd p2 ra rb vdd 0 reference_switch
+xselect 0 vdd p2d ra rb vdd 0 reference_switch
 xfirst vin x1 out1 tap1 p1 p1a p2 ra rb hold vref vbp vbc vdd 0 first_integrator
 xsecond vin zero_tap x2 out2 outt p1 p2 p2a p2d ra rb hold vref vhalf vbp vbc vdd 0 second_integrator
 xzero 0 zero_out zero_tap vbp vbc vdd 0 follower size=1

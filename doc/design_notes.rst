@@ -43,8 +43,12 @@ decided at the end of p1 and drives the first integrator's reference branch in t
 follows, which is the plan's loop timing.
 
 The phase generator takes every edge from taps of one inverter line, about 35 ps a stage at
-typical, so its gaps scale together over the corners. Measured in a design run into 60 fF on p1
-and p2 and both comparator clocks on pc (times after the clk edge that starts each phase):
+typical, so its gaps scale together over the corners. pc rises two stages after p1 falls: the
+comparators kick their inputs by up to 0.2 V as they start to evaluate, and with p1 still closed
+that kick reached the second state through its follower (see the design failures). Measured in a
+design run into 60 fF on p1 and p2 and both comparator clocks on pc, times after the clk edge that
+starts each phase; the cold corner of this scratch run did not find an operating point and is
+not given:
 
 .. list-table::
    :header-rows: 1
@@ -53,46 +57,39 @@ and p2 and both comparator clocks on pc (times after the clk edge that starts ea
      - typical
      - slow
      - fast
-     - cold
    * - gap, p2 falling to p1 rising (ps)
-     - 199
-     - 322
-     - 130
-     - 328
+     - 215
+     - 347
+     - 140
    * - gap, p1 falling to p2 rising (ps)
-     - 213
-     - 345
-     - 139
-     - 349
+     - 297
+     - 483
+     - 193
    * - p1a and p2a ahead of p1 and p2 (ps)
-     - 171
-     - 272
+     - 170
+     - 271
      - 112
-     - 270
-   * - pc after p1 rises (ps)
-     - 2119
-     - 1911
-     - 2240
-     - 1912
    * - p2 after pc rises (ps)
-     - 452
-     - 696
-     - 304
-     - 696
+     - 75
+     - 121
+     - 54
    * - p2d after pc rises (ps)
-     - 737
-     - 1163
-     - 488
-     - 1171
-   * - p2 width (ns)
+     - 294
+     - 478
+     - 194
+   * - p1 width (ns)
+     - 2.34
      - 2.23
-     - 2.07
-     - 2.33
-     - 2.06
+     - 2.39
+   * - p2 width (ns)
+     - 2.15
+     - 1.94
+     - 2.27
 
-The gaps at slow and cold exceed the plan's 250 ps; an inverter line spreads 2.5 times between
-fast and slow, so 100 to 250 ps at every corner would need a delay locked to the clock. At slow
-p2 is 2.07 ns wide, shorter than the 2.2 ns at which settling is judged.
+The gaps at slow exceed the plan's 250 ps; an inverter line spreads 2.5 times between fast and
+slow, so 100 to 250 ps at every corner would need a delay locked to the clock. p2 rises only 54 to
+121 ps after pc, less than a slow decision, and p2 is narrower than the 2.2 ns at which settling is
+judged. Both are open items of the phase generator.
 
 Integrators
 -----------

@@ -84,3 +84,12 @@ and reference plates, island) is reset each cycle against C = 0.667 pF, and the 
 incremental gain in transient is 0.985 rather than the DC 0.994. Not fixed in this cut: with the
 input fed forward into the second integrator the first state averages zero, so this leak no
 longer moves the DC ones-density to first order. It stays listed as unmet.
+
+Comparator kick into the second state
+-------------------------------------
+
+With pc rising at the falling clk edge, while p1 was still closed, both comparator inputs jumped by
+about 0.2 V as evaluation began. The second follower's gate was then still joined to its state, so
+the kick moved the second state by about 0.1 V each cycle, and the loop locked with the bit at 1
+(design run of the whole modulator with a fixed code). Fix: pc rises two delay stages after p1
+falls, so the follower gate floats when the kick comes.

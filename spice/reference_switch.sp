@@ -1,6 +1,7 @@
 .subckt reference_switch q qb p2 ra rb vdd vss
 * ONE SIDE A CYCLE
-* ra and rb rise with p2 only, and the latch output has settled a quarter cycle before p2 rises.
+* The gating phase is the late p2, which rises after the latch output has settled, so the
+* reference branches never see the previous bit.
 xna1 na p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xna2 na q vdd vdd sg13_lv_pmos w=1u l=0.13u
 xna3 na p2 ma vss sg13_lv_nmos w=1u l=0.13u

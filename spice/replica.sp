@@ -10,6 +10,7 @@ xoff vbpr cal_en vdd vdd sg13_lv_pmos w=2u l=0.13u
 * FOLLOWER, A COPY OF THE FIRST
 xfol gate out drain vbpr vbc vdd vss follower size=1
 xthr vtrip outt tdrain vbpr vbc vdd vss follower size=0.25   ; 0.9 vref plus an offset matched to xfol
+xct outt vss cap_cmim w=25.8u l=25.8u                      ; 1 pF, so the comparator's kick moves the trip point as little as the loaded replica output
 
 * GATE NODE
 xsgr gate p2 vss vss sg13_lv_nmos w=1u l=0.13u
