@@ -7,7 +7,8 @@ xfol gate out drain vbp vbc vdd vss follower size=0.5
 * The threshold follower puts the comparator threshold at half the reference.
 xzero vss zout zero vbp vbc vdd vss follower size=0.25
 xthr vhalf outt tdrain vbp vbc vdd vss follower size=0.25
-xct outt vss cap_cmim w=18.3u l=18.3u                      ; 0.5 pF, so the comparator's kick moves the threshold as little as the follower output
+xct outt vss cap_cmim w=18.3u l=18.3u                      ; 0.5 pF on each comparator input, so that its kick is common to both
+xco out vss cap_cmim w=18.3u l=18.3u
 
 * GATE NODE
 xsgr gate p2d vss vss sg13_lv_nmos w=0.5u l=0.13u          ; late reset, the comparator input holds while it decides
