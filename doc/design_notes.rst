@@ -123,6 +123,10 @@ The tap follows the output with a gain of 0.92 to 0.95, which only scales a path
 
 The states are held at zero while calibrating, by 4 um and 2 um switches.
 
+Both comparator inputs of the loop carry 0.5 pF to ground. The StrongARM kicks its inputs by up
+to 0.2 V as it starts to evaluate; with equal loads the kick is common to both and does not decide
+the bit.
+
 Follower
 --------
 

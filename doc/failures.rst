@@ -93,3 +93,11 @@ about 0.2 V as evaluation began. The second follower's gate was then still joine
 the kick moved the second state by about 0.1 V each cycle, and the loop locked with the bit at 1
 (design run of the whole modulator with a fixed code). Fix: pc rises two delay stages after p1
 falls, so the follower gate floats when the kick comes.
+
+That was not enough: the kick is common to both inputs, but the threshold follower's output was a
+much lighter node than the second follower's, so the kick became a difference of tens of
+millivolts and the bit stayed at 1 with the second state well below the threshold. Loading the
+threshold follower alone with 0.5 pF made it worse (the ones-density went from 0.97 to 0.93 in the
+fixed-code run). Fix: 0.5 pF on each comparator input, so that the kick moves both alike. The
+fixed-code run then toggled with a ones-density of 0.57 over 30 cycles at 150 mV. The calibration
+comparator's inputs (replica output and trip follower, 1 pF) are not yet balanced the same way.

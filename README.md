@@ -57,7 +57,15 @@ reasons.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| see doc/design_notes.rst | | | |
+| ones-density error at 150 mV, typical | at most 0.02 | 0.005, met (code 3) | sign-off run of commit d724f7c, clean clone, schematic |
+| ones-density error at 75 mV, typical | at most 0.02 | 0.025, not met | same run |
+| ones-density error at 150 mV and 75 mV, fast | at most 0.02 | 0.015 and 0.015 | same run |
+| ones-density at slow and cold | within 0.02 of the ideal loop | 0: the loop does not run | same run |
+| reference current 2 us after a 1 us ramp, typical | at least 1 uA | 10.04 uA | `signoff sim` of `startup` at typical, schematic |
+
+The other rows of the specification are run by the same sign-off command and printed with it;
+those not met, or not built yet, are listed with their reasons in `signoff/pending`. The design
+notes give the figures of the design runs, each with the run that made it.
 
 ## Tools
 
