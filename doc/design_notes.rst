@@ -228,10 +228,17 @@ Calibration
 The replica is a three-times copy of the first integrator's transfer network with its state
 starting from zero and both input branches on vref, so each cycle the follower carries a
 full-reference step. The comparator compares the replica output with a quarter-size follower on
-the 0.9 vref tap at pc. In a design run with ideal phases the replica passed from code 14 to 16 up
-at typical, and the search ended at 18.
+the 0.9 vref tap at pc. With ideal phases and a behavioural comparator the replica passed from code
+14 to 16 up at typical. With the transistor comparator and phase generator the search ended at
+code 3 at typical and fast, 4 at slow and 10 at cold (sign-off run of commit d724f7c): the
+comparator's kick on the replica output and on the trip follower is not yet balanced, so the test
+passes too easily and the code lands low.
 
 CPU time
 --------
 
-The table is filled from the sign-off run's logs.
+With the solver at reltol 1e-3 and a 500 ps step limit, one modulator bench (1 us of power-up,
+then about 270 clock cycles) took 10 to 12 minutes of one core in the sign-off run of commit
+d724f7c, against more than 22 minutes at reltol 1e-4 and 100 ps. A fixed-code run of 20 cycles
+took 33 s against 104 s. Times of the remaining benches are to be taken from the next complete
+run.

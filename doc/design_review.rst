@@ -36,7 +36,8 @@ Findings of the plan review
      - serious
      - Input feedforward: the density error from first-integrator leak is
        2 (1 - p) mean(y1) / vref with mean(y1) near zero.
-     - ``density_75mv``, ``density_150mv`` at typical (met), every corner.
+     - ``density_150mv`` met at typical (0.005); ``density_75mv`` 0.025 at typical; neither
+       runs at slow and cold yet (pending).
    * - R3
      - Cgs sits in parallel with Cu in p2, so tau cannot fall below about Cgs/gm.
      - serious

@@ -101,3 +101,11 @@ threshold follower alone with 0.5 pF made it worse (the ones-density went from 0
 fixed-code run). Fix: 0.5 pF on each comparator input, so that the kick moves both alike. The
 fixed-code run then toggled with a ones-density of 0.57 over 30 cycles at 150 mV. The calibration
 comparator's inputs (replica output and trip follower, 1 pF) are not yet balanced the same way.
+
+Loop dead at slow and cold
+--------------------------
+
+In the sign-off run of commit d724f7c the ones-density was 0 at slow and cold at both inputs,
+with calibrated codes 4 and 10. Cause not yet found; the phase generator's p2 rises only 121 ps
+after pc at slow, less than a slow decision, and the second follower's headroom budget does not
+close at 1.08 V. Open.
