@@ -109,3 +109,11 @@ In the sign-off run of commit d724f7c the ones-density was 0 at slow and cold at
 with calibrated codes 4 and 10. Cause not yet found; the phase generator's p2 rises only 121 ps
 after pc at slow, less than a slow decision, and the second follower's headroom budget does not
 close at 1.08 V. Open.
+
+Mismatch sample that does not converge
+--------------------------------------
+
+Mismatch sample 4 of the calibration bench stopped 272 ns into the power-up with "timestep too
+small" in the diode model of the first follower's isolated p-well (sign-off run of commit
+d724f7c). Open: the isolated well is tied to the follower drain, which sits near 0 V while the
+supply ramps.
