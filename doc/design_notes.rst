@@ -232,7 +232,10 @@ the 0.9 vref tap at pc. With ideal phases and a behavioural comparator the repli
 14 to 16 up at typical. With the transistor comparator and phase generator the search ended at
 code 3 at typical and fast, 4 at slow and 10 at cold (sign-off run of commit d724f7c): the
 comparator's kick on the replica output and on the trip follower is not yet balanced, so the test
-passes too easily and the code lands low.
+passes too easily and the code lands low. In the same run the sweep fixture beside the modulator,
+built from the same blocks, passed from code 6 up at typical and 9 at slow, so the search ended 5
+and 7 codes below its target of smallest passing plus two. The search took 51 cycles at typical
+and 43 at slow.
 
 CPU time
 --------
