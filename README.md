@@ -62,6 +62,7 @@ reasons.
 | ones-density error at 150 mV and 75 mV, fast | at most 0.02 | 0.015 and 0.015 | same run |
 | ones-density at slow and cold | within 0.02 of the ideal loop | 0: the loop does not run | same run |
 | reference current 2 us after a 1 us ramp | at least 1 uA | 10.04, 11.10, 9.91, 6.63 uA at typical, slow, fast, cold; met | sign-off run of commit d724f7c, schematic |
+| power from vdd and vref, clocked, 150 mV input, typical | at most 1.5 mW | 1.10 mW; met | sign-off run of commit d724f7c, schematic |
 | calibration, cycles from rst_n release to done | at most 64 | 51, 43, 51, 43 at typical, slow, fast, cold; met | same run |
 | calibration, final code against the sweep's smallest passing code plus two | within 1 code | 5, 7, 4, 21 codes off; not met | same run |
 | headroom margin of the followers | at least 0 mV | second follower -70, -158, -56, -93 mV; not met | same run |
