@@ -333,6 +333,29 @@ def clocked_wave(bits, period=5e-9, done_at=12e-9, lag=2.6e-9, points=50):
     return t, bit, clk, done
 
 
+class Recovery(unittest.TestCase):
+    def test_settled_record(self):
+        self.assertEqual(measure.recovery_cycles([0, 1] * 150, 0.5, 100, 0.02), 0)
+
+    def test_clipped_start(self):
+        # 40 ones then a half-scale pattern: the windows starting at 35 and 36 hold 52 ones, which is
+        # still within 0.02, and the one starting at 34 holds 53
+        bits = [1] * 40 + [0, 1] * 130
+        self.assertEqual(measure.recovery_cycles(bits, 0.5, 100, 0.02), 35)
+        # a tolerance half as wide moves it
+        self.assertEqual(measure.recovery_cycles(bits, 0.5, 100, 0.01), 37)
+
+    def test_late_relapse_counts(self):
+        bits = [0, 1] * 60 + [1] * 30 + [0, 1] * 100
+        self.assertEqual(measure.recovery_cycles(bits, 0.5, 100, 0.02), 145)
+
+    def test_never_recovered_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.recovery_cycles([1] * 300, 0.5, 100, 0.02)
+        with self.assertRaises(MeasureError):
+            measure.recovery_cycles([0, 1] * 30, 0.5, 100, 0.02)
+
+
 class SampleBits(unittest.TestCase):
     def test_reads_at_rising_edges_after_done(self):
         pattern = [1, 0, 0, 1, 1, 0, 1, 0]
@@ -410,6 +433,35 @@ class CommandLine(unittest.TestCase):
         self.assert_fails(self.run_tool("density", "--wave", path, "--u", 0.075, "--vref", 0.3, "--cycles", 300))
         self.assert_fails(self.run_tool("density", "--wave", path, "--bits", path, "--u", 0.075, "--vref", 0.3,
                                         "--cycles", 200))
+
+    def write_clocked(self, bits, done_at=7e-9):
+        t, bit, clk, done = clocked_wave(bits, done_at=done_at)
+        path = self.path / "clocked.txt"
+        with path.open("w") as stream:
+            stream.write("time bit time clk time done\n")
+            for row in zip(t, bit, t, clk, t, done):
+                stream.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+        return path
+
+    def test_recovery(self):
+        # edges at 5 ns steps; the switch at 502 ns leaves the bits read from 505 ns on
+        bits = [1] * 100 + [1] * 40 + [0, 1] * 130
+        path = self.write_clocked(bits)
+        run = self.run_tool("recovery", "--wave", path, "--u", 0.15, "--vref", 0.3, "--switch", 502e-9,
+                            "--window", 100)
+        figures = self.figures(run)
+        self.assertEqual(figures["recovery_cycles"], 35)
+        # the record holds the last bit, a one, for three more edges, which lifts the final window to 0.52
+        self.assertEqual(figures["cycles_after_switch"], 303)
+        self.assertEqual(figures["final_density"], 0.52)
+        # the wrong target (u and vref swapped in meaning) never settles
+        self.assert_fails(self.run_tool("recovery", "--wave", path, "--u", 0.075, "--vref", 0.3,
+                                        "--switch", 502e-9, "--window", 100))
+        # a switch after the record ends
+        self.assert_fails(self.run_tool("recovery", "--wave", path, "--u", 0.15, "--vref", 0.3,
+                                        "--switch", 5e-6, "--window", 100))
+        self.assert_fails(self.run_tool("recovery", "--wave", self.path / "missing.txt", "--u", 0.15,
+                                        "--vref", 0.3, "--switch", 502e-9, "--window", 100))
 
     def test_density_error_is_magnitude(self):
         path = self.write_bits([0] * 200)

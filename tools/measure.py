@@ -456,6 +456,43 @@ def run_states(args):
             ("second_state_min", second[0]), ("second_state_max", second[1])]
 
 
+def recovery_cycles(bits, target, window, tolerance):
+    """First cycle from which every window of the given length has a ones-density within tolerance of target.
+
+    The windows slide one cycle at a time up to the end of the record, so a loop that drifts off
+    again later does not count as recovered.
+    """
+    bits = list(bits)
+    if window < 1 or len(bits) < window:
+        raise MeasureError(f"recovery: {len(bits)} bits, need at least one window of {window}")
+    target, tolerance = exact(target), exact(tolerance)
+    off = [abs(Fraction(sum(bits[start:start + window]), window) - target) > tolerance
+           for start in range(len(bits) - window + 1)]
+    if off[-1]:
+        raise MeasureError(f"recovery: the last window of {window} cycles is still off by more than {tolerance}")
+    last_off = max((start for start, bad in enumerate(off) if bad), default=-1)
+    return last_off + 1
+
+
+def run_recovery(args):
+    names, time, vectors = read_wrdata(args.wave)
+    t, bit, clock, done = time, *(select(args.wave, names, vectors, key) for key in ("bit", "clk", "done"))
+    after_done = sample_bits(t, bit, clock, done, args.threshold)
+    # the clock edges after done, kept only after the input switch
+    high = clock > args.threshold
+    edges = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    finished = np.nonzero(done > args.threshold)[0]
+    edges = edges[edges > finished[0]]
+    if edges.size != len(after_done):
+        raise MeasureError("recovery: clock edges and bits disagree")
+    if t[-1] <= args.switch or t[edges[0]] > args.switch:
+        raise MeasureError(f"recovery: the switch at {args.switch:g} s is not inside the record after calibration")
+    bits = [value for value, edge in zip(after_done, edges) if t[edge] > args.switch]
+    cycles = recovery_cycles(bits, exact(args.u) / exact(args.vref), args.window, args.tolerance)
+    return [("recovery_cycles", cycles), ("cycles_after_switch", len(bits)),
+            ("final_density", ones_density(bits[-args.window:]))]
+
+
 def parser():
     main = argparse.ArgumentParser(description="Figures from modulator testbench output.")
     commands = main.add_subparsers(dest="command", required=True)
@@ -523,6 +560,16 @@ def parser():
     codes.add_argument("--final-span", type=float, default=4e-9)
     codes.add_argument("--threshold", type=float, default=0.6)
     codes.set_defaults(run=run_codesweep)
+
+    recover = commands.add_parser("recovery", help="cycles after an input switch until the ones-density settles")
+    recover.add_argument("--wave", required=True, help="wrdata file with the vectors bit, clk and done")
+    recover.add_argument("--u", required=True, help="input after the switch in V")
+    recover.add_argument("--vref", required=True, help="reference in V")
+    recover.add_argument("--switch", required=True, type=float, help="time of the input switch in s")
+    recover.add_argument("--window", required=True, type=int, help="cycles in each density window")
+    recover.add_argument("--tolerance", type=float, default=0.02, help="largest density error of a settled window")
+    recover.add_argument("--threshold", type=float, default=0.6, help="logic threshold in V")
+    recover.set_defaults(run=run_recovery)
 
     states = commands.add_parser("states", help="highest ideal-loop states over an input range")
     states.add_argument("--vref", type=float, default=0.3)
