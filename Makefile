@@ -1,5 +1,6 @@
 CONFIG := signoff/modulator.toml
 CORNER ?= typical
+comma := ,
 
 .PHONY: all cosim tables test density signoff sim sweeps dc_sweep edges crossings clean
 
@@ -27,33 +28,42 @@ signoff: cosim
 	signoff run $(CONFIG)
 
 # RUNS OUTSIDE CI
-# Each is made once per design change and its results are copied into doc/design_notes.rst.
+# Each is made once per design change and its results are copied into doc/design_notes.rst. Every
+# run is made even when an earlier one fails; the target fails at the end if any did, and each
+# run's printout is kept in build/runs/NAME.txt.
 RUNS := benches/outside_ci.toml
 JOBS ?= 8
 DC_INPUTS := 0.025,0.05,0.075,0.1,0.125,0.15,0.175,0.2,0.225,0.25,0.275
+run = signoff sim $(RUNS) $(1) --out build/runs/$(2) -j $(JOBS) > build/runs/$(2).txt 2>&1; \
+      status=$$?; cat build/runs/$(2).txt; test $$status -eq 0 || failed="$$failed $(2)"
 
 sweeps: dc_sweep edges crossings
 
 dc_sweep: cosim
-	signoff sim $(RUNS) density_dc --corner typical --at u=$(DC_INPUTS) -j $(JOBS) --out build/runs/dc_typical
-	signoff sim $(RUNS) density_dc --corner cold --at u=$(DC_INPUTS) -j $(JOBS) --out build/runs/dc_cold
+	@mkdir -p build/runs; failed=""; \
+	$(call run,density_dc --corner typical --at u=$(DC_INPUTS),dc_typical); \
+	$(call run,density_dc --corner cold --at u=$(DC_INPUTS),dc_cold); \
+	test -z "$$failed" || { echo "failed:$$failed" >&2; exit 1; }
 
 edges: cosim
-	signoff sim $(RUNS) density_dc --corner cold --at u=0.015,0.285 -j $(JOBS) --out build/runs/edges_cold
-	signoff sim $(RUNS) density_dc --corner fast_hot --at u=0.015,0.285 -j $(JOBS) --out build/runs/edges_fast_hot
-	signoff sim $(RUNS) overload --corner cold -j $(JOBS) --out build/runs/overload_cold
-	signoff sim $(RUNS) overload --corner fast_hot -j $(JOBS) --out build/runs/overload_fast_hot
+	@mkdir -p build/runs; failed=""; \
+	$(call run,density_dc --corner cold --at u=0.015$(comma)0.285,edges_cold); \
+	$(call run,density_dc --corner fast_hot --at u=0.015$(comma)0.285,edges_fast_hot); \
+	$(call run,overload --corner cold,overload_cold); \
+	$(call run,overload --corner fast_hot,overload_fast_hot); \
+	test -z "$$failed" || { echo "failed:$$failed" >&2; exit 1; }
 
 crossings: cosim
+	@mkdir -p build/runs; failed=""; \
 	for corner in fast_hot slow_passives_fast fast_passives_slow; do \
-	    signoff sim $(RUNS) density_dc --corner $$corner --at u=0.075,0.15 -j $(JOBS) --out build/runs/crossing_$$corner || exit 1; \
-	done
-	mkdir -p build/runs
-	signoff sim $(RUNS) calibration --corner fast --out build/runs/calibrate_fast > build/runs/calibrate_fast.txt; \
-	status=$$?; cat build/runs/calibrate_fast.txt; exit $$status
-	code=$$(sed -n 's/.*calibrated_code=\([0-9]*\).*/\1/p' build/runs/calibrate_fast.txt | head -1); \
-	test -n "$$code" || { echo "no calibrated code from the fast calibration" >&2; exit 1; }; \
-	signoff sim $(RUNS) density_fixed_code --corner slow --at u=0.075,0.15 --at code=$$code -j $(JOBS) --out build/runs/fast_code_at_slow
+	    $(call run,density_dc --corner $$corner --at u=0.075$(comma)0.15,crossing_$$corner); \
+	done; \
+	$(call run,calibration --corner fast,calibrate_fast); \
+	code=$$(sed -n 's/.*final_code=\([0-9]*\).*/\1/p' build/runs/calibrate_fast.txt | head -1); \
+	if test -n "$$code"; then \
+	    $(call run,density_fixed_code --corner slow --at u=0.075$(comma)0.15 --at code=$$code,fast_code_at_slow); \
+	else echo "no final code in the fast calibration" >&2; failed="$$failed fast_code_at_slow"; fi; \
+	test -z "$$failed" || { echo "failed:$$failed" >&2; exit 1; }
 
 clean:
 	rm -rf build
