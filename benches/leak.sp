@@ -2,15 +2,18 @@ leak of both integrators, fixed mid-range code
 * The states are held at zero, then the input is 300 mV for one cycle, so that the first state
 * steps by 150 mV in p2 and the second by 150 mV in the next p1. After that the input is zero,
 * both reference branches stay empty, and each state is read once a cycle while it decays.
-* The gate kick on the shared bias line (vbp) is part of what is measured.
-vsupply vdd 0 {vdd}
-vrefsource refsource 0 0.3
+* The gate kick on the shared bias line (vbp) is part of what is measured. Every node starts at
+* 0 V and the clock waits 1 us for the bias to start, as in the modulator testbenches; a start
+* from a solved operating point failed to converge at some corners.
+.param tclock=1u
+vsupply vdd 0 pwl(0 0 100n {vdd})
+vrefsource refsource 0 pwl(0 0 100n 0.3)
 rref refsource vref 50
-vinsource insource 0 pwl(0 0 24n 0 24.05n 0.3 30.15n 0.3 30.2n 0)
+vinsource insource 0 pwl(0 0 {tclock+24n} 0 {tclock+24.05n} 0.3 {tclock+30.15n} 0.3 {tclock+30.2n} 0)
 rin insource vin 200
-vclock clocksource 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+vclock clocksource 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
 rclock clocksource clk 50
-vhold hold 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+vhold hold 0 pwl(0 {vdd} {tclock+20n} {vdd} {tclock+20.05n} 0)
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
@@ -34,7 +37,7 @@ xcompare out2 outt pc q qb vdd 0 comparator scale=0.2
 set num_threads=1
 set wr_vecnames
 save v(x1) v(x2)
-tran 20p 130n 0 50p
+tran 20p 1.13u 0 50p uic
 let first = v(x1)
 let second = v(x2)
 wrdata states.txt first second
