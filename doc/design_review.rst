@@ -176,3 +176,92 @@ Findings of the first cut
      - serious
      - Replica as an integrator copy starting from zero (see R4).
      - ``code_sweep``.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Bias lines with a 45 to 80 ns time constant, judged by a search trial 20 to 40 ns after
+       each code step; the follower's gain in transient falls to 0.985.
+     - serious
+     - Line diode at a fifth of the follower current, local decoupling of 0.8 kohm with 0.16 pF
+       (0.48 pF on the cascode gate). The one-cycle aim is not reached: 2.9 cycles to 1 % at
+       slow and cold.
+     - ``code_step`` (one code and sixteen codes, every corner); ``leak``.
+   * - F2
+     - The sweep that judges the search ran on a second replica with slower lines.
+     - serious
+     - The calibration bench sweeps the same replica, comparator, DAC and lines after the search,
+       each code held for one search trial.
+     - ``calibration_code`` at every corner and over mismatch.
+   * - F3
+     - Unbalanced kick on the calibration comparator's inputs, and the replica reset during the
+       decision.
+     - serious
+     - Full-size trip follower, so both inputs are follower outputs; latch, dummies and SR latch
+       scale with the pair; replica reset six gate delays after p2; equalizer in reset.
+     - ``comparator`` (scale 0.5 with follower loads, every corner); ``comparator_decision``.
+   * - F4
+     - Second follower loaded with about 0.85 pF; second state up to 0.43 V; leaks of 10 to 40 %.
+     - serious
+     - No balancing capacitor, scaled dummies, C = 0.25 pF with gains of 0.125. The leak rows are
+       still unmet.
+     - ``leak_first``, ``leak_second``; ``headroom``.
+   * - F5
+     - Switches sized at typical, with time constants of 2 to 5 ns at slow and cold.
+     - serious
+     - Each switch sized by its on-resistance at ss and 1.08 V at -40 and 125 C. The first
+       integrator's input and reference switches reach only 3 to 4 time constants, because the
+       source resistance alone gives 0.2 ns and wider switches add leak.
+     - Switch table in the design notes; density rows at slow and cold.
+   * - F6
+     - The second integrator reset while the loop comparator decided; the scale-0.2 comparator
+       kept its full-size latch.
+     - serious
+     - Both second-integrator resets on p2a, 710 to 730 ps after pc at slow and cold against
+       decisions of about 260 ps; the latch scales with the pair.
+     - Phase table in the design notes; scratch run of the scale-0.2 instance at slow and cold;
+       density rows.
+   * - F7
+     - The settling bench never steps through the reference branch, and its final window held a
+       phase edge at slow.
+     - serious
+     - See the settling bench: steps with the bit at 0 and at 1, final window inside the held
+       phase.
+     - ``settling``, ``settling_300mhz``.
+   * - F8
+     - The isolated p-well's diode stopped the leak and code-sweep benches and a mismatch sample.
+     - serious
+     - Deep n-well tied to its p-well; the leak bench starts from the 0 V power-up.
+     - ``leak`` at every corner; ``calibration_cycles_mismatch``.
+   * - F9
+     - The sign-off run took about 42 minutes on 8 cores.
+     - moderate
+     - CPU table per bench in the design notes. Not met: the density benches cost 12 to 19
+       minutes of one core each.
+     - CPU table in the design notes.
+   * - F10
+     - Smallest passing code 29 at cold, the end of the DAC.
+     - serious
+     - The replica state is kicked to about -0.11 V before its full-reference step, so it stays in
+       the first follower's range.
+     - ``calibration`` prints the smallest passing code at every corner.
+   * - F11
+     - The planted fault did not apply.
+     - serious
+     - Patch made against the netlist as it stands; a second fault miswires the comparator latch.
+     - ``faults`` group of the sign-off run.
+   * - F12
+     - The ones-density followed the input only near 75 and 150 mV at typical.
+     - serious
+     - The repairs of F4 and F5. Not closed at 250 mV, where the bits stick at one zero in ten.
+     - ``make dc_sweep`` (outside CI), results in the design notes.

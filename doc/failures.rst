@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix that stands
-in the sources now. Figures come from single design runs at the typical corner with the stand-in
-phases described in the design notes, unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix that stands in the sources
+now. The entries of the first cut come first; those found by the review of the first cut and
+mended afterwards follow. Figures come from single design runs, named in each entry; "design run"
+means one ``signoff sim`` or plain ngspice run during design, not a sign-off.
 
 Second integrator in the same phase as the first
 ------------------------------------------------
@@ -100,20 +101,94 @@ millivolts and the bit stayed at 1 with the second state well below the threshol
 threshold follower alone with 0.5 pF made it worse (the ones-density went from 0.97 to 0.93 in the
 fixed-code run). Fix: 0.5 pF on each comparator input, so that the kick moves both alike. The
 fixed-code run then toggled with a ones-density of 0.57 over 30 cycles at 150 mV. The calibration
-comparator's inputs (replica output and trip follower, 1 pF) are not yet balanced the same way.
+comparator's inputs (replica output and trip follower, 1 pF) are not yet balanced the same way. The 0.5 pF loads
+were removed again after the review of the first cut (see the second follower below).
+
+Repairs after the review of the first cut
+=========================================
 
 Loop dead at slow and cold
 --------------------------
 
-In the sign-off run of commit d724f7c the ones-density was 0 at slow and cold at both inputs,
-with calibrated codes 4 and 10. Cause not yet found; the phase generator's p2 rises only 121 ps
-after pc at slow, less than a slow decision, and the second follower's headroom budget does not
-close at 1.08 V. Open.
+In the sign-off run of commit d724f7c the ones-density was 0 at slow and cold at both inputs.
+Cause: every switch had been sized at typical. A 0.5/0.13 um switch with its gate at 1.08 V has
+12.6 kohm at slow and 22 kohm at cold with its source at 0.4 V, so the second integrator's state
+switches left time constants of 2 to 5 ns in a 2 ns phase, and the second integrator, with a
+0.5 pF balancing capacitor and unscaled dummies on its output, leaked 13 to 40 % a cycle.
+Fix: the second integrator works at C = 0.25 pF with branches of 0.125 pF and no balancing
+capacitor, its dummies are scaled, and its switches are sized by their on-resistance at slow and
+cold (switch table in the design notes). The density rows at cold then gave 0.005 at 75 mV and
+0 at 150 mV (design runs of the merged branches at cold).
 
-Mismatch sample that does not converge
---------------------------------------
+Second follower overloaded
+--------------------------
 
-Mismatch sample 4 of the calibration bench stopped 272 ns into the power-up with "timestep too
-small" in the diode model of the first follower's isolated p-well (sign-off run of commit
-d724f7c). Open: the isolated well is tied to the follower drain, which sits near 0 V while the
-supply ramps.
+The second follower drove the 0.5 pF balancing capacitor, unscaled comparator dummies and its own
+well, about 0.85 pF against C = 0.125 pF, so its transfer time constant was 1.5 to 3 ns and the
+second state swung to 0.43 V, past the follower's headroom at 1.08 V. Fix: no balancing
+capacitor, C = 0.25 pF with gains of 0.125, which leaves the bitstream of a 1-bit loop unchanged,
+and the second state centred on the comparator threshold while calibrating. The loop comparator's
+inputs are now unlike nodes: in a scratch run at cold it did not flip at 10 and 50 mV of input
+and did at 150 mV, an offset that the loop shapes but that uses up part of the second state's
+range.
+
+Bias lines slower than a search trial
+-------------------------------------
+
+vbp carried about 8 pF from a small diode, a time constant of 45 to 80 ns, while a search trial
+samples 20 to 40 ns after its code changes. A descending search therefore judged each code at
+about the previous code's current, and the search ended 5 to 7 codes below its target. Fix: the
+line diode carries a fifth of the first follower's current, the 10 kohm and 1 pF local filters
+became 0.8 kohm and 0.16 pF, and the large line decoupling went. The code-step bench then settles
+within 1 % in 2.9 cycles at slow and cold (3.9 cycles before the cascode gate decoupling was
+tripled); the one-cycle aim is not reached. The cascode gate line still lags a step down by about
+one cycle's time constant, which a four-cycle trial wait covers to about a tenth of a code.
+
+Calibration sweep on another circuit
+------------------------------------
+
+The sweep that judged the search ran on a second replica beside the modulator, whose line climbed
+slowly and was nearly settled at every reading, so the two disagreed by up to 21 codes. Fix: after
+the search, a small co-simulated sequencer holds the calibration and sweeps the same replica,
+comparator, DAC and lines in the same deck, each code held for one search trial. Search and sweep
+then agreed within one code at typical, slow and fast (design runs of the calibration bench).
+
+Calibration comparator that remembered its last decision
+--------------------------------------------------------
+
+After the latch was scaled with the input pair, the pair's drains were left up to 0.19 V apart in
+reset, so the next evaluation started biased towards the last result. At cold the comparator
+failed with its input 13 to 20 mV above the trip. Fix: a pMOS equalizer joins dp and dn in reset.
+
+Replica reset while the comparator decided
+------------------------------------------
+
+The replica's gate and island were grounded 54 to 121 ps after pc, before a decision at slow.
+Fix: a six-stage delay after p2 holds the replica output until the comparator has decided; the
+reset rises 560 ps after pc at typical and 915 ps at cold, against decisions of 170 and 256 ps.
+
+Replica out of the follower's range at cold
+-------------------------------------------
+
+The replica's state stepped from 0 to vref, 0.3 V, above the first integrator's highest state.
+At cold its current source left saturation, and the sweep's smallest passing code reached 29 to
+31. Fix: a capacitor on the replica state is kicked to vref in reset and grounded before the
+transfer, so the state starts at about -0.11 V and steps to about 0.19 V, inside the first state's
+range. The smallest passing code is now 8, 14, 6 and 24 at typical, slow, fast and cold (design
+runs of the calibration bench).
+
+Isolated p-well diode that stopped runs
+---------------------------------------
+
+The level shifter's isolated p-well sat on the follower drain, near 0 V while the supply ramps,
+with its deep n-well on vdd. Runs stopped at their first timepoint at typical, fast and cold, and
+one mismatch sample stopped 272 ns into the power-up ("timestep too small" in that diode). Fix:
+the deep n-well is tied to the p-well, so the diode carries no bias, and the leak bench starts
+from the same 0 V power-up as the modulator benches; a start from a solved operating point still
+failed at fast and cold with the diode removed.
+
+Planted fault that no longer applied
+------------------------------------
+
+The planted fault on spice/modulator.sp stopped with a failed hunk in the sign-off run: it was
+made against an older netlist. Fix: the patch is made again against the netlist as it stands.
