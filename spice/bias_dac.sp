@@ -1,21 +1,21 @@
 .subckt bias_dac iref code0 code1 code2 code3 code4 vbp vbc vdd vss
 * REFERENCE MIRROR
-xmin iref iref vss vss sg13_lv_nmos w=40u l=1u ng=4          ; 10 uA diode, long L for matching
+xmin iref iref vss vss sg13_lv_nmos w=20u l=0.5u ng=2         ; 10 uA diode
 
 * BASE AND BINARY SINKS
-xmb0 vbp iref vss vss sg13_lv_nmos w=30u l=1u ng=3           ; base 7.5 uA, the smallest follower bias
-xmw0 s0 iref vss vss sg13_lv_nmos w=2.4u l=1u ng=1           ; 0.6 uA, one code step is 12 uA at the first follower
-xmw1 s1 iref vss vss sg13_lv_nmos w=4.8u l=1u ng=1
-xmw2 s2 iref vss vss sg13_lv_nmos w=9.6u l=1u ng=2
-xmw3 s3 iref vss vss sg13_lv_nmos w=19.2u l=1u ng=4
-xmw4 s4 iref vss vss sg13_lv_nmos w=38.4u l=1u ng=8
+xmb0 vbp iref vss vss sg13_lv_nmos w=60u l=0.5u ng=6          ; base 30 uA, the smallest follower bias
+xmw0 s0 iref vss vss sg13_lv_nmos w=4.8u l=0.5u ng=1          ; 2.4 uA, one code step is 12 uA at the first follower
+xmw1 s1 iref vss vss sg13_lv_nmos w=9.6u l=0.5u ng=1
+xmw2 s2 iref vss vss sg13_lv_nmos w=19.2u l=0.5u ng=2
+xmw3 s3 iref vss vss sg13_lv_nmos w=38.4u l=0.5u ng=4
+xmw4 s4 iref vss vss sg13_lv_nmos w=76.8u l=0.5u ng=8
 
 * BIT SWITCHES
 xms0 vbp bit0 s0 vss sg13_lv_nmos w=1u l=0.13u
-xms1 vbp bit1 s1 vss sg13_lv_nmos w=1u l=0.13u
-xms2 vbp bit2 s2 vss sg13_lv_nmos w=2u l=0.13u
-xms3 vbp bit3 s3 vss sg13_lv_nmos w=4u l=0.13u
-xms4 vbp bit4 s4 vss sg13_lv_nmos w=8u l=0.13u
+xms1 vbp bit1 s1 vss sg13_lv_nmos w=2u l=0.13u
+xms2 vbp bit2 s2 vss sg13_lv_nmos w=4u l=0.13u
+xms3 vbp bit3 s3 vss sg13_lv_nmos w=8u l=0.13u
+xms4 vbp bit4 s4 vss sg13_lv_nmos w=16u l=0.13u
 
 * CODE BUFFERS
 xbp0 nb0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -39,20 +39,14 @@ xbn4 nb4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcp4 bit4 nb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xcn4 bit4 nb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* SOURCE DIODE
-xmd vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1             ; diode of the summed current, one twentieth of the follower source
+* LINE DIODE
+* The diode runs at a fifth of the first follower's current rather than a twentieth, because its
+* 1/gm drives every source gate and local filter on vbp and must settle them within one cycle.
+xmd vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4            ; one fifth of the follower source
 
 * CASCODE GATE
-* A narrow diode at four times the code current sets the cascode gate so that the sources keep
-* about 0.15 V. The current is large so that the line, which every follower decouples to vdd,
-* comes down from vdd within the power-up wait and follows each code step of the search.
-xmcp copy vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1             ; copy of the summed current
-xmcn copy copy vss vss sg13_lv_nmos w=4u l=1u ng=1
-xmcs vbc copy vss vss sg13_lv_nmos w=16u l=1u ng=4              ; four times the copy
-xmcd vbc vbc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2              ; three times the current density of the cascodes
-xccx vbc vdd cap_cmim w=25.8u l=25.8u
-
-
-* DECOUPLING
-xcbp vbp vdd cap_cmim w=25.8u l=25.8u
+xmcp copy vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1           ; a quarter of the diode current
+xmcn copy copy vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmcs vbc copy vss vss sg13_lv_nmos w=16u l=0.5u ng=4          ; four times the copy, the diode current again
+xmcd vbc vbc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2            ; three times the current density of the cascodes
 .ends

@@ -16,9 +16,9 @@ xm4 drain shift vss vss sg13_lv_nmos w={10u*size} l=0.13u ng={max(1,2*size)} ; s
 xm7 shift vbpl vdd vdd sg13_lv_pmos w={6u*size} l=0.3u ng=1              ; 17 uA into the shifter, one twentieth of xm5
 xcf shift vss cparasitic c={20f*size}                                    ; loop compensation
 
-* LOCAL BIAS FILTERS
-xrp vbp vbpl vss rppd w=0.5u l=20u                                      ; 10 kohm
-xcp vbpl vdd cap_cmim w=25.8u l=25.8u                                   ; 1 pF to the rail the source refers to
-xrc vbc vbcl vss rppd w=0.5u l=20u
-xcc vbcl vdd cap_cmim w=25.8u l=25.8u                                   ; 1 pF
+* LOCAL DECOUPLING
+xrp vbp vbpl vss rppd w=0.5u l=1.6u                                     ; about 0.8 kohm
+xcp vbpl vdd cap_cmim w={10.3u*sqrt(size)} l={10.3u*sqrt(size)}          ; 0.16 pF a unit, 0.13 ns with xrp
+xrc vbc vbcl vss rppd w=0.5u l=1.6u
+xcc vbcl vdd cap_cmim w={10.3u*sqrt(size)} l={10.3u*sqrt(size)}
 .ends
