@@ -10,8 +10,11 @@ xm6 out vbcl tail vdd sg13_lv_pmos w={120u*size} l=0.5u ng={max(1,12*size)} ; ke
 * DRAIN BOOTSTRAP
 * A flipped follower holds the drain one Vgs below the output. The level shifter sits in an
 * isolated p-well tied to its source, because body effect would leave 20 % of the swing on Vsd of xm1.
+* The deep n-well is tied to the p-well rather than to vdd. With vdd on it, the well junction's
+* steep breakdown model overflowed whenever the drain swung during power-up or the operating point,
+* and benches stopped. Tied this way the junction has no bias, and the drain never goes below ground.
 xm3 shift out drain drain sg13_lv_nmos w={40u*size} l=0.3u ng={8*size}   ; level shifter at constant current
-xiso drain vdd vss isolbox w={12u*size} l=8u                             ; isolated p-well of xm3
+xiso drain drain vss isolbox w={12u*size} l=8u                           ; isolated p-well of xm3
 xm4 drain shift vss vss sg13_lv_nmos w={10u*size} l=0.13u ng={max(1,2*size)} ; shunt, sinks the follower current and its transients
 xm7 shift vbpl vdd vdd sg13_lv_pmos w={6u*size} l=0.3u ng=1              ; 17 uA into the shifter, one twentieth of xm5
 xcf shift vss cparasitic c={20f*size}                                    ; loop compensation
