@@ -41,7 +41,7 @@ xcn4 bit4 nb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * LINE DIODE
 * The diode runs at a fifth of the first follower's current rather than a twentieth, because its
-* 1/gm drives every source gate and local filter on vbp and must settle them within one cycle.
+* 1/gm alone charges every source gate and local decoupling capacitor on vbp after a code step.
 xmd vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4            ; one fifth of the follower source
 
 * CASCODE GATE
