@@ -264,27 +264,105 @@ class Calibration(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure.expected_code([True] * 31)
 
-    def test_sweep_command(self):
-        step, start = 30e-9, 1e-6
-        t = np.linspace(0, start + 33 * step, 40001)
-        code = np.floor((t - start) / step)
-        passing = np.where(code >= 9, 1.2, 0.0)
-        path = Path(tempfile.mkdtemp()) / "sweep.txt"
-        for result, error in ((11, 0), (12, 1), (9, 2)):
-            with path.open("w") as stream:
-                stream.write("time pass time done time fail time result\n")
-                for when, value in zip(t, passing):
-                    stream.write(f"{when:.9e} {value:.3e} {when:.9e} 1.2 {when:.9e} 0 {when:.9e} {result}\n")
-            output = io.StringIO()
-            with redirect_stdout(output):
-                self.assertEqual(measure.main(["sweep", "--wave", str(path), "--start", str(start), "--step", str(step),
-                                               "--offset", "29.5e-9"]), 0)
-            figures = {name: float(value) for name, value in (line.split(" = ") for line in output.getvalue().splitlines())}
-            self.assertEqual(figures["smallest_passing_code"], 9)
-            self.assertEqual(figures["code_error"], error)
+    def test_window_result(self):
+        self.assertEqual(measure.window_result({8: False, 9: False, 10: True, 11: True}), (10, True))
+        self.assertEqual(measure.window_result({8: True, 9: True, 10: True, 11: True}), (8, False))
+        self.assertEqual(measure.window_result({0: True, 1: True}), (0, True))
+        self.assertEqual(measure.window_result({8: False, 9: False, 10: False, 11: False}), (12, False))
+        self.assertEqual(measure.window_result({27: False, 28: False, 29: False, 30: False, 31: False}), (None, True))
+        self.assertEqual(measure.window_result({8: False, 9: True, 10: False, 11: True}), (11, True))
+        with self.assertRaises(MeasureError):
+            measure.window_result({8: False, 10: True})
+
+
+def sweep_wave(path, result, passing, trial=8, early=False, columns=None):
+    """A calibration run seen at 20 points a cycle: done after 10 cycles, then a sweep from four codes
+    below result up to the one below it, each code held for trial cycles. With early set, the
+    comparator passes only in the first half of each trial, the wrong edges."""
+    period, vdd = 5e-9, 1.2
+    low, high = max(result - 4, 0), (31 if result == 31 else result - 1)
+    swept = list(range(low, high + 1))
+    cycles = 14 + trial * len(swept)
+    point = np.arange(cycles * 20)
+    t = point * period / 20
+    cycle = point // 20
+    clock = np.where(point % 20 < 10, vdd, 0.0)
+    done = np.where(cycle >= 10, vdd, 0.0)
+    step = cycle - 11
+    sweeping = (step >= 0) & (step < trial * len(swept))
+    code = np.where(sweeping, low + np.clip(step, 0, None) // trial, result)
+    position = np.clip(step, 0, None) % trial
+    passed = np.array([passing(value) for value in code])
+    if early:
+        passed &= position < trial // 2
+    vectors = {"clock": clock, "pass": np.where(sweeping & passed, vdd, 0.0), "done": done,
+               "fail": np.zeros_like(t), "sweeping": np.where(sweeping, vdd, 0.0),
+               "code": code.astype(float), "result": np.full_like(t, result)}
+    names = columns or list(vectors)
+    write_wrdata(path, t, [vectors[name] for name in names], names)
+
+
+class SweepCommand(unittest.TestCase):
+    def figures(self, arguments):
+        output = io.StringIO()
+        with redirect_stdout(output):
+            self.assertEqual(measure.main(arguments), 0)
+        return {name: float(value) for name, value in (line.split(" = ") for line in output.getvalue().splitlines())}
+
+    def fails(self, arguments):
         with redirect_stdout(io.StringIO()), redirect_stderr(io.StringIO()):
-            self.assertNotEqual(measure.main(["sweep", "--wave", str(path), "--start", str(start + 10 * step),
-                                              "--step", str(step), "--offset", "29.5e-9"]), 0)
+            self.assertNotEqual(measure.main(arguments), 0)
+
+    def test_known_answers(self):
+        path = Path(tempfile.mkdtemp()) / "sweep.txt"
+        for result, smallest, error, bracketed in ((12, 10, 0, 1), (11, 10, 1, 1), (13, 10, 1, 1), (14, 10, 2, 0),
+                                                   (10, 10, 2, 0), (2, 0, 0, 1)):
+            sweep_wave(path, result, lambda code: code >= 10 or result == 2)
+            figures = self.figures(["sweep", "--wave", str(path)])
+            self.assertEqual(figures["final_code"], result)
+            self.assertEqual(figures["smallest_passing_code"], smallest)
+            self.assertEqual(figures["code_error"], error)
+            self.assertEqual(figures["sweep_bracketed"], bracketed)
+
+    def test_no_code_passes(self):
+        path = Path(tempfile.mkdtemp()) / "sweep.txt"
+        sweep_wave(path, 31, lambda code: False)
+        figures = self.figures(["sweep", "--wave", str(path)])
+        self.assertEqual((figures["sweep_low"], figures["sweep_high"]), (27, 31))
+        self.assertEqual(figures["smallest_passing_code"], -1)
+        self.assertEqual(figures["cal_fail_expected"], 1)
+        self.assertEqual(figures["code_error"], 0)
+
+    def test_passes_on_the_wrong_edges(self):
+        path = Path(tempfile.mkdtemp()) / "sweep.txt"
+        sweep_wave(path, 12, lambda code: code >= 10, early=True)
+        self.assertEqual(self.figures(["sweep", "--wave", str(path)])["smallest_passing_code"], 12)
+
+    def test_trial_length(self):
+        path = Path(tempfile.mkdtemp()) / "sweep.txt"
+        sweep_wave(path, 12, lambda code: code >= 10, trial=16)
+        self.fails(["sweep", "--wave", str(path)])
+        self.assertEqual(self.figures(["sweep", "--wave", str(path), "--trial", "16"])["code_error"], 0)
+
+    def test_bad_inputs(self):
+        folder = Path(tempfile.mkdtemp())
+        self.fails(["sweep", "--wave", str(folder / "missing.txt")])
+        path = folder / "sweep.txt"
+        sweep_wave(path, 12, lambda code: code >= 10, columns=["clock", "pass", "done", "fail", "code", "result"])
+        self.fails(["sweep", "--wave", str(path)])
+        sweep_wave(path, 12, lambda code: code >= 10)
+        text = path.read_text().splitlines()
+        path.write_text("\n".join(text[:200] + ["1e-9 garbled"] + text[201:]) + "\n")
+        self.fails(["sweep", "--wave", str(path)])
+        sweep_wave(path, 12, lambda code: code >= 10)
+        names, t, vectors = measure.read_wrdata(path)
+        vectors[names.index("code")] = vectors[names.index("code")] + 0.5
+        write_wrdata(path, t, vectors, names)
+        self.fails(["sweep", "--wave", str(path)])
+        vectors[names.index("code")] = vectors[names.index("code")] - 0.5
+        vectors[names.index("done")] = np.zeros_like(t)
+        write_wrdata(path, t, vectors, names)
+        self.fails(["sweep", "--wave", str(path)])
 
 
 class HighestStates(unittest.TestCase):

@@ -24,20 +24,25 @@ fi
 # COMPILE
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
-iverilog -g2012 -Wall -s calibration_cosim -o "$out/calibration_cosim.vvp" \
-    "$root/rtl/calibration_cosim.sv" "$root/rtl/calibration.sv"
 
-# MODEL CARD
 # ngspice lowercases d_cosim string parameters, so an absolute path with
-# capitals would not load. The image is copied into the run folder instead and
+# capitals would not load. Each image is copied into the run folder instead and
 # loaded by its plain name.
-cat > "$out/calibration_cosim.inc" <<EOF
-* calibration logic image for d_cosim, written by tools/build_cosim.sh
-.model calibration_logic d_cosim simulation="ivlng" sim_args=["calibration_cosim.vvp"] delay=50p
+image() {
+    top=$1
+    model=$2
+    shift 2
+    iverilog -g2012 -Wall -s "$top" -o "$out/$top.vvp" "$@"
+    cat > "$out/$top.inc" <<EOF
+* $top image for d_cosim, written by tools/build_cosim.sh
+.model $model d_cosim simulation="ivlng" sim_args=["$top.vvp"] delay=50p
 .control
-setcs calibration_image = "$out/calibration_cosim.vvp"
-shell cp -f "\$calibration_image" .
+setcs ${top}_image = "$out/$top.vvp"
+shell cp -f "\$${top}_image" .
 .endc
 EOF
+    echo "build_cosim: wrote $out/$top.vvp and $top.inc"
+}
 
-echo "build_cosim: wrote $out/calibration_cosim.vvp and calibration_cosim.inc"
+image calibration_cosim calibration_logic "$root/rtl/calibration_cosim.sv" "$root/rtl/calibration.sv"
+image calibration_sweep_cosim calibration_sweep_logic "$root/benches/calibration_sweep.sv" "$root/rtl/calibration.sv"

@@ -256,6 +256,68 @@ def sample_sweep(t, values, start, step, offset, count=32):
     return np.interp(times, t, values)
 
 
+def rising_edges(t, clock, threshold):
+    """Times at which clock rises through threshold, linearly interpolated."""
+    t, clock = trace(t, clock, 3, "clock")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("clock: time is not strictly increasing")
+    index = np.nonzero((clock[:-1] < threshold) & (clock[1:] >= threshold))[0]
+    return t[index] + (threshold - clock[index]) / (clock[index + 1] - clock[index]) * (t[index + 1] - t[index])
+
+
+def sweep_trials(codes, passes, sweeping, trial, samples):
+    """Pass or fail of each swept code, from values read at successive rising clock edges.
+
+    A code is applied just after an edge and read on the next trial edges; like a search trial it
+    passes when the comparator passed at each of the last samples of them. Returns {code: passed}.
+    """
+    if not 0 < samples <= trial:
+        raise MeasureError(f"sweep: need 0 < samples <= trial, got {samples} and {trial}")
+    results = {}
+    index = 0
+    count = len(codes)
+    while index < count:
+        if not sweeping[index]:
+            index += 1
+            continue
+        code = codes[index]
+        end = index
+        while end < count and sweeping[end] and codes[end] == code:
+            end += 1
+        if end - index != trial:
+            raise MeasureError(f"sweep: code {code} held for {end - index} edges, expected {trial}")
+        if code in results:
+            raise MeasureError(f"sweep: code {code} swept twice")
+        if results and code != max(results) + 1:
+            raise MeasureError(f"sweep: code {code} follows {max(results)}, expected consecutive codes")
+        results[code] = all(passes[index + trial - samples:end])
+        index = end
+    if not results:
+        raise MeasureError("sweep: no swept code found")
+    return results
+
+
+def window_result(results):
+    """Smallest passing code of a sweep over consecutive codes, and whether it is bracketed.
+
+    The smallest passing code is the lowest code from which every swept code passes. It is exact
+    (bracketed) when the code below it was swept and failed, or when it is 0; when no code passes
+    it is exact only if the sweep reached 31, and is then None. Otherwise the value returned is the
+    nearest bound, the lowest swept code or the one above the highest.
+    """
+    low, high = min(results), max(results)
+    if sorted(results) != list(range(low, high + 1)):
+        raise MeasureError("sweep: swept codes are not consecutive")
+    smallest = None
+    for code in range(high, low - 1, -1):
+        if not results[code]:
+            break
+        smallest = code
+    if smallest is None:
+        return (None, True) if high == 31 else (high + 1, False)
+    return smallest, smallest > low or low == 0
+
+
 # LEAK
 
 def leak(states):
@@ -410,17 +472,28 @@ def run_headroom(args):
 
 def run_sweep(args):
     names, time, vectors = read_wrdata(args.wave)
-    passes = [bool(value > args.threshold) for value in
-              sample_sweep(time, select(args.wave, names, vectors, "pass"), args.start, args.step, args.offset)]
-    smallest, expected = expected_code(passes)
-    done = select(args.wave, names, vectors, "done") > args.threshold
+    vector = {key: select(args.wave, names, vectors, key)
+              for key in ("clock", "pass", "done", "fail", "sweeping", "code", "result")}
+    done = vector["done"] > args.threshold
     if not done[-1]:
         raise MeasureError(f"{args.wave}: done is low at the end, calibration did not end")
-    result = select(args.wave, names, vectors, "result")[-1]
-    failed = select(args.wave, names, vectors, "fail")[-1] > args.threshold
-    monotonic = all(passes[code] <= passes[code + 1] for code in range(31))
+    # each signal as it stood just before the edge, the way a flip-flop reads it
+    before = np.searchsorted(time, rising_edges(time, vector["clock"], args.threshold), side="right") - 1
+    at_edges = {key: values[before] for key, values in vector.items()}
+    for key in ("code", "result"):
+        if np.any(np.abs(at_edges[key] - np.round(at_edges[key])) > 1e-6) or np.any(at_edges[key] < 0) \
+                or np.any(at_edges[key] > 31):
+            raise MeasureError(f"{args.wave}: {key} is not a code from 0 to 31 at every clock edge")
+    results = sweep_trials(np.round(at_edges["code"]).astype(int), at_edges["pass"] > args.threshold,
+                           at_edges["sweeping"] > args.threshold, args.trial, args.samples)
+    smallest, bracketed = window_result(results)
+    result = int(round(vector["result"][-1]))
+    expected = 31 if smallest is None else min(smallest + 2, 31)
+    failed = vector["fail"][-1] > args.threshold
+    monotonic = all(results[code] <= results[code + 1] for code in range(min(results), max(results)))
     return [("smallest_passing_code", -1 if smallest is None else smallest), ("expected_code", expected),
             ("final_code", result), ("code_error", abs(result - expected)),
+            ("sweep_bracketed", int(bracketed)), ("sweep_low", min(results)), ("sweep_high", max(results)),
             ("cal_fail", int(failed)), ("cal_fail_expected", int(smallest is None)),
             ("sweep_monotonic", int(monotonic))]
 
@@ -497,11 +570,11 @@ def parser():
     headroom.add_argument("--high", type=float, default=0.275, help="with --gate: highest input of the range")
     headroom.set_defaults(run=run_headroom)
 
-    sweep = commands.add_parser("sweep", help="final code of the search against a sweep of every code")
-    sweep.add_argument("--wave", required=True, help="wrdata file with pass, done, fail and result")
-    sweep.add_argument("--start", required=True, type=float, help="time the sweep starts at code 0")
-    sweep.add_argument("--step", required=True, type=float, help="time each code is held")
-    sweep.add_argument("--offset", required=True, type=float, help="from the start of a step to its reading")
+    sweep = commands.add_parser("sweep", help="final code of the search against a sweep on the same circuit")
+    sweep.add_argument("--wave", required=True,
+                       help="wrdata file with clock, pass, done, fail, sweeping, code and result")
+    sweep.add_argument("--trial", type=int, default=8, help="clock edges each swept code is held")
+    sweep.add_argument("--samples", type=int, default=4, help="last edges of a trial at which it must pass")
     sweep.add_argument("--threshold", type=float, default=0.6)
     sweep.set_defaults(run=run_sweep)
 
