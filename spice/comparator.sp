@@ -40,6 +40,12 @@ xlpn ln lp vdd vdd sg13_lv_pmos w={max(0.5u,4u*scale)} l=0.13u ng={max(1,floor(2
 xrlp lp clk vdd vdd sg13_lv_pmos w={12u*scale} l=0.13u ng={max(1,floor(2*scale+0.5))}
 xrln ln clk vdd vdd sg13_lv_pmos w={12u*scale} l=0.13u ng={max(1,floor(2*scale+0.5))}
 
+* EQUALIZER
+* dp and dn are charged only through the latch while clk is low, and the side that lost the last
+* decision starts from ground later, so it was left up to 0.19 V apart at cold. That difference
+* favoured the last decision by more than 20 mV at the input. The equalizer shorts them in reset.
+xeq dp clk dn vdd sg13_lv_pmos w={max(0.5u,2u*scale)} l=0.13u
+
 * KICKBACK COMPENSATION
 * The dummies hold channel charge while clk is low and give it back as clk rises, while the input
 * pair draws about as much from the inputs. The resistor delays the release to when the tail pulls down.
