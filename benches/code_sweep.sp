@@ -31,7 +31,7 @@ xphase clk p1 p1a p2 p2a p2d pc vdd 0 phase_generator
 xselect 0 vdd p2d ra rb vdd 0 reference_switch
 xfirst vin x1 out1 tap1 p1 p1a p2 ra rb hold vref vbp vbc vdd 0 first_integrator
 xsecond vin tap1 x2 out2 outt p1 p2 p2a p2d ra rb hold vref vhalf vbp vbc vdd 0 second_integrator
-xreplica outr outtr p1 p2 p2a vdd vref vtrip vbp vbc vdd 0 replica
+xreplica outr outtr p1 p2 p2a vdd vref vhalf vbp vbc vdd 0 replica
 xcompare outr outtr pc pass passb vdd 0 comparator scale=0.5
 
 * The settling error is judged to 0.02 % of the step, so this deck keeps the tighter tolerance.

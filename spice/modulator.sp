@@ -14,7 +14,7 @@ xcmp out2 outt pc q qb vdd vss comparator scale=0.2
 xdacsw q qb p2d ra rb vdd vss reference_switch
 
 * CALIBRATION
-xrep outr outtr p1 p2 p2a cal_en vref vtrip vbp vbc vdd vss replica
+xrep outr outtr p1 p2 p2a cal_en vref vhalf vbp vbc vdd vss replica
 xcal outr outtr pc cq cqb vdd vss comparator scale=0.5
 
 * CONTROL AND OUTPUT BUFFERS
