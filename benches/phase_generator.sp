@@ -19,7 +19,7 @@ xl1 p1 0 cap_cmim w=11.55u l=11.55u                      ; 200 fF of switch gate
 xl1a p1a 0 cap_cmim w=11.55u l=11.55u
 xl2 p2 0 cap_cmim w=11.55u l=11.55u
 xl2a p2a 0 cap_cmim w=11.55u l=11.55u
-xl2d p2d 0 cap_cmim w=11.55u l=11.55u
+xl2d p2d 0 cap_cmim w=4.47u l=4.47u                        ; 30 fF, reference switch gates and one gate reset
 xwpc pc 0 cparasitic c=10f                               ; pc line
 vin1 in1 0 0.78
 vin2 in2 0 0.77

@@ -48,75 +48,51 @@ xl12 t12 vss cparasitic c=1f
 xd13p t13 t12 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd13n t13 t12 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xl13 t13 vss cparasitic c=1f
-xd14p t14 t13 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd14n t14 t13 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl14 t14 vss cparasitic c=1f
-xd15p t15 t14 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd15n t15 t14 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl15 t15 vss cparasitic c=1f
-xd16p t16 t15 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd16n t16 t15 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl16 t16 vss cparasitic c=1f
-xd17p t17 t16 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd17n t17 t16 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl17 t17 vss cparasitic c=1f
-xd18p t18 t17 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd18n t18 t17 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl18 t18 vss cparasitic c=1f
-xd19p t19 t18 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd19n t19 t18 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl19 t19 vss cparasitic c=1f
-xd20p t20 t19 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd20n t20 t19 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl20 t20 vss cparasitic c=1f
-xd21p t21 t20 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd21n t21 t20 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xl21 t21 vss cparasitic c=1f
 
 * PHASES
-* p1 rises 10 stages after clk rises and falls 6 after it falls. p2 falls 5 stages after clk
-* rises and rises 13 after it falls, after pc, so that the bit has settled before it steers the
-* reference branches. The early phases open 2 stages sooner, and p2d closes with p2 but opens
-* 8 stages after it.
-xg1p1 p1n t10 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xg1p2 p1n t6 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xg1n1 p1n t10 g1m vss sg13_lv_nmos w=1u l=0.13u
-xg1n2 g1m t6 vss vss sg13_lv_nmos w=1u l=0.13u
-xo1p p1 p1n vdd vdd sg13_lv_pmos w=4u l=0.13u   ; drives about 50 fF of switch gates and wire
-xo1n p1 p1n vss vss sg13_lv_nmos w=2u l=0.13u
-xg1ap1 p1an t10 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xg1ap2 p1an t4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xg1an1 p1an t10 g1am vss sg13_lv_nmos w=1u l=0.13u
-xg1an2 g1am t4 vss vss sg13_lv_nmos w=1u l=0.13u
-xo1ap p1a p1an vdd vdd sg13_lv_pmos w=2u l=0.13u
-xo1an p1a p1an vss vss sg13_lv_nmos w=1u l=0.13u
+* p1 rises 8 stages after clk rises and falls with t0. p2 rises 13 stages after clk falls and
+* falls 5 after it rises. p1a falls ahead of p1 by the input buffer and p2a 2 stages ahead of p2.
+* p2d gates the bit onto the reference branches, so it rises 4 stages ahead of p2, once the loop
+* comparator has decided, and falls with p2.
+xg1p1 p1n t8 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xg1p2 p1n t0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xg1n1 p1n t8 g1m vss sg13_lv_nmos w=1u l=0.13u
+xg1n2 g1m t0 vss vss sg13_lv_nmos w=1u l=0.13u
+xo1p p1 p1n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2   ; about 200 fF of switch gates and wire
+xo1n p1 p1n vss vss sg13_lv_nmos w=4u l=0.13u
+xg1ap1 p1an t8 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xg1ap2 p1an clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xg1an1 p1an t8 g1am vss sg13_lv_nmos w=1u l=0.13u
+xg1an2 g1am clk vss vss sg13_lv_nmos w=1u l=0.13u
+xo1ap p1a p1an vdd vdd sg13_lv_pmos w=4u l=0.13u
+xo1an p1a p1an vss vss sg13_lv_nmos w=2u l=0.13u
 xg2p1 p2n t13 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xg2p2 p2n t5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xg2n1 p2n t13 g2m vss sg13_lv_nmos w=1u l=0.13u
 xg2n2 g2m t5 vss vss sg13_lv_nmos w=1u l=0.13u
-xo2p p2 p2n vdd vdd sg13_lv_pmos w=4u l=0.13u
-xo2n p2 p2n vss vss sg13_lv_nmos w=2u l=0.13u
+xo2p p2 p2n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xo2n p2 p2n vss vss sg13_lv_nmos w=4u l=0.13u
 xg2ap1 p2an t13 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xg2ap2 p2an t3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xg2an1 p2an t13 g2am vss sg13_lv_nmos w=1u l=0.13u
 xg2an2 g2am t3 vss vss sg13_lv_nmos w=1u l=0.13u
-xo2ap p2a p2an vdd vdd sg13_lv_pmos w=2u l=0.13u
-xo2an p2a p2an vss vss sg13_lv_nmos w=1u l=0.13u
-xg2dp1 p2dn t21 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xo2ap p2a p2an vdd vdd sg13_lv_pmos w=4u l=0.13u
+xo2an p2a p2an vss vss sg13_lv_nmos w=2u l=0.13u
+xg2dp1 p2dn t9 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xg2dp2 p2dn t5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xg2dn1 p2dn t21 g2dm vss sg13_lv_nmos w=1u l=0.13u
+xg2dn1 p2dn t9 g2dm vss sg13_lv_nmos w=1u l=0.13u
 xg2dn2 g2dm t5 vss vss sg13_lv_nmos w=1u l=0.13u
 xo2dp p2d p2dn vdd vdd sg13_lv_pmos w=2u l=0.13u
 xo2dn p2d p2dn vss vss sg13_lv_nmos w=1u l=0.13u
 
 * COMPARATOR CLOCK
-* pc rises 8 stages after clk falls, once p1 has opened, because the comparators kick their
+* pc rises 2 stages after clk falls, once p1 has opened, because the comparators kick their
 * inputs by up to 0.2 V as they start to evaluate; with p1 still closed that kick reached the
-* second state through the follower. It falls as soon as clk rises.
-xgcp1 pcm t0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xgcp2 pcnr t8 pcm vdd sg13_lv_pmos w=2u l=0.13u
-xgcn1 pcnr t0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xgcn2 pcnr t8 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* second state through the follower. It falls when p2 rises.
+xgcp1 pcm t13 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xgcp2 pcnr t2 pcm vdd sg13_lv_pmos w=2u l=0.13u
+xgcn1 pcnr t13 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xgcn2 pcnr t2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xc1p pcn pcnr vdd vdd sg13_lv_pmos w=4u l=0.13u
 xc1n pcn pcnr vss vss sg13_lv_nmos w=2u l=0.13u
 xocp pc pcn vdd vdd sg13_lv_pmos w=16u l=0.13u   ; two comparator clock inputs
