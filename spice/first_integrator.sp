@@ -9,7 +9,7 @@ xwg gate vss cparasitic c=1f                               ; 8 um of Metal2
 
 * STATE
 * The dummy takes back the channel charge that the four switches on x release when p2 falls.
-* Only one of the two reference branches is on in a cycle, so it is sized for 1 + 2 + 2 um.
+* Only one of the two reference branches is on in a cycle, so it is sized for 1 + 3 + 3 um.
 xsxd x p2b x vss sg13_lv_nmos w=3.5u l=0.13u               ; half of the 7 um that opens onto x
 xip p2b p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xin p2b p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -19,18 +19,20 @@ xwx x vss cparasitic c=4f
 
 * FEEDBACK CAPACITOR
 xcu y out cap_cmim w=25.8u l=25.8u                         ; Cu = 1 pF, bottom plate on the driven output
-xsy y p1a vss vss sg13_lv_nmos w=6u l=0.13u               ; island reset, carries Cu and C1, 0.2 ns at 0 V
+xsy y p1a vss vss sg13_lv_nmos w=6u l=0.13u                ; island reset, carries Cu and C1
 xwy y vss cparasitic c=2f
 
 * INPUT BRANCH
+* The plate switches are a compromise. Each micrometre on a1 or a2 adds about 0.15 % of leak and
+* releases its channel charge into x, while the 200 ohm source alone gives 0.2 ns on C1.
 xc1 y a1 cap_cmim w=25.8u l=25.8u                          ; C1 = 1 pF
-xs1i a1 p1 vin vss sg13_lv_nmos w=8u l=0.13u              ; 0.2 ns on C1 at 0.3 V, slow and cold
-xs1x a1 p2 x vss sg13_lv_nmos w=3u l=0.13u                 ; 0.2 ns at the highest state, 0.15 V
+xs1i a1 p1 vin vss sg13_lv_nmos w=8u l=0.13u               ; 0.4 kohm at 0.3 V, slow and cold
+xs1x a1 p2 x vss sg13_lv_nmos w=3u l=0.13u                 ; 0.6 kohm at the highest state, 0.2 V
 
 * REFERENCE BRANCH, CHARGED TO VREF
 xc2a b2a a2a cap_cmim w=25.8u l=25.8u                      ; C2 = 1 pF, used when the bit is 1
-xs2av b2a p1 vref vss sg13_lv_nmos w=8u l=0.13u           ; as the input switch
-xs2ag a2a p1 vss vss sg13_lv_nmos w=4u l=0.13u             ; 0.13 ns at 0 V
+xs2av b2a p1 vref vss sg13_lv_nmos w=8u l=0.13u            ; as the input switch
+xs2ag a2a p1 vss vss sg13_lv_nmos w=4u l=0.13u             ; 0.27 kohm at 0 V
 xs2ay b2a sel_a y vss sg13_lv_nmos w=3u l=0.13u            ; as the state switches
 xs2ax a2a sel_a x vss sg13_lv_nmos w=3u l=0.13u
 

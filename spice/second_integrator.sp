@@ -4,13 +4,15 @@ xfol gate out drain vbp vbc vdd vss follower size=0.5
 
 * REFERENCE FOLLOWERS
 * The zero follower copies the first follower's offset, so that tap minus zero is the first state.
-* The threshold follower puts the comparator threshold at half the reference.
+* The threshold follower has its gate on ground, so that the second state is centred where its
+* gate reset leaves it and its leak does not pull on the first state. The vhalf port is unused.
 xzero vss zout zero vbp vbc vdd vss follower size=0.25
 xthr vss outt tdrain vbp vbc vdd vss follower size=0.25
 
 * GATE NODE
-* Both resets wait for the loop comparator: p2d and p2a rise only after it has decided.
-xsgr gate p2d vss vss sg13_lv_nmos w=1u l=0.13u            ; minimum that settles the gate within p2
+* Both resets are on p2a, which rises with p2, because p2d rises before the loop comparator has
+* decided a small input.
+xsgr gate p2a vss vss sg13_lv_nmos w=1u l=0.13u            ; minimum that settles the gate within p2
 xsgx gate p1 x vss sg13_lv_nmos w=0.5u l=0.13u
 xwg gate vss cparasitic c=1f
 
