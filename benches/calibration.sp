@@ -1,7 +1,7 @@
 calibration after a power-up from 0 V, then a sweep of the codes below its result on the same circuit
-* The search runs as in every other testbench. Once done rises, the sweep holds cal_en and steps
-* the modulator's code from four below the result up to the one below it, each for as long as a
-* search trial, while the comparator result is read on the same edges as the search reads it.
+* After done, the sweep logic keeps cal_en high and drives the code itself, so that the sweep runs
+* on the same replica, comparator, DAC and bias lines as the search. This deck therefore wires the
+* modulator and its logic itself instead of including the common testbench.
 .param u=0 tclock=1.0u
 
 * SUPPLY AND REFERENCE

@@ -59,7 +59,7 @@ vp psource 0 pwl(0 {cm-0.005} 1.0015u {cm-0.005} 1.00155u {cm+amplitude/2} 1.006
 + 1.02125u {cm-amplitude/2} 1.0213u {cm+amplitude/2})
 vn nsource 0 pwl(0 {cm+0.005} 1.0015u {cm+0.005} 1.00155u {cm-amplitude/2} 1.00625u {cm-amplitude/2} 1.0063u {cm+amplitude/2}
 + 1.01125u {cm+amplitude/2} 1.0113u {cm-amplitude/2} 1.01625u {cm-amplitude/2} 1.0163u {cm+amplitude/2}
-+ 1.02125u {cm-amplitude/2} 1.0213u {cm+amplitude/2})
++ 1.02125u {cm+amplitude/2} 1.0213u {cm-amplitude/2})
 rp psource gp 50
 rn nsource gn 50
 xfp gp inp dp vbp vbc vdd 0 follower size=1
@@ -132,6 +132,7 @@ echo "kickback_diff_mv = $&kickback_diff_mv"
 
 * LATE REVERSAL
 * The right answer is the input before the reversal, 1 at edges 1 and 3 and 0 at edges 2 and 4.
+* A failed measurement leaves the preset of -1, which counts as an error.
 foreach size 1 3 10
   let errors = 0
   foreach edge 1 2 3 4
@@ -139,7 +140,7 @@ foreach size 1 3 10
     let qsample = -1
     meas tran qsample find v(qrev$size) at=$&tsample
     let expected = $edge % 2
-    let errors = errors + abs((qsample gt half) - expected) + (qsample lt 0)
+    let errors = errors + abs((qsample gt half) - expected) + (qsample lt -0.5)
   end
   echo "reversal_{$size}mv_errors = $&errors"
 end

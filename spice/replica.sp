@@ -15,9 +15,9 @@ xthr vthr outt tdrain vbpr vbc vdd vss follower size=1      ; 0.5 vref, the 90 %
 
 * RESET TIMING
 * Nothing in the replica switches until six gate delays after p2, so the replica output holds
-* until the comparator has decided (p2 alone comes 94 to 240 ps after pc). The island and state
-* open on p2a and the plates on p2. The kick node falls right after p2, before p1 starts the
-* transfer.
+* until the comparator has decided. p2 alone rises only 170 ps after pc at typical and 280 ps at
+* cold, and the reset then follows pc by 560 and 915 ps. The island and state open on p2a and the
+* plates on p2. The kick node falls right after p2, before p1 starts the transfer.
 xd1p d1 p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd1n d1 p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd2p d2 d1 vdd vdd sg13_lv_pmos w=1u l=0.13u
