@@ -275,14 +275,16 @@ class Calibration(unittest.TestCase):
             measure.window_result({8: False, 10: True})
 
 
-def sweep_wave(path, result, passing, trial=8, early=False, columns=None):
+def sweep_wave(path, result, passing, trial=8, early=False, columns=None, high=None, cut=0):
     """A calibration run seen at 20 points a cycle: done after 10 cycles, then a sweep from four codes
     below result up to the one below it, each code held for trial cycles. With early set, the
     comparator passes only in the first half of each trial, the wrong edges."""
     period, vdd = 5e-9, 1.2
-    low, high = max(result - 4, 0), (31 if result == 31 else result - 1)
+    low = max(result - 4, 0)
+    if high is None:
+        high = 31 if result == 31 else result - 1
     swept = list(range(low, high + 1))
-    cycles = 14 + trial * len(swept)
+    cycles = 14 + trial * len(swept) - cut
     point = np.arange(cycles * 20)
     t = point * period / 20
     cycle = point // 20
@@ -323,6 +325,16 @@ class SweepCommand(unittest.TestCase):
             self.assertEqual(figures["smallest_passing_code"], smallest)
             self.assertEqual(figures["code_error"], error)
             self.assertEqual(figures["sweep_bracketed"], bracketed)
+
+    def test_sweep_continued_upwards(self):
+        path = Path(tempfile.mkdtemp()) / "sweep.txt"
+        sweep_wave(path, 10, lambda code: code >= 13, high=13)
+        figures = self.figures(["sweep", "--wave", str(path)])
+        self.assertEqual((figures["smallest_passing_code"], figures["code_error"], figures["sweep_bracketed"]), (13, 5, 1))
+        # the run ends inside the trial of code 13, which is left out
+        sweep_wave(path, 10, lambda code: code >= 13, high=13, cut=6)
+        figures = self.figures(["sweep", "--wave", str(path)])
+        self.assertEqual((figures["smallest_passing_code"], figures["sweep_high"], figures["sweep_bracketed"]), (13, 12, 0))
 
     def test_no_code_passes(self):
         path = Path(tempfile.mkdtemp()) / "sweep.txt"

@@ -269,7 +269,8 @@ def sweep_trials(codes, passes, sweeping, trial, samples):
     """Pass or fail of each swept code, from values read at successive rising clock edges.
 
     A code is applied just after an edge and read on the next trial edges; like a search trial it
-    passes when the comparator passed at each of the last samples of them. Returns {code: passed}.
+    passes when the comparator passed at each of the last samples of them. A trial cut short by the
+    end of the run is left out. Returns {code: passed}.
     """
     if not 0 < samples <= trial:
         raise MeasureError(f"sweep: need 0 < samples <= trial, got {samples} and {trial}")
@@ -285,6 +286,8 @@ def sweep_trials(codes, passes, sweeping, trial, samples):
         while end < count and sweeping[end] and codes[end] == code:
             end += 1
         if end - index != trial:
+            if end == count and end - index < trial:
+                break  # the run ended inside this trial
             raise MeasureError(f"sweep: code {code} held for {end - index} edges, expected {trial}")
         if code in results:
             raise MeasureError(f"sweep: code {code} swept twice")
