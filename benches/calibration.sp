@@ -38,8 +38,8 @@ set wr_vecnames
 save v(clk) v(rst_n) v(done) v(cal_fail) v(cal_pass) v(sweeping) v(finished) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(result0) v(result1) v(result2) v(result3) v(result4)
 
-* The run ends once the sweep has finished. The stop time leaves 64 search cycles and ten swept
-* codes, so that only a search that ended far too low is cut short.
+* The run ends once the sweep has finished. The stop time allows ten swept codes after a search of
+* 43 cycles, so that only a search that ended far too low is cut short.
 stop when v(finished) > 0.6
 tran 100p 1.64u 0 500p uic
 
