@@ -23,5 +23,5 @@ xcf shift vss cparasitic c={20f*size}                                    ; loop 
 xrp vbp vbpl vss rppd w=0.5u l=1.6u                                     ; about 0.8 kohm
 xcp vbpl vdd cap_cmim w={10.3u*sqrt(size)} l={10.3u*sqrt(size)}          ; 0.16 pF a unit, 0.13 ns with xrp
 xrc vbc vbcl vss rppd w=0.5u l=1.6u
-xcc vbcl vdd cap_cmim w={10.3u*sqrt(size)} l={10.3u*sqrt(size)}
+xcc vbcl vdd cap_cmim w={17.8u*sqrt(size)} l={17.8u*sqrt(size)}          ; 0.48 pF a unit, the output kicks this gate through Cgd of xm6
 .ends
