@@ -1,7 +1,7 @@
 calibration after a power-up from 0 V, then a sweep of the codes below its result on the same circuit
-* The search runs as in every other testbench. Once done rises, the sweep holds cal_en and steps
-* the modulator's code from four below the result up to the one below it, each for as long as a
-* search trial, while the comparator result is read on the same edges as the search reads it.
+* After done, the sweep logic keeps cal_en high and drives the code itself, so that the sweep runs
+* on the same replica, comparator, DAC and bias lines as the search. This deck therefore wires the
+* modulator and its logic itself instead of including the common testbench.
 .param u=0 tclock=1.0u
 
 * SUPPLY AND REFERENCE
@@ -38,9 +38,10 @@ set wr_vecnames
 save v(clk) v(rst_n) v(done) v(cal_fail) v(cal_pass) v(sweeping) v(finished) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(result0) v(result1) v(result2) v(result3) v(result4)
 
-* The run ends once the sweep has finished, at most 64 search and 40 sweep cycles after reset.
+* The run ends once the sweep has finished. The stop time allows ten swept codes after a search of
+* 43 cycles, so that only a search that ended far too low is cut short.
 stop when v(finished) > 0.6
-tran 100p 1.56u 0 500p uic
+tran 100p 1.64u 0 500p uic
 
 * SEARCH
 meas tran t_release when v(rst_n)=0.6 rise=1
