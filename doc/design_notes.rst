@@ -1,8 +1,9 @@
 Design notes
 ============
 
-These notes record the first cut: the loop as built, where it departs from the plan and why, the
-sizing numbers from the gm/ID tables, and the first figures of leak, settling and headroom.
+These notes record the loop as built after the repairs of the first cut: where it departs from
+the plan and why, the sizing numbers from the gm/ID tables, and the figures of leak, settling,
+headroom and calibration.
 Figures name the run that made them. "Design run" means a single ngspice run of a testbench here
 during design, at the typical corner unless stated; such runs are not sign-off.
 
@@ -42,13 +43,13 @@ phases it samples the settled first state at the end of p2 and integrates it in 
 decided at the end of p1 and drives the first integrator's reference branch in the p2 that
 follows, which is the plan's loop timing.
 
-The phase generator takes every edge from taps of one inverter line, about 35 ps a stage at
-typical, so its gaps scale together over the corners. pc rises two stages after p1 falls: the
-comparators kick their inputs by up to 0.2 V as they start to evaluate, and with p1 still closed
-that kick reached the second state through its follower (see the design failures). Measured in a
-design run into 60 fF on p1 and p2 and both comparator clocks on pc, times after the clk edge that
-starts each phase; the cold corner of this scratch run did not find an operating point and is
-not given:
+The phase generator takes every edge from taps of one 14-stage inverter line, so its gaps scale
+together over the corners. pc rises after p1 has fallen: the comparators kick their inputs by up to
+0.2 V as they start to evaluate, and with p1 still closed that kick reached the second state
+through its follower (see the design failures). The reference selection (ra, rb) follows p2d, which
+leads p2, so the bit has steered the first integrator's reference branch before p2 rises. Both
+second-integrator resets are on p2a, after the loop comparator has decided. Measured with the
+phase_generator bench (commit 2f85f9f, 68 transistors, 30 fF on p2d):
 
 .. list-table::
    :header-rows: 1
@@ -57,39 +58,37 @@ not given:
      - typical
      - slow
      - fast
+     - cold
    * - gap, p2 falling to p1 rising (ps)
-     - 215
-     - 347
-     - 140
+     - 110
+     - 184
+     - 72
+     - 189
    * - gap, p1 falling to p2 rising (ps)
-     - 297
-     - 483
-     - 193
-   * - p1a and p2a ahead of p1 and p2 (ps)
-     - 170
-     - 271
-     - 112
-   * - p2 after pc rises (ps)
-     - 75
-     - 121
-     - 54
-   * - p2d after pc rises (ps)
-     - 294
-     - 478
-     - 194
+     - 582
+     - 944
+     - 379
+     - 954
+   * - p2d ahead of p2 (ps)
+     - 104
+     - 161
+     - 69
+     - 156
    * - p1 width (ns)
-     - 2.34
-     - 2.23
-     - 2.39
-   * - p2 width (ns)
      - 2.15
-     - 1.94
+     - 1.92
      - 2.27
+     - 1.91
+   * - p2 width (ns)
+     - 2.16
+     - 1.95
+     - 2.28
+     - 1.94
 
-The gaps at slow exceed the plan's 250 ps; an inverter line spreads 2.5 times between fast and
-slow, so 100 to 250 ps at every corner would need a delay locked to the clock. p2 rises only 54 to
-121 ps after pc, less than a slow decision, and p2 is narrower than the 2.2 ns at which settling is
-judged. Both are open items of the phase generator.
+In a scratch run of the scale-0.2 loop comparator with follower loads, a 150 mV input is decided
+in 258 ps at slow and 259 ps at cold, while p2d rises 391 to 400 ps and p2a 710 to 730 ps after
+pc. Smaller inputs are decided later or not at all (see the loop comparator below). At slow and
+cold both phases are under 2 ns, so the settling rows' 2.2 ns point falls after the phase closes.
 
 Integrators
 -----------
@@ -114,18 +113,172 @@ p1, one left empty. The bit selects which of them joins the island in p2, so the
 same size whatever the bit, and the bit, decided at the end of p1, only has to switch a gate
 before p2 rises.
 
-The second integrator has three input branches of 0.25 pF (input, first state, reference), Cu of
-0.25 pF and C of 0.125 pF. It samples the first state as the difference between the first
-follower's drain tap and the drain tap of a zero follower, a quarter-size follower with its gate
-on ground. Both taps sit one Vgs below the follower outputs, at 0.1 to 0.45 V, where NMOS switches
+The second integrator has three input branches of 0.125 pF (input, first state, reference), Cu of
+0.125 pF and C of 0.25 pF, so its gains are 0.125 and its state stays within about 0.2 V; a 1-bit
+loop's bitstream does not depend on the second integrator's gain. It samples the first state as
+the difference between the first follower's drain tap and the drain tap of a zero follower, a
+quarter-size follower with its gate on ground. Both taps sit one Vgs below the follower outputs, at 0.1 to 0.45 V, where NMOS switches
 conduct; the follower outputs themselves, at 0.45 to 0.95 V, would need PMOS or boosted switches.
 The tap follows the output with a gain of 0.92 to 0.95, which only scales a path inside the loop.
 
 The states are held at zero while calibrating, by 4 um and 2 um switches.
 
-Both comparator inputs of the loop carry 0.5 pF to ground. The StrongARM kicks its inputs by up
-to 0.2 V as it starts to evaluate; with equal loads the kick is common to both and does not decide
-the bit.
+The loop comparator compares the second follower's output with a quarter-size threshold follower
+whose gate is on ground. The 0.5 pF balancing capacitors of the first cut are gone, because they
+overloaded the second follower. The two inputs are now unlike nodes: the comparator's kick lifts
+out2 by 0.29 V and the threshold output by 0.09 V (design run at typical, 250 mV input), which
+acts as an offset of about 0.2 V. The loop shapes a comparator offset, but this one drives both
+states below ground at the top of the input range, where the off switches on x1 start to conduct,
+and it leaves small decisions undecided when p2d rises at slow. Balancing the two inputs is the
+next repair of the loop.
+
+Switches
+--------
+
+Each switch is sized by its on-resistance at ss and 1.08 V, at -40 and 125 C, at the highest
+voltage it passes. Ron comes from a DC sweep of a 1/0.13 um sg13_lv_nmos scaled by 1/W; the
+source resistance of the input (200 ohm) and reference (50 ohm) is in the loop; T is the phase
+width at slow and cold from the phase table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - W (um)
+     - phase
+     - V
+     - Ron at -40 / 125 C (ohm)
+     - C (pF)
+     - tau (ps)
+     - T / tau
+   * - first, gate reset
+     - 1
+     - p1
+     - 0
+     - 863 / 1080
+     - 0.21
+     - 227
+     - 8.4
+   * - first, gate to x
+     - 1
+     - p2
+     - 0.2
+     - 1813 / 1853
+     - 0.15
+     - 278
+     - 7.0
+   * - first, island reset
+     - 6
+     - p1a
+     - 0
+     - 144 / 180
+     - 2.0
+     - 360
+     - 5.3
+   * - first, input
+     - 8
+     - p1
+     - 0.3
+     - 420 / 357
+     - 1.0
+     - 620
+     - 3.1
+   * - first, input plate to x
+     - 3
+     - p2
+     - 0.2
+     - 604 / 618
+     - 0.5
+     - 309
+     - 6.3
+   * - first, vref
+     - 8
+     - p1
+     - 0.3
+     - 420 / 357
+     - 1.0
+     - 470
+     - 4.1
+   * - first, reference plates to ground
+     - 4
+     - p1
+     - 0
+     - 216 / 270
+     - 1.0
+     - 270
+     - 7.1
+   * - first, selection to y and x
+     - 3
+     - p2d
+     - 0.2
+     - 604 / 618
+     - 0.5
+     - 309
+     - 5.6
+   * - second, gate reset
+     - 1
+     - p2a
+     - 0
+     - 863 / 1080
+     - 0.1
+     - 108
+     - 17
+   * - second, gate to x
+     - 0.5
+     - p1
+     - 0.1
+     - 2362 / 2720
+     - 0.07
+     - 190
+     - 10
+   * - second, island reset
+     - 2
+     - p2a
+     - 0
+     - 431 / 540
+     - 0.25
+     - 135
+     - 14
+   * - second, input
+     - 2
+     - p2
+     - 0.3
+     - 1680 / 1427
+     - 0.125
+     - 235
+     - 8.3
+   * - second, first-follower tap
+     - 5
+     - p2
+     - 0.45
+     - 4077 / 1716
+     - 0.125
+     - 510
+     - 3.8 (9.0 at slow, where the tap is at 0.45 V)
+   * - second, vref
+     - 2
+     - ra
+     - 0.3
+     - 1680 / 1427
+     - 0.125
+     - 216
+     - 8.0
+   * - second, other switches
+     -
+     -
+     - up to 0.2
+     -
+     -
+     -
+     - 10 to 35
+
+The first integrator does not reach nine time constants. The 200 ohm source alone gives 0.2 ns on
+C1 = 1 pF, so the input switch cannot at any width, and each micrometre of switch on a plate adds
+about 0.15 % of leak. Widening the first integrator's switches to 16 um (input and vref), 8 um,
+4 um and 10 um raised the leak to 8.2 % with -9.6 mV of offset a cycle, against 5.9 % and -3.5 mV
+with the sizes above and 4.1 % and -0.7 mV with the first cut's (leak bench, typical, design runs).
+The tap switch meets nine time constants only at slow; at cold the tap is lower than 0.45 V, an
+estimate not measured.
 
 Follower
 --------
@@ -141,7 +294,8 @@ Follower
      - follower, about 380 uA at typical code 18
    * - xm5, xm6
      - 120 um / 0.3 um, 120 um / 0.5 um
-     - current source and cascode from vbp and vbc through local RC filters
+     - current source and cascode from vbp and vbc through local decoupling (0.8 kohm with
+       0.16 pF on the source gate, 0.48 pF on the cascode gate)
    * - xm3
      - 40 um / 0.3 um in an isolated p-well
      - level shifter of the drain bootstrap, 17 uA
@@ -157,7 +311,18 @@ The drain is held one Vgs below the output by a flipped follower, so Cgd of xm1 
 and its gds sees little signal. The level shifter must sit in an isolated p-well: with its body on
 ground the drain followed the output with a gain of 0.8 and the follower's DC gain was 0.986.
 With the isolated well the DC gain is 0.993 to 0.996 at mid-range over the four corners (DC sweep
-of one follower with ideal bias stand-ins).
+of one follower with ideal bias stand-ins). The deep n-well of that isolated well is tied to the
+p-well, so its diode carries no bias at power-up.
+
+The bias lines are driven at low impedance: the DAC's line diode carries a fifth of the first
+follower's current, and each follower decouples its gates locally with a small RC instead of the
+first cut's 10 kohm and 1 pF. After code steps of one and sixteen codes the first follower's
+current is within 1 % of its final value after 2.9 cycles at slow and cold (code_step bench,
+design runs at commit 9a49f8e), against more than 12 cycles before; the aim of one cycle is not
+met. The cascode gate line lags a step down by about one cycle's time constant, and at cold the
+source transistor keeps only 0.10 to 0.15 V across it, so the lag moves its current. The first
+follower's current is about 195 + 13.8 uA a code at typical, 203 + 12.7 at slow and 94 + 6.6 at
+cold (same runs).
 
 Leak
 ----
@@ -189,11 +354,11 @@ cycle. Estimates for the first cut, C = 0.667 pF:
      - 1.2 to 1.5 %
 
 The sum is 2.4 to 2.7 %, so the plan's 1 % budget does not close with C = 0.667 pF. The leak
-bench measured 3.7 % for the first integrator and 10 % for the second (design run with stand-in
-phases). The difference from the estimate is mostly the follower's incremental gain in
-transient, 0.985, against 0.994 at DC; the cascode gate's kick recovers through a 40 ns filter.
-With the input feedforward this leak costs little ones-density, and its effect on the noise
-shaping is for the model to show.
+bench, which now starts from the 0 V power-up, gives 5.9 % for the first integrator and 9 % for
+the second at typical, and 5.9 % and 15 % at cold (design runs of the merged repairs). The first
+integrator's leak rose from 4.1 % with the wider switches of the switch table. Both rows are
+unmet. An ideal loop with leaks of 3.7 % and 10 % already falls below 60 dB of SQNR at -6 dBFS,
+so the leak rows gate the model row to come.
 
 Settling
 --------
@@ -210,32 +375,70 @@ comparator's 0.3 pF input tau2 is about 0.55 ns, and with a fifth of that input 
 The design run of the settling bench showed what a single pole does not: the output first
 overshoots, by 6 % at 1 ns, through the island capacitors, and then settles with about 0.4 ns,
 so the error at 2.2 ns was 1.1 % for the first follower and 0.85 % for the second. Neither meets
-0.2 % yet.
+0.2 % yet. A rewrite of the settling bench that steps with the bit at 0 and at 1 and keeps the
+final window inside a held phase found no usable bit-0 cycle at typical and slow, because small
+loop decisions are not ready when p2d rises, and it is not in use. In a draft of it at typical the
+first follower's error at 2.2 ns was -0.64 % with 13.7 % overshoot at 1 ns, and the second
+follower's 1.0 % on a 43 mV step; both outputs still drifted by 0.1 to 0.4 % between 6 and 10 ns.
 
 Headroom
 --------
 
-At the cold corner (ss, 1.08 V, -40 C) the cascode sources sit about 0.15 V below vdd, at about
-0.93 V. The first follower at its highest state of 0.195 V needs 0.195 + 0.56 = 0.76 V, which
-leaves the cascode 0.17 V. The second follower's state reaches 0.43 V in the first cycles after
-calibration (0.36 V in steady state), so it needs about 0.99 V, and the budget does not close for
-it. Halving the second integrator's gains would halve this swing without changing the bitstream
-of a 1-bit loop; it is left for the corner work.
+At the cold corner (ss, 1.08 V, -40 C) the cascode sources sit about 0.15 V below vdd. The first
+follower at its highest state of 0.195 V needs about 0.76 V and keeps a margin of 28 mV (headroom
+bench at cold, design run of the merged repairs). The second follower is 189 mV out of saturation
+in the same run, although its state was scaled to stay within about 0.2 V: the loop comparator's
+offset (see the integrators) pushes the states beyond the ideal loop's range. The row is unmet.
 
 Calibration
 -----------
 
-The replica is a three-times copy of the first integrator's transfer network with its state
-starting from zero and both input branches on vref, so each cycle the follower carries a
-full-reference step. The comparator compares the replica output with a quarter-size follower on
-the 0.9 vref tap at pc. With ideal phases and a behavioural comparator the replica passed from code
-14 to 16 up at typical. With the transistor comparator and phase generator the search ended at
-code 3 at typical and fast, 4 at slow and 10 at cold (sign-off run of commit d724f7c): the
-comparator's kick on the replica output and on the trip follower is not yet balanced, so the test
-passes too easily and the code lands low. In the same run the sweep fixture beside the modulator,
-built from the same blocks, passed from code 6 up at typical and 9 at slow, so the search ended 5
-and 7 codes below its target of smallest passing plus two. The search took 51 cycles at typical
-and 43 at slow.
+The replica is a three-times copy of the first integrator's transfer network. Its state is kicked
+to about -0.11 V in reset, then both input branches take vref, so the follower carries a
+full-reference step from -0.11 to 0.19 V, inside the first follower's range at every corner. The
+comparator compares the replica output with a full-size trip follower on the 0.5 vref tap, so
+both inputs are follower outputs of the same size. The replica holds its output for six gate
+delays after p2, until the comparator has decided (reset 560 ps after pc at typical and 915 ps at
+cold, against decisions of 170 and 256 ps), and the comparator equalizes its pair's drains in
+reset.
+
+After the search the calibration bench holds cal_en and sweeps the same replica, comparator, DAC
+and lines, each code for one search trial (four cycles to settle and four samples), from four codes
+below the result upwards. Design runs of the calibration bench on the merged repairs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - smallest passing code
+     - final code
+     - code error
+     - cycles
+   * - typical
+     - 9
+     - 10
+     - 1
+     - 43
+   * - slow
+     - 14
+     - 17
+     - 1
+     - 43
+   * - fast
+     - 6
+     - 8
+     - 0
+     - 43
+   * - cold
+     - 24
+     - 27
+     - 1
+     - 43
+
+The ten mismatch samples at typical all ran (smallest passing code 8 to 10, code error 0 to 1,
+43 cycles). At cold the smallest passing code leaves 7 codes of the DAC for mismatch, which was
+not sampled there. The comparator decides pass with the replica about 9 mV below the trip
+follower, about one code at code 8.
 
 CPU time
 --------

@@ -235,9 +235,10 @@ Review of the first cut
      - The settling bench never steps through the reference branch, and its final window held a
        phase edge at slow.
      - serious
-     - See the settling bench: steps with the bit at 0 and at 1, final window inside the held
-       phase.
-     - ``settling``, ``settling_300mhz``.
+     - Not fixed. A rewrite of the bench that steps with the bit at 0 and at 1 and keeps the
+       final window inside the held phase found no usable bit-0 cycle at typical and slow,
+       because small loop decisions are not ready when p2d rises; it is not in use.
+     - ``settling``, ``settling_300mhz`` (pending).
    * - F8
      - The isolated p-well's diode stopped the leak and code-sweep benches and a mismatch sample.
      - serious
