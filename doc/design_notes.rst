@@ -440,6 +440,48 @@ The ten mismatch samples at typical all ran (smallest passing code 8 to 10, code
 not sampled there. The comparator decides pass with the replica about 9 mV below the trip
 follower, about one code at code 8.
 
+Transfer over the input range
+-----------------------------
+
+``make dc_sweep`` runs the ones-density over 25 to 275 mV in steps of 25 mV at typical and cold,
+``make edges`` the 15 and 285 mV points and the overload step at cold and at fast and hot, and
+``make crossings`` the corner crossings; their printouts are kept in build/runs. None of the three
+targets has been run in full yet; each costs 12 to 20 minutes of one core a point. The design runs
+of the density benches on the merged repairs so far (error against the ideal loop, at most 0.02):
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - typical
+     - slow
+     - fast
+     - cold
+   * - 75 mV
+     - 0.02
+     - 0.04
+     - not run
+     - 0.005 to 0.01
+   * - 150 mV
+     - 0.005
+     - 0.055
+     - 0
+     - 0 to 0.015
+   * - 200 mV
+     - 0 (before the last loop commit)
+     - not run
+     - not run
+     - not run
+   * - 250 mV
+     - 0.06 to 0.09
+     - not run
+     - not run
+     - 0.07
+
+At 250 mV the bits stick at one zero in ten or twelve, and at slow the density runs high at both
+inputs; the loop comparator's offset (see the integrators) is the likely common cause. The worst
+error seen is 0.09 against the specification's 0.02.
+
 CPU time
 --------
 
