@@ -8,8 +8,8 @@ first follower and a 5-bit current DAC set the follower bias at start-up, under 
 successive-approximation search in SystemVerilog. The input range is 0 to 300 mV against a
 300 mV reference, at a 200 MHz clock.
 
-This is the first cut: every block is hand-written SPICE on the kit's devices, simulated as
-schematics with estimated wire loads. Nothing is drawn yet.
+Every block is hand-written SPICE on the kit's devices, simulated as schematics with estimated
+wire loads; the repairs that followed the review of the first cut are in. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ schematics with estimated wire loads. Nothing is drawn yet.
 
    bias_reference ─▶ bias_dac (code[4:0]) ─▶ vbp, vbc ─▶ every follower
    replica + comparator ─▶ cal_pass ─▶ calibration logic ─▶ code[4:0], cal_en
-   reference_ladder: vref ─▶ 0.5 vref (loop threshold), 0.9 vref (calibration trip)
+   reference_ladder: vref ─▶ 0.5 vref (calibration trip)
 ```
 
 ## Ports
@@ -90,6 +90,9 @@ After cloning, with the tools above on the path:
 
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`); it takes tens of minutes.
 `make sim BENCH=settling CORNER=slow` runs one bench at one corner.
+`make dc_sweep`, `make edges` and `make crossings` (all three: `make sweeps`) run the density over
+the input range, at the input edges with an overload step, and at the corner crossings; they are
+outside CI and their results go into the design notes.
 
 ## Layout of the repository
 
