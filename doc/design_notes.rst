@@ -404,7 +404,7 @@ reset.
 
 After the search the calibration bench holds cal_en and sweeps the same replica, comparator, DAC
 and lines, each code for one search trial (four cycles to settle and four samples), from four codes
-below the result upwards. Design runs of the calibration bench on the merged repairs:
+below the result upwards. Figures of the CI run of commit 886440c:
 
 .. list-table::
    :header-rows: 1
@@ -420,25 +420,29 @@ below the result upwards. Design runs of the calibration bench on the merged rep
      - 1
      - 43
    * - slow
-     - 14
+     - 15
      - 17
-     - 1
+     - 0
      - 43
    * - fast
+     - 4
      - 6
-     - 8
      - 0
      - 43
    * - cold
-     - 24
-     - 27
-     - 1
+     - 29
+     - 31
+     - 0
      - 43
 
-The ten mismatch samples at typical all ran (smallest passing code 8 to 10, code error 0 to 1,
-43 cycles). At cold the smallest passing code leaves 7 codes of the DAC for mismatch, which was
-not sampled there. The comparator decides pass with the replica about 9 mV below the trip
-follower, about one code at code 8.
+At cold the search ends at 31, the end of the DAC, with no margin for mismatch: the plan's
+budget of at most 27 is not met there. A design run of the calibration bench on the bias and
+calibration repairs alone, before the loop's repairs were merged, gave 24 and 27 at cold; the
+loop's blocks share the bias lines, and the difference has not been traced.
+
+The ten mismatch samples at typical all ran (smallest passing code 8 to 10, code error 0 to 1, 43
+cycles, design run of commit dd62fb8, which has the same circuit). The comparator decides pass with
+the replica about 9 mV below the trip follower, about one code at code 8.
 
 Transfer over the input range
 -----------------------------

@@ -51,25 +51,21 @@ final value, so that the bias reference has started; a new low pulse reruns the 
 
 ## Results
 
-Figures of the first cut, all from schematics at the typical corner (tt, 1.2 V, 25 C). The run
-that made each figure is named beside it; rows not met are listed in `signoff/pending` with their
-reasons.
+Figures from schematics after the repairs of the first cut. The run that made each figure is
+named beside it: "CI run" is the sign-off run of commit 886440c in CI on a clean clone, and
+"design run" a single `signoff sim` run of the same sources. Rows not met are listed in
+`signoff/pending` with their reasons.
 
-| row | limit | figure | run |
+| row | limit | figure (typical, slow, fast, cold) | run |
 |---|---|---|---|
-| ones-density error at 150 mV, typical | at most 0.02 | 0.005, met (code 3) | sign-off run of commit d724f7c, clean clone, schematic |
-| ones-density error at 75 mV, typical | at most 0.02 | 0.025, not met | same run |
-| ones-density error at 150 mV and 75 mV, fast | at most 0.02 | 0.015 and 0.015 | same run |
-| ones-density at slow and cold | within 0.02 of the ideal loop | 0: the loop does not run | same run |
-| reference current 2 us after a 1 us ramp | at least 1 uA | 10.04, 11.10, 9.91, 6.63 uA at typical, slow, fast, cold; met | sign-off run of commit d724f7c, schematic |
-| power from vdd and vref, clocked, 150 mV input, typical | at most 1.5 mW | 1.10 mW; met | sign-off run of commit d724f7c, schematic |
-| calibration, cycles from rst_n release to done | at most 64 | 51, 43, 51, 43 at typical, slow, fast, cold; met | same run |
-| calibration, final code against the sweep's smallest passing code plus two | within 1 code | 5, 7, 4, 21 codes off; not met | same run |
-| headroom margin of the followers | at least 0 mV | second follower -70, -158, -56, -93 mV; not met | same run |
-
-The other rows of the specification are run by the same sign-off command and printed with it;
-those not met, or not built yet, are listed with their reasons in `signoff/pending`. The design
-notes give the figures of the design runs, each with the run that made it.
+| ones-density error at 75 mV | at most 0.02 | 0.02, 0.04, 0.01, 0.02; not met at slow | CI run, schematic |
+| ones-density error at 150 mV | at most 0.02 | 0.005, 0.055, 0, 0.005; not met at slow | CI run, schematic |
+| calibration, cycles from rst_n release to done | at most 64 | 43 at every corner and in the ten mismatch samples | design runs, schematic |
+| calibration, final code against the sweep's smallest passing code plus two | within 1 code | 1, 0, 0, 0 (final codes 10, 17, 6, 31) | CI run, schematic |
+| headroom margin of the followers | at least 0 mV | -78, -220, -42, -189 mV, set by the second follower; not met | CI run, schematic |
+| reference current 2 us after a 1 us ramp | at least 1 uA | 10.04, 11.10, 9.91, 6.63 uA | design runs, schematic |
+| power from vdd and vref, clocked, 150 mV input | at most 1.5 mW | 1.486 mW at typical | design run, schematic |
+| leak of the first and second integrator | at most 1 % and 5 % | 5.9 % and 9 % at typical; not met | design run, schematic |
 
 ## Tools
 
