@@ -317,9 +317,10 @@ p-well, so its diode carries no bias at power-up.
 The bias lines are driven at low impedance: the DAC's line diode carries a fifth of the first
 follower's current, and each follower decouples its gates locally with a small RC instead of the
 first cut's 10 kohm and 1 pF. After code steps of one and sixteen codes the first follower's
-current is within 1 % of its final value after 2.9 cycles at slow and cold (code_step bench,
-design runs at commit 9a49f8e), against more than 12 cycles before; the aim of one cycle is not
-met. The cascode gate line lags a step down by about one cycle's time constant, and at cold the
+current is within 1 % of its final value after 2.9 cycles at slow and cold in design runs of
+the bias repairs alone (code_step bench, commit 9a49f8e), and after 2.9, 5.9 and 4.9 cycles at
+typical, slow and fast in the CI run of commit 886440c, against more than 12 cycles in the first
+cut; the aim of one cycle is not met. The cascode gate line lags a step down by about one cycle's time constant, and at cold the
 source transistor keeps only 0.10 to 0.15 V across it, so the lag moves its current. The first
 follower's current is about 195 + 13.8 uA a code at typical, 203 + 12.7 at slow and 94 + 6.6 at
 cold (same runs).
@@ -354,8 +355,9 @@ cycle. Estimates for the first cut, C = 0.667 pF:
      - 1.2 to 1.5 %
 
 The sum is 2.4 to 2.7 %, so the plan's 1 % budget does not close with C = 0.667 pF. The leak
-bench, which now starts from the 0 V power-up, gives 5.9 % for the first integrator and 9 % for
-the second at typical, and 5.9 % and 15 % at cold (design runs of the merged repairs). The first
+bench, which now starts from the 0 V power-up, gives 5.9, 7.2, 5.8 and 5.8 % for the first
+integrator and 9.3, 10.5, 9.7 and 9.5 % for the second at typical, slow, fast and cold (CI run of
+commit 886440c). The first
 integrator's leak rose from 4.1 % with the wider switches of the switch table. Both rows are
 unmet. An ideal loop with leaks of 3.7 % and 10 % already falls below 60 dB of SQNR at -6 dBFS,
 so the leak rows gate the model row to come.

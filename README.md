@@ -64,8 +64,8 @@ named beside it: "CI run" is the sign-off run of commit 886440c in CI on a clean
 | calibration, final code against the sweep's smallest passing code plus two | within 1 code | 1, 0, 0, 0 (final codes 10, 17, 6, 31) | CI run, schematic |
 | headroom margin of the followers | at least 0 mV | -78, -220, -42, -189 mV, set by the second follower; not met | CI run, schematic |
 | reference current 2 us after a 1 us ramp | at least 1 uA | 10.04, 11.10, 9.91, 6.63 uA | design runs, schematic |
-| power from vdd and vref, clocked, 150 mV input | at most 1.5 mW | 1.486 mW at typical | design run, schematic |
-| leak of the first and second integrator | at most 1 % and 5 % | 5.9 % and 9 % at typical; not met | design run, schematic |
+| power from vdd and vref, clocked, 150 mV input | at most 1.5 mW | 1.504 mW at typical; not met | CI run, schematic |
+| leak of the first and second integrator | at most 1 % and 5 % | 5.9 and 9.3 % at typical, up to 7.2 and 10.5 % at slow; not met | CI run, schematic |
 
 ## Tools
 
