@@ -491,8 +491,47 @@ error seen is 0.09 against the specification's 0.02.
 CPU time
 --------
 
-With the solver at reltol 1e-3 and a 500 ps step limit, one modulator bench (1 us of power-up,
-then about 270 clock cycles) took 10 to 12 minutes of one core in the sign-off run of commit
-d724f7c, against more than 22 minutes at reltol 1e-4 and 100 ps. A fixed-code run of 20 cycles
-took 33 s against 104 s. Times of the remaining benches are to be taken from the next complete
-run.
+Each run is one single-threaded ngspice process, so its wall time on a loaded machine is close to
+its CPU time. Times of one run at one corner, read from the process table during the CI run of
+commit 886440c on 8 cores (typical unless stated), with design runs where marked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - minutes a run
+   * - density_75mv, density_150mv
+     - 8
+     - 17 to 20
+   * - code_sweep
+     - 4
+     - 19 to 23
+   * - settling_300mhz
+     - 4
+     - more than 22
+   * - settling
+     - 4
+     - about 14
+   * - power
+     - 1
+     - about 14
+   * - calibration
+     - 4, 10 mismatch samples, 4 for the planted fault
+     - 6 to 8
+   * - headroom
+     - 4
+     - about 7 (design run at cold)
+   * - code_step
+     - 4
+     - 2.5 to 5
+   * - leak
+     - 4
+     - about 3
+   * - comparator
+     - 4, and 4 for the planted fault
+     - under 1
+
+The whole sign-off run of the modulator took more than 75 minutes on 8 cores, against the aim of
+30. The density and settling benches dominate; the settling benches and the code sweep give no
+figure yet, and their cost is the first to cut.
