@@ -532,6 +532,6 @@ commit 886440c on 8 cores (typical unless stated), with design runs where marked
      - 4, and 4 for the planted fault
      - under 1
 
-The whole sign-off run of the modulator took more than 75 minutes on 8 cores, against the aim of
+The whole CI run took 94 minutes on 8 cores (659 minutes of CPU), against the aim of
 30. The density and settling benches dominate; the settling benches and the code sweep give no
 figure yet, and their cost is the first to cut.

@@ -247,8 +247,7 @@ Review of the first cut
    * - F9
      - The sign-off run took about 42 minutes on 8 cores.
      - moderate
-     - CPU table per bench in the design notes. Not met: the CI run took more than 75 minutes on
-       8 cores, and the density benches cost 17 to 20 minutes of one core each.
+     - CPU table per bench in the design notes. Not met: the CI run took 94 minutes on 8 cores, and the density benches cost 17 to 20 minutes of one core each.
      - CPU table in the design notes.
    * - F10
      - Smallest passing code 29 at cold, the end of the DAC.
