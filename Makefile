@@ -34,7 +34,7 @@ signoff: cosim
 RUNS := benches/outside_ci.toml
 JOBS ?= 8
 DC_INPUTS := 0.025,0.05,0.075,0.1,0.125,0.15,0.175,0.2,0.225,0.25,0.275
-run = signoff sim $(RUNS) $(1) --out build/runs/$(2) -j $(JOBS) > build/runs/$(2).txt 2>&1; \
+run = signoff sim $(RUNS) $(1) --samples 0 --out build/runs/$(2) -j $(JOBS) > build/runs/$(2).txt 2>&1; \
       status=$$?; cat build/runs/$(2).txt; test $$status -eq 0 || failed="$$failed $(2)"
 
 sweeps: dc_sweep edges crossings
