@@ -254,11 +254,15 @@ Review of the first cut
      - serious
      - The replica state is kicked to about -0.11 V before its full-reference step, so it stays in
        the first follower's range.
-     - ``calibration`` prints the smallest passing code at every corner.
+     - ``calibration_smallest_code`` (at most 27, every corner), still 29 at cold in the CI run
+       of commit 886440c, so it is pending.
    * - F11
      - The planted fault did not apply.
      - serious
      - Patch made against the netlist as it stands; a second fault miswires the comparator latch.
+       The swapped comparator inputs leave the sweep and the search in agreement, so
+       ``calibration_code`` cannot see them (a listed miss); the same patch is aimed at
+       ``calibration_outcome``, which sees cal_fail raised.
      - ``faults`` group of the sign-off run.
    * - F12
      - The ones-density followed the input only near 75 and 150 mV at typical.
