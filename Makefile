@@ -67,3 +67,9 @@ crossings: cosim
 
 clean:
 	rm -rf build
+
+# LAYOUT
+.PHONY: layout
+layout:
+	rm -rf build/layout
+	python3 layout/integrators.py --out build/layout

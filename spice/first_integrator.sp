@@ -5,7 +5,6 @@ xfol gate out tap vbp vbc vdd vss follower size=1
 * GATE NODE
 xsgr gate p1 vss vss sg13_lv_nmos w=1u l=0.13u           ; reset to ground, minimum size because its drain is leak
 xsgx gate p2 x vss sg13_lv_nmos w=1u l=0.13u               ; joins the state, carries only gate charge
-xwg gate vss cparasitic c=1f                               ; 8 um of Metal2
 
 * STATE
 * The dummy takes back the channel charge that the four switches on x release when p2 falls.
@@ -15,12 +14,10 @@ xip p2b p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xin p2b p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xc x vss cap_cmim w=21.05u l=21.05u                        ; C = 0.667 pF, so Cu C1 / (C (Cu + C1 + C2)) = 0.5
 xshold x hold vss vss sg13_lv_nmos w=4u l=0.13u            ; holds the state at zero against the transfers while calibrating
-xwx x vss cparasitic c=4f
 
 * FEEDBACK CAPACITOR
 xcu y out cap_cmim w=25.8u l=25.8u                         ; Cu = 1 pF, bottom plate on the driven output
 xsy y p1a vss vss sg13_lv_nmos w=6u l=0.13u                ; island reset, carries Cu and C1
-xwy y vss cparasitic c=2f
 
 * INPUT BRANCH
 * The plate switches are a compromise. Each micrometre on a1 or a2 adds about 0.15 % of leak and

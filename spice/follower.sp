@@ -1,7 +1,6 @@
 .subckt follower gate out drain vbp vbc vdd vss size=1
 * FOLLOWER
 xm1 out gate drain out sg13_lv_pmos w={120u*size} l=0.2u ng={24*size}   ; gm 5 mS at 350 uA, Vsg 0.58 V cold; own n-well on its source
-xwell out vss cparasitic c={40f*size}                                  ; n-well of xm1 to substrate
 
 * CURRENT SOURCE AND CASCODE
 xm5 tail vbpl vdd vdd sg13_lv_pmos w={120u*size} l=0.3u ng={max(1,12*size)} ; weak inversion for headroom, 20 times the bias diode
@@ -14,10 +13,10 @@ xm6 out vbcl tail vdd sg13_lv_pmos w={120u*size} l=0.5u ng={max(1,12*size)} ; ke
 * steep breakdown model overflowed whenever the drain swung during power-up or the operating point,
 * and benches stopped. Tied this way the junction has no bias, and the drain never goes below ground.
 xm3 shift out drain drain sg13_lv_nmos w={40u*size} l=0.3u ng={8*size}   ; level shifter at constant current
-xiso drain drain vss isolbox w={12u*size} l=8u                           ; isolated p-well of xm3
+xiso drain drain vss isolbox w=9.5u l={6.5u+5u*size}                      ; isolated p-well of xm3, as drawn around it
 xm4 drain shift vss vss sg13_lv_nmos w={10u*size} l=0.13u ng={max(1,2*size)} ; shunt, sinks the follower current and its transients
 xm7 shift vbpl vdd vdd sg13_lv_pmos w={6u*size} l=0.3u ng=1              ; 17 uA into the shifter, one twentieth of xm5
-xcf shift vss cparasitic c={20f*size}                                    ; loop compensation
+xcf shift vss cap_cmim w={3.65u*sqrt(size)} l={3.65u*sqrt(size)}          ; 20 fF a unit, loop compensation
 
 * LOCAL DECOUPLING
 xrp vbp vbpl vss rppd w=0.5u l=1.6u                                     ; about 0.8 kohm

@@ -12,6 +12,8 @@ xoff vbpr cal_en vdd vdd sg13_lv_pmos w=2u l=0.13u
 * same size and take the comparator's kick alike.
 xfol gate out drain vbpr vbc vdd vss follower size=1
 xthr vthr outt tdrain vbpr vbc vdd vss follower size=1      ; 0.5 vref, the 90 % point of the step below
+xwell out vss cparasitic c=40f                             ; n-well of each follower to substrate, extracted where drawn
+xwellt outt vss cparasitic c=40f
 
 * RESET TIMING
 * Nothing in the replica switches until six gate delays after p2, so the replica output holds

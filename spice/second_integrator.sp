@@ -14,7 +14,6 @@ xthr vss outt tdrain vbp vbc vdd vss follower size=0.25
 * decided a small input.
 xsgr gate p2a vss vss sg13_lv_nmos w=1u l=0.13u            ; minimum that settles the gate within p2
 xsgx gate p1 x vss sg13_lv_nmos w=0.5u l=0.13u
-xwg gate vss cparasitic c=1f
 
 * STATE
 * The dummy takes back the channel charge of the switches that open onto x when p1 falls.
@@ -23,7 +22,6 @@ xsxd x p1b x vss sg13_lv_nmos w=1.75u l=0.13u              ; half of the 3.5 um 
 xip p1b p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xin p1b p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xshold x hold vss vss sg13_lv_nmos w=2u l=0.13u           ; parks the state on the threshold while calibrating
-xwx x vss cparasitic c=2f
 
 * FEEDBACK CAPACITOR
 xcu y out cap_cmim w=9.1u l=9.1u                           ; Cu = 0.125 pF
