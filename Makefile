@@ -73,3 +73,4 @@ clean:
 layout:
 	rm -rf build/layout
 	python3 layout/integrators.py --out build/layout
+	python3 layout/extract.py --out build/layout
