@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|undefined parameter", re.I | re.M)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--phase", required=True, help="vector whose rise starts the step")
+    parser.add_argument("--after", type=float, required=True, help="the step is the phase's first rise after this time, in s")
+    args = parser.parse_args()
+    corner, folder = os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"])
+
+    # CALIBRATED CODE OF THE CORNER
+    with open(ROOT / "benches/calibrated_codes.csv") as file:
+        codes = {row["corner"]: int(row["code"]) for row in csv.DictReader(file)}
+    if corner not in codes:
+        sys.exit(f"benches/calibrated_codes.csv has no code for the corner {corner}")
+
+    # DECK WITH THE CORNER'S MODELS AND THE CELL'S NETLIST
+    title, body = (ROOT / args.deck).read_text().split("\n", 1)
+    body, count = re.subn(r"(?m)^\.param code=\d+$", f".param code={codes[corner]}", body)
+    if count != 1:
+        sys.exit(f"{args.deck} has no line .param code=N")
+    deck = folder / "step.sp"
+    deck.write_text(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+
+    # SIMULATION
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "step.log").write_text(done.stdout + done.stderr)
+    if done.returncode or FAILED.search(done.stdout + done.stderr) or not (folder / "steps.txt").exists():
+        sys.exit(f"ngspice failed on {deck}; see step.log")
+
+    # ERROR 2.2 NS INTO THE PHASE
+    measured = subprocess.run([sys.executable, str(ROOT / "tools/measure.py"), "settling", "--wave", str(folder / "steps.txt"),
+                               "--column", "output", "--phase", args.phase, "--after", f"{args.after:g}",
+                               "--delay", "2.2e-9", "--final-delay", "10e-9", "--final-span", "2e-9"],
+                              capture_output=True, text=True)
+    print(measured.stdout, end="")
+    if measured.returncode:
+        sys.exit(measured.stderr or "measure.py settling failed")
+    print(f"code = {codes[corner]}")
+
+
+if __name__ == "__main__":
+    main()
