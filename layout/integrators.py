@@ -229,7 +229,7 @@ class Block:
         nwell = box_device["nets"][1]
         self.strap(nwell, origin_x - 0.54, origin_y + 1.0)
         end = self.mos(device, origin_x + ISOLATED_MARGIN, 0.0)
-        return max(end, origin_x + length - 1.05 + SLOT_GAP), (length, width)
+        return max(end, origin_x + length - 1.05 + WELL_GAP + 0.31), (length, width)
 
     def resistor(self, device, x):
         sizes, (plus, minus, _) = device["sizes"], device["nets"]
@@ -287,6 +287,8 @@ class Block:
         return base + len(nets) * TRACK_PITCH
 
 
+FOLLOWER_ORDER = ["xrc", "xrp", "xm5", "xm6", "xm7", "xm4", "xiso", "xm3", "xm1"]
+
 # Capacitors split into units, and the order of each capacitor row. A dummy has both plates on vss.
 UNITS = {"xc1": 2, "xc2a": 2, "xc2b": 2, "xcu": 2, "xc2": 2, "xc3": 2}
 ROWS = {
@@ -307,14 +309,26 @@ def draw(name, parts, kit):
             inside[device["name"]] = next(one for one in others if one["model"].endswith("nmos") and one["nets"][3] == device["nets"][0])
 
     # DEVICE ROW
-    # The follower goes in reversed, so that its input device ends up beside the gate switches and
-    # the gate node, whose capacitance to ground is leak, stays short.
-    followers = [one for one in others if one["name"].startswith("xfol_")][::-1]
-    others = followers + [one for one in others if one not in followers]
+    # Each follower is drawn in the order below, so that its input device ends up beside the gate
+    # switches and the gate node, whose capacitance to ground is leak, stays short. The main
+    # follower comes last of the followers for the same reason.
+    def group(device):
+        prefix = device["name"].split("_")[0] if "_" in device["name"] else ""
+        return prefix if prefix.startswith("x") else ""
+
+    def rank(device):
+        prefix, own = group(device), device["name"].split("_")[-1]
+        if name == "follower" or prefix:
+            return (0, prefix == "xfol", prefix, FOLLOWER_ORDER.index(own) if own in FOLLOWER_ORDER else len(FOLLOWER_ORDER))
+        return (1,)
+
+    others.sort(key=rank)
+    starts = {}
     x = 0.0
     for device in others:
         if device in inside.values():
             continue
+        starts.setdefault(group(device), x)
         if device["model"] == "isolbox":
             x, size = block.isolated(inside[device["name"]], device, x)
             block.sizes[device["name"]] = size
@@ -324,25 +338,25 @@ def draw(name, parts, kit):
             x = block.mos(device, x)
 
     # CAPACITOR ROW
+    # A follower's own capacitors sit above its devices, then come the array and C.
     nets = {net for net, *_ in block.pins} | {net for device in capacitors for net in device["nets"]} | {"vss"}
     ports = parts[name]["ports"]
     channel = block.top + 1.5
     y = channel + (len(nets) + 1) * TRACK_PITCH + 1.0 + 3.3
-    named = {device["name"].split("_")[-1] if name != "follower" and device["name"].startswith("x") and "_" not in device["name"] else device["name"]: device
-             for device in capacitors}
-    order = [*ROWS[name], *[key for key in named if key not in ROWS[name]]]
     x = 0.0
-    for key in order:
+    own = sorted((one for one in capacitors if name == "follower" or group(one)), key=lambda one: (starts.get(group(one), 0), one["name"]))
+    for device in own:
+        side, _ = units_of(device)
+        x = block.capacitor(device["nets"][0], device["nets"][1], side, side, max(x, starts.get(group(device), 0)), y)
+    named = {device["name"]: device for device in capacitors if device not in own}
+    for key in ROWS[name]:
         if key == "dummy":
-            unit = units_of(named[ROWS[name][1]])[0]
-            x = block.capacitor("vss", "vss", unit, unit, x, y)
+            side = units_of(named[ROWS[name][1]])[0]
+            x = block.capacitor("vss", "vss", side, side, x, y)
             continue
         device = named[key]
         side, count = units_of(device)
-        if key in ROWS[name][:-1]:
-            count = 1       # each appearance in the array is one unit
-        for _ in range(count):
-            x = block.capacitor(device["nets"][0], device["nets"][1], side, side, x, y)
+        x = block.capacitor(device["nets"][0], device["nets"][1], side, side, x, y)
 
     # CHANNEL
     for port in ports:
