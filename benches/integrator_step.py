@@ -42,7 +42,7 @@ def main():
     # ERROR 2.2 NS INTO THE PHASE
     measured = subprocess.run([sys.executable, str(ROOT / "tools/measure.py"), "settling", "--wave", str(folder / "steps.txt"),
                                "--column", "output", "--phase", args.phase, "--after", f"{args.after:g}",
-                               "--delay", "2.2e-9", "--final-delay", "10e-9", "--final-span", "2e-9"],
+                               "--delay", "2.2e-9", "--final-delay", "14e-9", "--final-span", "2e-9"],
                               capture_output=True, text=True)
     print(measured.stdout, end="")
     if measured.returncode:
