@@ -24,7 +24,6 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 
 # RULES USED IN PLACEMENT
 VIA_SIZE = 0.19
-STRAP = 0.2                  # Metal2 and Metal4 straps
 TRACK = 0.3                  # Metal3 tracks
 TRACK_PITCH = 0.8
 SLOT_GAP = 0.8               # between devices in the row
@@ -82,7 +81,6 @@ def read_subcircuits(paths):
 
 
 def flatten(parts, name, prefix="", nets=None, given=None):
-    """Kit devices of a subcircuit, with evaluated sizes and flat net names."""
     part = parts[name]
     nets = nets or {port: port for port in part["ports"]}
     scope = {key: number(value, {}) for key, value in part["defaults"].items()}
@@ -104,8 +102,6 @@ def flatten(parts, name, prefix="", nets=None, given=None):
 # KIT PCELLS
 
 class Kit:
-    """PCells of the kit's SG13_dev library, made by KLayout in one batch run."""
-
     def __init__(self, folder):
         self.folder, self.wanted, self.cells = folder, {}, {}
 
@@ -129,20 +125,17 @@ class Kit:
 # DRAWING
 
 class Block:
-    """One drawn cell: a row of devices, a channel of Metal3 tracks above it and a row of capacitors above that."""
-
     def __init__(self, name, kit):
         self.cell = gdstk.Cell(name)
         self.kit = kit
-        self.x = 0.0
         self.pins = []          # (net, layer, x, y): strap ends that reach the channel; layer 2 from below, 4 from above
         self.top = 0.0          # highest shape of the device row
         self.sizes = {}
 
-    def place(self, key, x, y, rotation=0):
+    def place(self, key, x, y):
         if key not in self.kit.cells:
             return
-        self.cell.add(gdstk.Reference(self.kit.cells[key], (snap(x), snap(y)), rotation=rotation))
+        self.cell.add(gdstk.Reference(self.kit.cells[key], (snap(x), snap(y)), ))
 
     def via1(self, x, y):
         square(self.cell, VIA[1], x, y, VIA_SIZE)
@@ -213,7 +206,7 @@ class Block:
         return source_x + 0.2 + (WELL_GAP if pmos else SLOT_GAP)
 
     def isolated(self, device, box_device, x):
-        """An nMOS in the kit's isolated p-well, sized to hold it. Returns the slot's right edge and the box's size."""
+        """An nMOS in the kit's isolated p-well, whose size the schematic gives. Returns the slot's right edge and the size."""
         fingers = max(1, round(device["sizes"].get("ng", 1)))
         finger = device["sizes"]["w"] * 1e6 / fingers
         pitch = device["sizes"]["l"] * 1e6 + 0.38
