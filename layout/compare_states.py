@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import subprocess
-from pathlib import Path
 
 import numpy as np
 
@@ -29,6 +28,8 @@ def main():
     for label, path in args.wave:
         time, value = column(path, args.column)
         keep = time >= args.start
+        # One point a pixel is enough, and keeps the drawing command short
+        keep &= np.arange(time.size) % max(1, np.count_nonzero(keep) // (4 * WIDTH)) == 0
         traces.append((label, (time[keep] - args.start) * 1e9, value[keep] * 1e3))
     t_high = max(trace[1][-1] for trace in traces)
     v_low = min(trace[2].min() for trace in traces)
@@ -39,30 +40,28 @@ def main():
         return MARGIN + (WIDTH - 2 * MARGIN) * t / t_high, HEIGHT - MARGIN - (HEIGHT - 2 * MARGIN) * (v - v_low) / span
 
     # AXES AND TICKS
-    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{HEIGHT}" font-family="sans-serif" font-size="12">',
-             f'<rect width="{WIDTH}" height="{HEIGHT}" fill="white"/>',
-             f'<rect x="{MARGIN}" y="{MARGIN}" width="{WIDTH - 2 * MARGIN}" height="{HEIGHT - 2 * MARGIN}" fill="none" stroke="black"/>',
-             f'<text x="{WIDTH / 2}" y="{MARGIN / 2}" text-anchor="middle" font-size="14">{args.title}</text>',
-             f'<text x="{WIDTH / 2}" y="{HEIGHT - 15}" text-anchor="middle">time from the release of hold (ns)</text>',
-             f'<text x="15" y="{HEIGHT / 2}" text-anchor="middle" transform="rotate(-90 15 {HEIGHT / 2})">{args.column} state (mV)</text>']
+    def text(x, y, words, anchor="middle", colour="black", size=12):
+        return f"push graphic-context fill '{colour}' stroke none font-size {size} text-anchor {anchor} text {x:.1f},{y:.1f} '{words}' pop graphic-context"
+
+    draw = [f"push graphic-context fill none stroke black stroke-width 1 rectangle {MARGIN},{MARGIN} {WIDTH - MARGIN},{HEIGHT - MARGIN} pop graphic-context",
+            text(WIDTH / 2, MARGIN / 2, args.title, size=14),
+            text(WIDTH / 2, HEIGHT - 15, "time from the release of hold (ns)"),
+            text(MARGIN - 6, MARGIN - 10, f"{args.column} state (mV)", anchor="start")]
     for tick in np.linspace(0, t_high, 6):
         x, _ = point(tick, v_low)
-        parts.append(f'<text x="{x:.1f}" y="{HEIGHT - MARGIN + 16}" text-anchor="middle">{tick:.0f}</text>')
+        draw.append(text(x, HEIGHT - MARGIN + 16, f"{tick:.0f}"))
     for tick in np.linspace(v_low, v_high, 5):
         _, y = point(0, tick)
-        parts.append(f'<text x="{MARGIN - 6}" y="{y + 4:.1f}" text-anchor="end">{tick:.0f}</text>')
+        draw.append(text(MARGIN - 6, y + 4, f"{tick:.0f}", anchor="end"))
 
     # TRACES AND LEGEND
     for n, (label, time, value) in enumerate(traces):
         points = " ".join(f"{x:.1f},{y:.1f}" for x, y in (point(t, v) for t, v in zip(time, value)))
-        parts.append(f'<polyline points="{points}" fill="none" stroke="{COLOURS[n % 2]}" stroke-width="1.2"/>')
-        parts.append(f'<text x="{WIDTH - MARGIN - 10}" y="{MARGIN + 18 + 16 * n}" text-anchor="end" fill="{COLOURS[n % 2]}">{label}</text>')
-    parts.append("</svg>")
+        draw.append(f"push graphic-context fill none stroke '{COLOURS[n % 2]}' stroke-width 1.2 polyline {points} pop graphic-context")
+        draw.append(text(WIDTH - MARGIN - 10, MARGIN + 18 + 16 * n, label, anchor="end", colour=COLOURS[n % 2]))
 
-    svg = Path(args.png).with_suffix(".svg")
-    svg.write_text("\n".join(parts))
-    subprocess.run(["convert", str(svg), args.png], check=True)
-    svg.unlink()
+    options = [word for command in draw for word in ("-draw", command)]
+    subprocess.run(["convert", "-size", f"{WIDTH}x{HEIGHT}", "xc:white", "-font", "DejaVu-Sans", *options, args.png], check=True)
 
 
 if __name__ == "__main__":
