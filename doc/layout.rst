@@ -152,3 +152,60 @@ by a schematic first integrator. ``benches/integrator_step.py`` takes the code f
 commit 886440c), so that table must be renewed when the calibration moves. The clock stops after
 the step, which keeps the transfer phase open. The error is read 2.2 ns into the phase against
 the mean over 14 to 16 ns, where the outputs have stopped moving.
+
+The rows on each integrator alone are unmet at every corner. Both followers ring, so the error at
+2.2 ns depends on where the ringing stands at that instant, and it does not follow the corners in
+order (signoff runs of commits 0244f12 and e4aab73, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - first error (%)
+     - first overshoot (%)
+     - second error (%)
+     - second overshoot (%)
+   * - typical
+     - 10
+     - 1.32
+     - 11.6
+     - 2.05
+     - 26.0
+   * - slow
+     - 17
+     - 0.23
+     - 7.9
+     - 2.14
+     - 23.5
+   * - fast
+     - 6
+     - 0.20
+     - 15.9
+     - 2.92
+     - 25.9
+   * - cold
+     - 31
+     - 0.76
+     - 9.0
+     - 5.20
+     - 27.9
+
+On the schematics at typical the second integrator gives 1.06 % with 24.6 % overshoot. The first
+gives no value there, because its output still falls by 0.034 % of the step between 14 and
+16 ns. Each step bench costs 80 to 130 s of CPU a corner.
+
+Leak on the extracted integrators
+---------------------------------
+
+The modulator's leak bench now runs on the extracted integrators. At slow it gives a leak of
+16.0 % for the first integrator and 30.9 % for the second, against 6.7 % and 10.3 % on the
+schematics (leak bench, slow, commit b3b301e).
+
+.. image:: first_state_slow.png
+
+Most of the difference sits on the plate nodes that are charged in one phase and joined to the
+state in the other. Their capacitance to ground in the first integrator is 27 fF on a1, 14.7 fF
+on a2a and 14.0 fF on a2b, mostly the Metal5 bottom plates of the MIM units, which the kit's
+cap_cmim model leaves out. The schematic puts the bottom plate of C1, C2a and C2b on these nodes.
+The plot is made by ``layout/compare_states.py`` from the two runs' ``states.txt``.
