@@ -31,7 +31,7 @@ so its input device xm1 sits beside the gate switches and the gate node stays sh
 follower's capacitors above their devices after a first draft had them at the far end of the
 capacitor row. There the compensation node ``shift`` carried 33 fF instead of 17 fF, and the
 first integrator's step error was 1.99 % against 1.32 % now (first_integrator_step, typical,
-extracted).
+extracted, design runs).
 
 The level shifter xm3 of each follower sits in the kit's isolbox. The box must keep every active
 area 1.24 um inside its buried layer (nmosi.b), so it is larger than the first schematic gave it.
@@ -155,45 +155,47 @@ the mean over 14 to 16 ns, where the outputs have stopped moving.
 
 The rows on each integrator alone are unmet at every corner. Both followers ring, so the error at
 2.2 ns depends on where the ringing stands at that instant, and it does not follow the corners in
-order (signoff runs of commits 0244f12 and e4aab73, extracted):
+order. The schematics miss the rows too (design runs of the same benches with ``--schematic``), so
+the layout is not the main cause. Extracted figures are from the signoff runs of commits 0244f12
+and e4aab73:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - code
-     - first error (%)
-     - first overshoot (%)
-     - second error (%)
-     - second overshoot (%)
+     - first, extracted: error (overshoot) in %
+     - first, schematic
+     - second, extracted
+     - second, schematic
    * - typical
      - 10
-     - 1.32
-     - 11.6
-     - 2.05
-     - 26.0
+     - 1.32 (11.6)
+     - no value
+     - 2.05 (26.0)
+     - 1.06 (24.6)
    * - slow
      - 17
-     - 0.23
-     - 7.9
-     - 2.14
-     - 23.5
+     - 0.23 (7.9)
+     - 0.53 (10.2)
+     - 2.14 (23.5)
+     - 2.74 (25.6)
    * - fast
      - 6
-     - 0.20
-     - 15.9
-     - 2.92
-     - 25.9
+     - 0.20 (15.9)
+     - no value
+     - 2.92 (25.9)
+     - 0.50 (23.7)
    * - cold
      - 31
-     - 0.76
-     - 9.0
-     - 5.20
-     - 27.9
+     - 0.76 (9.0)
+     - 0.79 (10.5)
+     - 5.20 (27.9)
+     - 0.21 (27.8)
 
-On the schematics at typical the second integrator gives 1.06 % with 24.6 % overshoot. The first
-gives no value there, because its output still falls by 0.034 % of the step between 14 and
-16 ns. Each step bench costs 80 to 130 s of CPU a corner.
+"No value" means that the first follower's output still fell by more than 0.02 % of the step
+between 14 and 16 ns (0.034 % at typical, 0.036 % at fast), so there is no final value to judge
+against. Each step bench costs 80 to 130 s of CPU a corner.
 
 Leak on the extracted integrators
 ---------------------------------
