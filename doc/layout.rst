@@ -208,7 +208,7 @@ schematics (leak bench, slow, commit b3b301e).
 
 Part of the difference sits on the plate nodes that are charged in one phase and joined to the
 state in the other. Their capacitance to ground in the first integrator is 27 fF on a1, 14.7 fF
-on a2a and 14.0 fF on a2b, mostly the Metal5 bottom plates of the MIM units, which the kit's
+on a2a and 14.0 fF on a2b. They include the Metal5 bottom plates of the MIM units, which the kit's
 cap_cmim model leaves out. The schematic puts the bottom plate of C1, C2a and C2b on these nodes.
 With those 56 fF taken out of a copy of the extracted netlist, the first integrator's leak at slow
 is 11.8 % (design run), so they carry about half of the extra leak. We have not broken down the
