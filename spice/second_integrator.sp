@@ -30,19 +30,20 @@ xsy y p2a vss vss sg13_lv_nmos w=2u l=0.13u                ; island reset, carri
 * INPUT FEEDFORWARD
 * The input reaches the second integrator directly, so that the first state carries no signal
 * and its leak does not move the ones-density.
-xc3 y a3 cap_cmim w=9.1u l=9.1u                            ; 0.125 pF, each branch
+* Bottom plates on the island side, as in the first integrator
+xc3 a3 y cap_cmim w=9.1u l=9.1u                            ; 0.125 pF, each branch
 xs3i a3 p2 vin vss sg13_lv_nmos w=2u l=0.13u               ; 0.2 ns on 0.125 pF at 0.3 V
 xs3x a3 p1 x vss sg13_lv_nmos w=1u l=0.13u
 
 * FIRST STATE
-xc1 b1 a1 cap_cmim w=9.1u l=9.1u
+xc1 a1 b1 cap_cmim w=9.1u l=9.1u
 xs1t a1 p2 tap vss sg13_lv_nmos w=5u l=0.13u               ; the tap reaches 0.46 V at slow, 0.2 ns there
 xs1z b1 p2 zero vss sg13_lv_nmos w=2u l=0.13u
 xs1y b1 p1 y vss sg13_lv_nmos w=2u l=0.13u                 ; the island reaches 0.34 V
 xs1x a1 p1 x vss sg13_lv_nmos w=1u l=0.13u
 
 * REFERENCE
-xc2 b2 a2 cap_cmim w=9.1u l=9.1u
+xc2 a2 b2 cap_cmim w=9.1u l=9.1u
 xs2v b2 ra vref vss sg13_lv_nmos w=2u l=0.13u
 xs2g b2 rb vss vss sg13_lv_nmos w=1u l=0.13u
 xs2a a2 p2 vss vss sg13_lv_nmos w=2u l=0.13u
