@@ -200,8 +200,10 @@ class Block:
         middle = drains[len(drains) // 2]
         self.pins.append((drain, 2, snap(middle), snap(top)))
 
+        # The well is drawn over the gate bar. On the follower's input device the well is the output,
+        # which moves with the gate, and the bar's stray then takes no charge from the gate node.
         if pmos:
-            box(self.cell, NWELL, x - 0.31, y - 0.31, right + 0.31, max(y + finger, y + 0.78) + 0.31)
+            box(self.cell, NWELL, x - 0.31, y - 0.31, right + 0.31, bar + 0.32 + 0.31)
         self.top = max(self.top, top + 0.2, bar + 0.32)
         return source_x + 0.2 + (WELL_GAP if pmos else SLOT_GAP)
 
@@ -290,6 +292,15 @@ ROWS = {
     "follower": [],
 }
 
+# The lowest tracks of the channel. Each plate node that joins the state runs between nets that
+# move with the state in the transfer phase. Beside a quiet net its track would carry charge of the
+# state away every cycle.
+TRACKS = {
+    "first_integrator": ["gate", "tap", "a2a", "x", "a1", "out", "a2b", "y", "b2a", "b2b"],
+    "second_integrator": ["gate", "drain", "a2", "x", "a1", "out", "a3", "y", "b1", "b2"],
+    "follower": ["gate"],
+}
+
 
 def draw(name, parts, kit):
     devices = flatten(parts, name)
@@ -355,7 +366,7 @@ def draw(name, parts, kit):
     for port in ports:
         if port not in {net for net, *_ in block.pins}:
             block.pins.append((port, 2, snap(-2.0 - 0.6 * ports.index(port)), snap(block.top)))
-    block.channel(["gate", *ports], ports)
+    block.channel([*TRACKS[name], *ports], ports)
     return block
 
 
