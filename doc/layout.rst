@@ -19,7 +19,8 @@ Each cell is three bands:
 
 - a row of transistors and resistors at the bottom. Every transistor has its own substrate or
   well tie on its left. Its gates are joined by a poly bar above the fingers, its sources by a
-  Metal1 comb below and its drains by a Metal2 comb above;
+  Metal1 comb below and its drains by a Metal2 comb above. The n-well of a pMOS covers its gate
+  bar;
 - a channel of Metal3 tracks, one for each net. Every terminal rises to its track on a Metal2
   strap;
 - a row of MIM capacitors on top. Both plates come down to the channel on Metal4 straps, the top
@@ -30,8 +31,26 @@ its own capacitors straight above it. The follower of the integrator comes last 
 so its input device xm1 sits beside the gate switches and the gate node stays short. We moved the
 follower's capacitors above their devices after a first draft had them at the far end of the
 capacitor row. There the compensation node ``shift`` carried 33 fF instead of 17 fF, and the
-first integrator's step error was 1.99 % against 1.32 % now (first_integrator_step, typical,
+first integrator's step error was 1.99 % against 1.32 % (first_integrator_step, typical,
 extracted, design runs).
+
+The channel is ordered for the leak, which is described below. Each plate track lies between
+tracks of nets that follow the state in the transfer phase (the state, the gate, the follower
+output and its drain node, and the island). The lowest tracks are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tracks, from the device row up
+   * - first_integrator
+     - gate, tap, a2a, x, a1, out, a2b, y, b2a, b2b
+   * - second_integrator
+     - gate, drain, a2, x, a1, out, a3, y, b1, b2
+
+The ports and the remaining nets follow. Before this order the plate nodes lay beside one another
+and a1 lay beside vss. The well over the gate bar of xm1 is the follower output, so the bar's
+stray follows the gate too.
 
 The level shifter xm3 of each follower sits in the kit's isolbox. The box must keep every active
 area 1.24 um inside its buried layer (nmosi.b), so it is larger than the first schematic gave it.
@@ -60,6 +79,9 @@ end:
 Both plates of a dummy are on vss, so LVS drops it. C is one capacitor beside the array, since its
 ratio to the branch capacitors is not an integer.
 
+Every branch unit has its bottom plate (Metal5) on the island side, that is y or a b node, and its
+top plate on the plate node. C keeps its bottom plate on vss and Cu on the follower output.
+
 Wire loads
 ----------
 
@@ -78,28 +100,30 @@ Magic finds these loads on the main nodes (total capacitance to every other net,
      - second integrator (fF)
      - schematic estimate before (fF)
    * - gate
-     - 15.3
-     - 10.4
+     - 16.1
+     - 10.9
      - 1
    * - x
-     - 37.4
-     - 26.0
+     - 48.0
+     - 31.8
      - 4 and 2
    * - y
-     - 43.0
-     - 35.5
+     - 55.9
+     - 38.4
      - 2 and none
    * - out
-     - 63.7
-     - 32.3
+     - 63.8
+     - 34.3
      - 40 and 20 (well)
    * - xfol_shift
-     - 17.2
-     - 16.5
+     - 18.1
+     - 16.9
      - 20 and 10 (xcf)
 
-The gate node is about 15 times its estimate. Its capacitance to ground adds to the leak, so the
-modulator's leak rows must be judged on these netlists.
+The gate node is about 15 times its estimate, although only 4.3 fF (first) and 3.4 fF (second)
+of it goes to ground. The rest couples to nets that follow the gate. Much of x is now coupling to
+the plate tracks beside it, which is harmless. The modulator's leak rows must be judged on these
+netlists.
 
 Checks
 ------
@@ -135,8 +159,8 @@ extraction.
      - fails in the tool (isolbox)
      - fails in the tool (isolbox)
    * - wiring, Magic
-     - 410.6 fF
-     - 553.5 fF
+     - 420.9 fF
+     - 567.3 fF
 
 The planted layout fault ``tests/faults/isolated_well_margin.patch`` puts the level shifter
 0.3 um inside its isolated p-well. DRC catches it (NW.d).
@@ -156,8 +180,9 @@ the mean over 14 to 16 ns, where the outputs have stopped moving.
 The rows on each integrator alone are unmet at every corner. Both followers ring, so the error at
 2.2 ns depends on where the ringing stands at that instant, and it does not follow the corners in
 order. The schematics miss the rows too (design runs of the same benches with ``--schematic``), so
-the layout is not the main cause. Extracted figures are from the signoff runs of commits 0244f12
-and e4aab73:
+the layout is not the main cause. Extracted figures are from runs of the step benches on commit
+ab5e038. Schematic figures are from runs on commit e4aab73, before the plates were turned, which
+the kit's cap_cmim model does not see because it has no plate parasitics:
 
 .. list-table::
    :header-rows: 1
@@ -170,46 +195,121 @@ and e4aab73:
      - second, schematic
    * - typical
      - 10
-     - 1.32 (11.6)
+     - 1.42 (11.1)
      - no value
-     - 2.05 (26.0)
+     - 2.50 (26.0)
      - 1.06 (24.6)
    * - slow
      - 17
-     - 0.23 (7.9)
+     - 0.22 (7.6)
      - 0.53 (10.2)
-     - 2.14 (23.5)
+     - 1.60 (23.1)
      - 2.74 (25.6)
    * - fast
      - 6
-     - 0.20 (15.9)
+     - 0.24 (15.3)
      - no value
-     - 2.92 (25.9)
+     - 3.04 (26.2)
      - 0.50 (23.7)
    * - cold
      - 31
-     - 0.76 (9.0)
+     - 0.78 (8.6)
      - 0.79 (10.5)
-     - 5.20 (27.9)
+     - 5.29 (27.5)
      - 0.21 (27.8)
 
 "No value" means that the first follower's output still fell by more than 0.02 % of the step
 between 14 and 16 ns (0.034 % at typical, 0.036 % at fast), so there is no final value to judge
-against. Each step bench costs 80 to 130 s of CPU a corner.
+against. Each step bench costs 90 to 135 s of CPU a corner. On the first layout the extracted
+errors were 1.32 %, 0.23 %, 0.20 % and 0.76 % (first) and 2.05 %, 2.14 %, 2.92 % and 5.20 %
+(second) in the order of the table.
 
 Leak on the extracted integrators
 ---------------------------------
 
-The modulator's leak bench now runs on the extracted integrators. At slow it gives a leak of
-16.0 % for the first integrator and 30.9 % for the second, against 6.7 % and 10.3 % on the
-schematics (leak bench, slow, commit b3b301e).
+The modulator's leak bench runs on the extracted integrators. At slow the first integrator leaks
+15.2 % a cycle and the second 26.5 %, against 6.7 % and 10.2 % on the schematics (leak bench,
+slow, commit ab5e038). The first layout gave 16.0 % and 30.9 % (commit 3eb7ff2).
 
 .. image:: first_state_slow.png
 
-Part of the difference sits on the plate nodes that are charged in one phase and joined to the
-state in the other. Their capacitance to ground in the first integrator is 27 fF on a1, 14.7 fF
-on a2a and 14.0 fF on a2b. They include the Metal5 bottom plates of the MIM units, which the kit's
-cap_cmim model leaves out. The schematic puts the bottom plate of C1, C2a and C2b on these nodes.
-With those 56 fF taken out of a copy of the extracted netlist, the first integrator's leak at slow
-is 11.8 % (design run), so they carry about half of the extra leak. We have not broken down the
-rest. The plot is made by ``layout/compare_states.py`` from the two runs' ``states.txt``.
+In the transfer phase the gate and the plate nodes join the state, and in the sampling phase they
+are driven to the input, a reference or ground. Their capacitance to any net that does not follow
+the state therefore takes away a charge in proportion to the state every cycle. The island is
+reset in the sampling phase and ends the transfer close to the state, so its capacitance to
+ground leaks too, scaled by the branches' share of the island (two thirds in the first
+integrator, three quarters in the second).
+
+Capacitance to ground in fF, from the extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - first, commit 3eb7ff2
+     - first, commit ab5e038
+     - second, commit 3eb7ff2
+     - second, commit ab5e038
+   * - gate
+     - 4.9
+     - 4.3
+     - 3.8
+     - 3.4
+   * - a1
+     - 27.2
+     - 10.9
+     - 11.9
+     - 5.1
+   * - a2a or a2
+     - 14.7
+     - 12.1
+     - 9.8
+     - 8.3
+   * - a2b or a3
+     - 14.0
+     - 8.8
+     - 7.7
+     - 6.1
+   * - y
+     - 25.6
+     - 24.8
+     - 18.1
+     - 14.0
+
+Leak at slow in design runs of the leak bench, in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - integrators
+     - first
+     - second
+   * - first layout (commit 3eb7ff2)
+     - 16.0
+     - 30.9
+   * - bottom plates on the island side only (commit d1b778e)
+     - 15.7
+     - 31.7
+   * - channel order only, plates as first drawn
+     - 15.3
+     - 26.7
+   * - both (commit ab5e038)
+     - 15.2
+     - 26.5
+   * - both, without the capacitance to ground of y and the b nodes
+     - 12.7
+     - 22.3
+   * - both, without the capacitance to ground of the gate and the plate nodes
+     - 12.9
+     - 21.3
+   * - schematics
+     - 6.7
+     - 10.2
+
+The last two extracted rows use copies of the netlists of commit ab5e038 with those capacitors
+taken out. Turning the plates gains little, because the Metal5 plate of a unit in the first
+integrator has only about 2 fF to ground and the island leaks as well. Most of what a1 lost came from the channel order,
+since its track used to lie beside vss. The two removal runs account for about 5 points of the
+8.5 points between the extracted and the schematic first integrator, and for about 9 of the
+16 points in the second. We have not broken down the rest. The plot is made by
+``layout/compare_states.py`` from the two runs' ``states.txt``.
