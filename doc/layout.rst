@@ -181,8 +181,8 @@ The rows on each integrator alone are unmet at every corner. Both followers ring
 2.2 ns depends on where the ringing stands at that instant, and it does not follow the corners in
 order. The schematics miss the rows too (design runs of the same benches with ``--schematic``), so
 the layout is not the main cause. Extracted figures are from runs of the step benches on commit
-ab5e038. Schematic figures are from runs on commit e4aab73, before the plates were turned, which
-the kit's cap_cmim model does not see because it has no plate parasitics:
+ab5e038. Schematic figures are from the design runs of the first layout. Turning the plates does
+not change a schematic run, because the kit's cap_cmim model has no plate parasitics:
 
 .. list-table::
    :header-rows: 1
