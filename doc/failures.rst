@@ -192,3 +192,26 @@ Planted fault that no longer applied
 
 The planted fault on spice/modulator.sp stopped with a failed hunk in the sign-off run: it was
 made against an older netlist. Fix: the patch is made again against the netlist as it stands.
+
+Loop started with its states free
+---------------------------------
+
+The density bench with a fixed bias code stopped at the first clock edge at slow ("timestep too
+small" at vdd, commit 81065c3), at both inputs. It drove cal_en low from the start, so the loop
+began switching with the states as the power-up left them. In the product the calibration holds
+the states until it ends. Fix: the bench holds cal_en high through the first ten cycles, as the
+calibration does, and judges the 200 cycles after that (0.04 at 75 mV at slow, design run of
+commit 95cf4f3).
+
+Leak of the drawn integrators
+-----------------------------
+
+On their first extracted netlists the integrators leaked 16.0 % and 30.9 % at slow, against 6.75
+and 10.3 % on the schematic (leak bench, design runs of commit 3eb7ff2). Cause: every node that
+follows the state in one phase and is reset in the other loses its stray charge each cycle, a
+leak of about Cp / C. The plate nodes carried 56 fF to ground, mostly Metal3 tracks beside vss and
+beside each other, against a state capacitor of 0.667 pF. Turning the branch capacitors round, so
+that the Metal5 bottom plate sits on the island, and ordering the tracks so that each plate node
+lies between nets that move with it gave 15.2 % and 26.5 % (commit ab5e038). The island is no
+virtual ground either, so its stray leaks too. Not fixed: the leak rows need a circuit change,
+for example a larger C or plates referenced to the state.
