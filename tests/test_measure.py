@@ -212,28 +212,157 @@ class StepFromPhase(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure.rising_crossing(t, phase, 0.6, 7e-9)
 
-    def test_settling_from_phase(self):
-        t = np.linspace(0, 12e-9, 12001)
-        phase = np.where(t >= 3e-9, 1.2, 0.0)
-        out = first_order(t, 3e-9, 0.50, 0.65, 0.3e-9)
-        path = Path(tempfile.mkdtemp()) / "step.txt"
-        with path.open("w") as stream:
-            stream.write("time out time p2\n")
-            for row in zip(t, out, t, phase):
-                stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-        args = ["settling", "--wave", path, "--column", "out", "--phase", "p2", "--after", 1e-9,
-                "--delay", 2.2e-9, "--final-delay", 8e-9, "--prefix", "first_"]
-        output = io.StringIO()
-        with redirect_stdout(output):
-            self.assertEqual(measure.main([str(arg) for arg in args]), 0)
+    def test_falling_crossing(self):
+        t = np.linspace(0, 10e-9, 1001)
+        phase = np.where((t > 2e-9) & (t < 4e-9), 1.2, 0.0)
+        self.assertAlmostEqual(measure.falling_crossing(t, phase, 0.6, 0), 4e-9, delta=1e-11)
+        with self.assertRaises(MeasureError):
+            measure.falling_crossing(t, phase, 0.6, 5e-9)
+
+
+class HeldSteps(unittest.TestCase):
+    # two held phases, 5 to 20 ns and 25 to 38 ns, each announced by a marker edge 1 ns before
+    PHASES = ((5e-9, 20e-9), (25e-9, 38e-9))
+
+    def setUp(self):
+        self.path = Path(tempfile.mkdtemp())
+        self.t = np.linspace(0, 40e-9, 8001)
+
+    def wave(self, taus, bits=(0, 1), late=0.0, finals=(0.65, 0.65)):
+        t = self.t
+        out = np.full_like(t, 0.5)
+        phase = np.zeros_like(t)
+        marker = np.zeros_like(t)
+        one = np.zeros_like(t)
+        zero = np.zeros_like(t)
+        for (rise, fall), tau, bit, final in zip(self.PHASES, taus, bits, finals):
+            inside = (t >= rise) & (t < fall)
+            phase[inside] = 1.2
+            marker[(t >= rise - 1e-9) & (t < rise - 0.5e-9)] = 1.2
+            out[inside] = final + (0.5 - final) * np.exp(-(t[inside] - rise) / tau)
+            selected = (t >= rise - 0.1e-9 + late) & (t < fall + 0.1e-9)
+            (one if bit else zero)[selected] = 1.2
+        path = self.path / "steps.txt"
+        write_wrdata(path, t, [marker, out, phase, one, zero], ["mark", "first", "p2", "ra", "rb"])
+        return path
+
+    def run_steps(self, path, *extra):
+        args = ["settling", "--wave", path, "--column", "first", "--phase", "p2", "--marker", "mark",
+                "--delay", 2.2e-9, "--final-span", 2e-9, "--final-guard", 0.5e-9, "--prefix", "first_", *extra]
+        output, errors = io.StringIO(), io.StringIO()
+        with redirect_stdout(output), redirect_stderr(errors):
+            status = measure.main([str(arg) for arg in args])
         figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
-        self.assertAlmostEqual(float(figures["first_error_pct"]), 100 * math.exp(-2.2 / 0.3), delta=2e-3)
-        # no rising edge after the one that starts the step, and a mixed call, must both fail
-        late = [str(arg) for arg in args[:8]] + ["5e-9"] + [str(arg) for arg in args[9:]]
-        mixed = [str(arg) for arg in args] + ["--t-step", "3e-9"]
-        for call in (late, mixed):
-            with redirect_stdout(io.StringIO()), redirect_stderr(io.StringIO()):
-                self.assertNotEqual(measure.main(call), 0)
+        return status, {key: float(value) for key, value in figures.items()}, errors.getvalue()
+
+    def test_each_step_and_the_worst_in_either_order(self):
+        slow, fast = 100 * math.exp(-2.2 / 0.4), 100 * math.exp(-2.2 / 0.3)
+        for taus, errors in (((0.4e-9, 0.3e-9), (slow, fast)), ((0.3e-9, 0.4e-9), (fast, slow))):
+            status, figures, _ = self.run_steps(self.wave(taus))
+            self.assertEqual(status, 0)
+            # the phase edge is read half a sample early, which adds about 1 % to each error
+            self.assertAlmostEqual(figures["first_1_error_pct"], errors[0], delta=0.02 * errors[0])
+            self.assertAlmostEqual(figures["first_2_error_pct"], errors[1], delta=0.02 * errors[1])
+            self.assertAlmostEqual(figures["first_error_pct"], slow, delta=0.02 * slow)
+            self.assertAlmostEqual(figures["first_1_step_mv"], 150, delta=0.1)
+            self.assertAlmostEqual(figures["first_1_hold_ns"], 15, delta=0.01)
+            self.assertAlmostEqual(figures["first_2_hold_ns"], 13, delta=0.01)
+
+    def test_window_ends_with_the_held_phase(self):
+        # the output drops back as each phase falls; a window past the fall would see it
+        status, figures, _ = self.run_steps(self.wave((0.3e-9, 0.3e-9)), "--final-guard", 0)
+        self.assertEqual(status, 0)
+        self.assertLess(figures["first_error_pct"], 0.1)
+        status, _, message = self.run_steps(self.wave((0.3e-9, 0.3e-9)), "--final-span", 11.5e-9)
+        self.assertNotEqual(status, 0)
+        self.assertIn("too short", message)
+
+    def test_bits_of_the_selection(self):
+        path = self.wave((0.3e-9, 0.3e-9), bits=(0, 1))
+        status, figures, _ = self.run_steps(path, "--select", "ra", "rb", "--bits", 0, 1)
+        self.assertEqual(status, 0)
+        self.assertEqual((figures["first_1_bit"], figures["first_2_bit"]), (0, 1))
+        for bits in ((1, 0), (0, 0), (0,)):
+            status, _, _ = self.run_steps(path, "--select", "ra", "rb", "--bits", *bits)
+            self.assertNotEqual(status, 0)
+        # a selection that arrives 0.2 ns after the phase has risen is refused
+        status, _, message = self.run_steps(self.wave((0.3e-9, 0.3e-9), late=0.3e-9),
+                                            "--select", "ra", "rb", "--bits", 0, 1)
+        self.assertNotEqual(status, 0)
+        self.assertIn("selection", message)
+
+    def test_refused_inputs(self):
+        path = self.wave((0.3e-9, 0.3e-9))
+        status, _, _ = self.run_steps(path, "--min-step", 0.2)
+        self.assertNotEqual(status, 0)
+        status, _, _ = self.run_steps(self.wave((0.3e-9, 0.3e-9), finals=(0.65, 0.5)), "--min-step", 0.1)
+        self.assertNotEqual(status, 0)
+        for extra in (("--marker", "missing"), ("--select", "ra", "rb"), ("--t-step", 1e-9), ("--delay", 0)):
+            status, _, _ = self.run_steps(path, *extra)
+            self.assertNotEqual(status, 0, extra)
+        text = path.read_text().splitlines()
+        garbled = self.path / "garbled.txt"
+        garbled.write_text("\n".join(text[:100] + [text[100].replace("e-", "x-", 1)] + text[101:]) + "\n")
+        status, _, _ = self.run_steps(garbled)
+        self.assertNotEqual(status, 0)
+
+
+class CodeSweep(unittest.TestCase):
+    # the replica passes from code 13, so the step is judged at 15; p2 is held from 25 to 45 ns
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.t = np.linspace(0, 48e-9, 9601)
+
+    def write(self, trials, step_code=15, step_pass=True, tau=0.3e-9):
+        t = self.t
+        for code, passed in trials.items():
+            write_wrdata(self.folder / f"trial_{code}", t, [np.full_like(t, 1.2 if passed else 0.0)], ["pass"])
+        phase = np.where((t >= 25e-9) & (t < 45e-9), 1.2, 0.0)
+        first = np.full_like(t, 0.5)
+        inside = phase > 0
+        first[inside] = 0.65 - 0.15 * np.exp(-(t[inside] - 25e-9) / tau)
+        if step_code is not None:
+            write_wrdata(self.folder / f"step_{step_code}", t,
+                         [first, phase, np.full_like(t, 1.2 if step_pass else 0.0)], ["first", "p2", "pass"])
+
+    def run_sweep(self):
+        output, errors = io.StringIO(), io.StringIO()
+        with redirect_stdout(output), redirect_stderr(errors):
+            status = measure.main(["codesweep", "--folder", str(self.folder), "--read-at", "19.5e-9", "--after", "22e-9"])
+        return status, {key: float(value) for key, value in
+                        (line.split(" = ") for line in output.getvalue().splitlines())}
+
+    TRIALS = {16: True, 8: False, 12: False, 14: True, 13: True}
+
+    def test_error_at_the_result(self):
+        for tau in (0.3e-9, 0.4e-9):
+            with self.subTest(tau=tau):
+                self.folder = Path(tempfile.mkdtemp())
+                self.write(self.TRIALS, tau=tau)
+                status, figures = self.run_sweep()
+                self.assertEqual(status, 0)
+                self.assertEqual((figures["smallest_passing_code"], figures["expected_code"]), (13, 15))
+                expected = 100 * math.exp(-2.2e-9 / tau)
+                self.assertAlmostEqual(figures["error_at_result_pct"], expected, delta=0.02 * expected)
+
+    def test_refused_folders(self):
+        cases = {
+            "step at the wrong code": dict(step_code=14),
+            "no step": dict(step_code=None),
+            "result fails": dict(step_pass=False),
+        }
+        for name, options in cases.items():
+            with self.subTest(name):
+                self.folder = Path(tempfile.mkdtemp())
+                self.write(self.TRIALS, **options)
+                self.assertNotEqual(self.run_sweep()[0], 0)
+        self.folder = Path(tempfile.mkdtemp())
+        self.write({16: True, 8: False, 12: True})
+        self.assertNotEqual(self.run_sweep()[0], 0)
+        self.folder = Path(tempfile.mkdtemp())
+        self.write(self.TRIALS)
+        (self.folder / "trial_12").write_text("time pass\n1.0e-9 garbled\n")
+        self.assertNotEqual(self.run_sweep()[0], 0)
 
 
 class Leak(unittest.TestCase):
@@ -254,15 +383,23 @@ class Leak(unittest.TestCase):
 
 
 class Calibration(unittest.TestCase):
-    def test_expected_code(self):
-        self.assertEqual(measure.expected_code([False] * 13 + [True] * 19), (13, 15))
-        self.assertEqual(measure.expected_code([True] * 32), (0, 2))
-        self.assertEqual(measure.expected_code([False] * 30 + [True] * 2), (30, 31))
-        self.assertEqual(measure.expected_code([False] * 32), (None, 31))
-        # a pass below a failing code does not count as the smallest passing code
-        self.assertEqual(measure.expected_code([False] * 5 + [True] + [False] * 6 + [True] * 20), (12, 14))
-        with self.assertRaises(MeasureError):
-            measure.expected_code([True] * 31)
+    def test_bisection_result(self):
+        self.assertEqual(measure.bisection_result({16: True, 8: False, 12: False, 14: True, 13: True}), (13, 15))
+        self.assertEqual(measure.bisection_result({16: True, 8: True, 4: True, 2: True, 1: True, 0: True}), (0, 2))
+        self.assertEqual(measure.bisection_result({16: False, 24: False, 28: False, 30: True, 29: False}), (30, 31))
+        self.assertEqual(measure.bisection_result({16: False, 24: False, 28: False, 30: False, 31: False}), (None, 31))
+
+    def test_bisection_refuses(self):
+        cases = {
+            "not monotonic": {16: True, 8: False, 12: True, 10: False, 11: False, 9: True},
+            "not bracketed": {16: True, 8: True, 4: True},
+            "31 not tried": {16: False, 24: False, 28: False, 30: False},
+            "outside the range": {32: False},
+            "empty": {},
+        }
+        for name, trials in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.bisection_result(trials)
 
     def test_window_result(self):
         self.assertEqual(measure.window_result({8: False, 9: False, 10: True, 11: True}), (10, True))

@@ -232,19 +232,42 @@ def rising_crossing(t, v, level, after):
     return float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
 
 
+def falling_crossing(t, v, level, after):
+    """First time after `after` at which v falls through level, linearly interpolated."""
+    t, v = trace(t, v, 2, "crossing")
+    index = np.nonzero((t[1:] > after) & (v[:-1] >= level) & (v[1:] < level))[0]
+    if index.size == 0:
+        raise MeasureError(f"no falling crossing of {level:g} after {after:g}")
+    i = index[0]
+    return float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
+
+
 # CALIBRATION
 
-def expected_code(passes):
-    """The code the search must end at, from the sweep's pass or fail of every code (0 first):
-    the smallest code from which every higher code passes, plus two, at most 31; 31 if none."""
-    if len(passes) != 32:
-        raise MeasureError(f"the sweep has {len(passes)} codes, expected 32")
-    smallest = None
-    for code in range(31, -1, -1):
-        if not passes[code]:
-            break
-        smallest = code
-    return (None, 31) if smallest is None else (smallest, min(smallest + 2, 31))
+def bisection_result(trials):
+    """Smallest passing code and the code the search must end at, from a bisection's trials.
+
+    trials maps each code tried to whether it passed. The tried codes must pass monotonically, and
+    the smallest passing code must be bracketed: it is 0, or the code below it was tried and failed.
+    The search must end at the smallest passing code plus two, at most 31, and at 31 when no code
+    passes, which needs code 31 tried and failed.
+    """
+    if not trials:
+        raise MeasureError("bisection: no trials")
+    if any(code not in range(32) for code in trials):
+        raise MeasureError("bisection: a trial code is outside 0 to 31")
+    passing = [code for code, passed in trials.items() if passed]
+    failing = [code for code, passed in trials.items() if not passed]
+    if passing and failing and min(passing) < max(failing):
+        raise MeasureError(f"bisection: code {min(passing)} passes below failing code {max(failing)}")
+    if not passing:
+        if 31 not in failing:
+            raise MeasureError("bisection: no code passes, but code 31 was not tried")
+        return None, 31
+    smallest = min(passing)
+    if smallest > 0 and smallest - 1 not in failing:
+        raise MeasureError(f"bisection: code {smallest - 1}, below the smallest passing code, was not tried")
+    return smallest, min(smallest + 2, 31)
 
 
 def sample_sweep(t, values, start, step, offset, count=32):
@@ -433,24 +456,80 @@ def run_density(args):
             ("ideal_density", ones_density(ideal))]
 
 
+def held_steps(t, phase, marker, threshold):
+    """(rise, fall) of the phase pulse that follows each rising edge of the marker."""
+    steps = []
+    for edge in rising_edges(t, marker, threshold):
+        rise = rising_crossing(t, phase, threshold, edge)
+        steps.append((rise, falling_crossing(t, phase, threshold, rise)))
+    if not steps:
+        raise MeasureError("settling: the marker never rises, there is no step")
+    return steps
+
+
+def selected_bit(t, select_one, select_zero, rise, end, threshold):
+    """Bit that the reference selection holds over a phase, 1 when select_one is high.
+
+    Exactly one of the two selections must be high from the phase's rising edge to `end`, so a
+    selection that comes late or changes inside the phase is refused.
+    """
+    inside = (t >= rise) & (t <= end)
+    one = np.concatenate([[np.interp(rise, t, select_one)], select_one[inside]]) > threshold
+    zero = np.concatenate([[np.interp(rise, t, select_zero)], select_zero[inside]]) > threshold
+    if np.all(one) and not np.any(zero):
+        return 1
+    if np.all(zero) and not np.any(one):
+        return 0
+    raise MeasureError(f"settling: the reference selection is not one steady bit from {rise:g} to {end:g}")
+
+
 def run_settling(args):
     names, time, vectors = read_wrdata(args.wave)
-    if args.phase is not None:
-        if None in (args.after, args.delay, args.final_delay) or args.t_step is not None:
-            raise MeasureError("--phase needs --after, --delay and --final-delay, and no --t-step")
-        after = args.after
-        if args.after_rise is not None:
-            after = rising_crossing(time, select(args.wave, names, vectors, args.after_rise), args.threshold, after)
-        t_step = rising_crossing(time, select(args.wave, names, vectors, args.phase), args.threshold, after)
-        t_at, t_final = t_step + args.delay, t_step + args.final_delay
-        t_end = None if args.final_span is None else t_final + args.final_span
-    else:
+    if args.marker is None:
         if None in (args.t_step, args.t_at, args.t_final):
-            raise MeasureError("give --t-step, --t-at and --t-final, or --phase")
-        t_step, t_at, t_final, t_end = args.t_step, args.t_at, args.t_final, None
-    result = settling(time, select(args.wave, names, vectors, args.column), t_step, t_at, t_final, t_end)
-    return [(args.prefix + "error_pct", result["error_pct"]),
-            (args.prefix + "overshoot_pct", result["overshoot_pct"])]
+            raise MeasureError("give --t-step, --t-at and --t-final, or --marker")
+        result = settling(time, select(args.wave, names, vectors, args.column), args.t_step, args.t_at,
+                          args.t_final)
+        return [(args.prefix + "error_pct", result["error_pct"]),
+                (args.prefix + "overshoot_pct", result["overshoot_pct"])]
+
+    if None in (args.phase, args.delay, args.final_span) or args.t_step is not None:
+        raise MeasureError("--marker needs --phase, --delay and --final-span, and no --t-step")
+    if args.final_guard < 0 or args.final_span <= 0 or args.delay <= 0:
+        raise MeasureError("--delay and --final-span must be positive and --final-guard not negative")
+    if (args.select is None) != (args.bits is None):
+        raise MeasureError("give --select and --bits together")
+    output = select(args.wave, names, vectors, args.column)
+    steps = held_steps(time, select(args.wave, names, vectors, args.phase),
+                       select(args.wave, names, vectors, args.marker), args.threshold)
+    if args.bits is not None and len(args.bits) != len(steps):
+        raise MeasureError(f"settling: {len(steps)} steps found, --bits names {len(args.bits)}")
+
+    figures, errors, overshoots = [], [], []
+    for number, (rise, fall) in enumerate(steps, start=1):
+        # the final-value window closes just before the held phase ends, at every corner
+        t_end = fall - args.final_guard
+        t_final = t_end - args.final_span
+        if t_final <= rise + args.delay:
+            raise MeasureError(f"settling: step {number} holds its phase {1e9 * (fall - rise):.3g} ns, "
+                               f"too short for the final window after the time judged")
+        result = settling(time, output, rise, rise + args.delay, t_final, t_end)
+        step_mv = 1000 * abs(np.interp(t_final, time, output) - np.interp(rise, time, output))
+        if step_mv < 1000 * args.min_step:
+            raise MeasureError(f"settling: step {number} is {step_mv:.3g} mV, below --min-step")
+        label = f"{args.prefix}{number}_"
+        if args.bits is not None:
+            bit = selected_bit(time, *(select(args.wave, names, vectors, key) for key in args.select), rise, t_end,
+                               args.threshold)
+            if bit != args.bits[number - 1]:
+                raise MeasureError(f"settling: step {number} ran with the bit at {bit}, expected {args.bits[number - 1]}")
+            figures.append((label + "bit", bit))
+        figures += [(label + "step_mv", step_mv), (label + "hold_ns", 1e9 * (fall - rise)),
+                    (label + "error_pct", result["error_pct"]), (label + "overshoot_pct", result["overshoot_pct"])]
+        errors.append(result["error_pct"])
+        overshoots.append(result["overshoot_pct"])
+    return figures + [(args.prefix + "error_pct", worst(errors, "max")),
+                      (args.prefix + "overshoot_pct", worst(overshoots, "max"))]
 
 
 def run_headroom(args):
@@ -510,20 +589,32 @@ def run_leak(args):
 
 def run_codesweep(args):
     folder = Path(args.folder)
-    passes, errors = [], []
-    for code in range(32):
-        path = folder / f"step_{code}"
+    trials = {}
+    for path in sorted(folder.glob("trial_*")):
+        code = path.name.split("_", 1)[1]
+        if not code.isdigit():
+            raise MeasureError(f"{path}: not a trial file of one code")
         names, time, vectors = read_wrdata(path)
-        passes.append(bool(np.interp(args.read_at, time, select(path, names, vectors, "pass")) > args.threshold))
-        t_step = rising_crossing(time, select(path, names, vectors, "p2"), args.threshold, args.after)
-        result = settling(time, select(path, names, vectors, "first"), t_step, t_step + args.delay,
-                          t_step + args.final_delay, t_step + args.final_delay + args.final_span)
-        errors.append(result["error_pct"])
-    smallest, expected = expected_code(passes)
-    figures = [(f"pass_{code}", int(passed)) for code, passed in enumerate(passes)]
-    figures += [(f"error_{code}_pct", error) for code, error in enumerate(errors)]
-    return figures + [("smallest_passing_code", -1 if smallest is None else smallest),
-                      ("error_at_result_pct", errors[expected])]
+        trials[int(code)] = bool(np.interp(args.read_at, time, select(path, names, vectors, "pass")) > args.threshold)
+    smallest, expected = bisection_result(trials)
+
+    path = folder / f"step_{expected}"
+    if sorted(folder.glob("step_*")) != [path]:
+        raise MeasureError(f"{folder}: expected one step file, step_{expected}")
+    names, time, vectors = read_wrdata(path)
+    if smallest is not None and not np.interp(args.read_at, time, select(path, names, vectors, "pass")) > args.threshold:
+        raise MeasureError(f"{path}: code {expected} fails above the smallest passing code {smallest}")
+    phase = select(path, names, vectors, "p2")
+    rise = rising_crossing(time, phase, args.threshold, args.after)
+    t_end = falling_crossing(time, phase, args.threshold, rise) - args.final_guard
+    if t_end - args.final_span <= rise + args.delay:
+        raise MeasureError(f"{path}: the held phase is too short for the final window after the time judged")
+    result = settling(time, select(path, names, vectors, "first"), rise, rise + args.delay,
+                      t_end - args.final_span, t_end)
+    figures = [(f"pass_{code}", int(passed)) for code, passed in sorted(trials.items())]
+    return figures + [("trials", len(trials)), ("smallest_passing_code", -1 if smallest is None else smallest),
+                      ("expected_code", expected), ("error_at_result_pct", result["error_pct"]),
+                      ("overshoot_at_result_pct", result["overshoot_pct"])]
 
 
 def run_states(args):
@@ -589,13 +680,16 @@ def parser():
     step.add_argument("--t-step", type=float)
     step.add_argument("--t-at", type=float)
     step.add_argument("--t-final", type=float)
-    step.add_argument("--phase", help="vector whose rising edge after --after starts the step")
-    step.add_argument("--after", type=float)
-    step.add_argument("--after-rise", help="vector whose first rising edge after --after the phase edge must follow")
+    step.add_argument("--marker", help="vector whose every rising edge is followed by one held phase under test")
+    step.add_argument("--phase", help="vector of the held phase, which starts the step when it rises")
     step.add_argument("--delay", type=float, help="from the step to the time judged, in s")
-    step.add_argument("--final-delay", type=float, help="from the step to the start of the final-value window")
-    step.add_argument("--final-span", type=float, help="length of the final-value window, to the end if omitted")
-    step.add_argument("--threshold", type=float, default=0.6, help="logic threshold of --phase in V")
+    step.add_argument("--final-span", type=float, help="length of the final-value window, in s")
+    step.add_argument("--final-guard", type=float, default=0.0,
+                      help="from the end of the final-value window to the fall of the held phase, in s")
+    step.add_argument("--min-step", type=float, default=0.0, help="smallest step accepted, in V")
+    step.add_argument("--select", nargs=2, help="reference selection vectors, for the bit at 1 then at 0")
+    step.add_argument("--bits", nargs="+", type=int, choices=(0, 1), help="bit expected at each step")
+    step.add_argument("--threshold", type=float, default=0.6, help="logic threshold of the phase, marker and selection in V")
     step.add_argument("--prefix", default="")
     step.set_defaults(run=run_settling)
 
@@ -627,13 +721,14 @@ def parser():
     decay.add_argument("--prefix", default="")
     decay.set_defaults(run=run_leak)
 
-    codes = commands.add_parser("codesweep", help="replica pass and first follower error at every code")
-    codes.add_argument("--folder", required=True, help="folder of the files step_0 to step_31")
+    codes = commands.add_parser("codesweep", help="first follower error at the code a bisection on the replica gives")
+    codes.add_argument("--folder", required=True, help="folder of the files trial_CODE and step_CODE")
     codes.add_argument("--read-at", required=True, type=float, help="time the replica result is read")
     codes.add_argument("--after", required=True, type=float, help="p2 rises after this time in the step cycle")
     codes.add_argument("--delay", type=float, default=2.2e-9)
-    codes.add_argument("--final-delay", type=float, default=8e-9)
-    codes.add_argument("--final-span", type=float, default=4e-9)
+    codes.add_argument("--final-span", type=float, default=2e-9)
+    codes.add_argument("--final-guard", type=float, default=0.5e-9,
+                       help="from the end of the final-value window to the fall of p2, in s")
     codes.add_argument("--threshold", type=float, default=0.6)
     codes.set_defaults(run=run_codesweep)
 
