@@ -1,7 +1,9 @@
-replica pass or fail and first follower error at every code
-* For each code the replica runs four cycles and its comparator result is read; in the fifth
-* cycle the first integrator takes a 150 mV step, the clock stops low for 10 ns so that p2 stays
-* high, and the follower output is judged 2.2 ns after p2 rises against its final value.
+first follower error at the smallest passing code of the replica plus two
+* For each code tried the replica runs four cycles and its comparator result is read. Passing is
+* monotonic in the code, so the smallest passing code is found by bisection, and only the code
+* the search must end at runs the fifth cycle: the first integrator takes a 150 mV step, the clock
+* stops low for 30 ns so that p2 stays high, and the follower output is judged 2.2 ns after p2
+* rises against its final value.
 .param code=0
 vsupply vdd 0 {vdd}
 vrefsource refsource 0 0.3
@@ -9,7 +11,7 @@ rref refsource vref 50
 vinsource insource 0 pwl(0 0 19n 0 19.05n 0.3 24n 0.3 24.05n 0)
 rin insource vin 200
 vbase base 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
-vrun run 0 pwl(0 {vdd} 24n {vdd} 24.05n 0 35.5n 0 35.55n {vdd})
+vrun run 0 pwl(0 {vdd} 24n {vdd} 24.05n 0 55.5n 0 55.55n {vdd})
 aclockin [base run] [based rund] to_digital
 aclockand [based rund] clockd clock_and
 aclockout [clockd] [clocksource] clock_driver
@@ -40,15 +42,41 @@ xcompare outr outtr pc pass passb vdd 0 comparator scale=0.5
 .control
 set num_threads=1
 set wr_vecnames
-foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code=$value
+
+* BISECTION
+set low = 0
+set high = 32
+while $low < $high
+  let middle = floor(($low + $high) / 2)
+  set code = "$&middle"
+  alterparam code = $code
   reset
-  save v(out1) v(p2) v(pass)
-  tran 20p 36n 0 50p
-  let first = v(out1)
-  let p2 = v(p2)
+  save v(pass)
+  tran 20p 20n 0 50p
   let pass = v(pass)
-  wrdata step_$value first p2 pass
+  wrdata trial_$code pass
+  meas tran passed find v(pass) at=19.5n
+  if passed > 0.6
+    set high = $code
+  else
+    let next = $code + 1
+    set low = "$&next"
+  end
 end
+
+* STEP AT THE RESULT
+let result = $high + 2
+if result > 31
+  let result = 31
+end
+set code = "$&result"
+alterparam code = $code
+reset
+save v(out1) v(p2) v(pass)
+tran 20p 58n 0 50p
+let first = v(out1)
+let p2 = v(p2)
+let pass = v(pass)
+wrdata step_$code first p2 pass
 .endc
 .end

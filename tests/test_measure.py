@@ -268,6 +268,20 @@ class HeldSteps(unittest.TestCase):
             self.assertAlmostEqual(figures["first_1_hold_ns"], 15, delta=0.01)
             self.assertAlmostEqual(figures["first_2_hold_ns"], 13, delta=0.01)
 
+    def test_step_starts_at_the_marker(self):
+        # a kick 0.2 ns before the phase rises belongs to the step: it neither shrinks the step nor
+        # escapes the overshoot
+        path = self.wave((0.3e-9, 0.3e-9))
+        names, t, vectors = measure.read_wrdata(path)
+        out = vectors[1]
+        out[(t >= 24.8e-9) & (t < 25e-9)] = 0.68
+        write_wrdata(path, t, vectors, names)
+        status, figures, _ = self.run_steps(path)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["first_2_step_mv"], 150, delta=0.1)
+        self.assertAlmostEqual(figures["first_2_overshoot_pct"], 20, delta=0.1)
+        self.assertLess(figures["first_1_overshoot_pct"], 1e-3)
+
     def test_window_ends_with_the_held_phase(self):
         # the output drops back as each phase falls; a window past the fall would see it
         status, figures, _ = self.run_steps(self.wave((0.3e-9, 0.3e-9)), "--final-guard", 0)

@@ -362,11 +362,12 @@ def leak(states):
 
 # FOLLOWER STEP
 
-def settling(t, v, t_step, t_at, t_final, t_end=None):
+def settling(t, v, t_step, t_at, t_final, t_end=None, t_start=None):
     """Error and overshoot in percent of a step that starts at t_step.
 
-    The final value is the mean over t_final to t_end (the end of the trace if not given), and
-    overshoot is looked for from t_step to t_end.
+    The step is taken from the value at t_start (t_step if not given) to the final value, the mean
+    over t_final to t_end (the end of the trace if not given), and overshoot is looked for from
+    t_start to t_end.
     """
     t, v = trace(t, v, 3, "settling")
     if t_end is not None:
@@ -376,8 +377,10 @@ def settling(t, v, t_step, t_at, t_final, t_end=None):
         t, v = t[keep], v[keep]
     if np.any(np.diff(t) <= 0):
         raise MeasureError("settling: time is not strictly increasing")
-    if not t[0] <= t_step < t_at <= t[-1]:
-        raise MeasureError(f"settling: need {t[0]:g} <= t_step < t_at <= {t[-1]:g}")
+    if t_start is None:
+        t_start = t_step
+    if not t[0] <= t_start <= t_step < t_at <= t[-1]:
+        raise MeasureError(f"settling: need {t[0]:g} <= t_start <= t_step < t_at <= {t[-1]:g}")
     if not t_step < t_final < t[-1]:
         raise MeasureError(f"settling: need t_step < t_final < {t[-1]:g}")
 
@@ -386,7 +389,7 @@ def settling(t, v, t_step, t_at, t_final, t_end=None):
         raise MeasureError("settling: fewer than two samples after t_final")
     tail_t, tail_v = t[window], v[window]
     final = np.sum(0.5 * (tail_v[1:] + tail_v[:-1]) * np.diff(tail_t)) / (tail_t[-1] - tail_t[0])
-    start = np.interp(t_step, t, v)
+    start = np.interp(t_start, t, v)
     step = final - start
     if abs(step) < SMALLEST_STEP:
         raise MeasureError(f"settling: step of {step:.3g} V is too small to measure")
@@ -396,7 +399,7 @@ def settling(t, v, t_step, t_at, t_final, t_end=None):
                            f"after t_final, hold the phase longer")
 
     error = 100 * abs(np.interp(t_at, t, v) - final) / abs(step)
-    beyond = np.max((v[t >= t_step] - final) * np.sign(step))
+    beyond = np.max((v[t >= t_start] - final) * np.sign(step))
     overshoot = 100 * max(0.0, beyond) / abs(step)
     return {"error_pct": float(error), "overshoot_pct": float(overshoot)}
 
@@ -457,11 +460,11 @@ def run_density(args):
 
 
 def held_steps(t, phase, marker, threshold):
-    """(rise, fall) of the phase pulse that follows each rising edge of the marker."""
+    """(marker edge, rise, fall) of the phase pulse that follows each rising edge of the marker."""
     steps = []
     for edge in rising_edges(t, marker, threshold):
         rise = rising_crossing(t, phase, threshold, edge)
-        steps.append((rise, falling_crossing(t, phase, threshold, rise)))
+        steps.append((edge, rise, falling_crossing(t, phase, threshold, rise)))
     if not steps:
         raise MeasureError("settling: the marker never rises, there is no step")
     return steps
@@ -506,15 +509,17 @@ def run_settling(args):
         raise MeasureError(f"settling: {len(steps)} steps found, --bits names {len(args.bits)}")
 
     figures, errors, overshoots = [], [], []
-    for number, (rise, fall) in enumerate(steps, start=1):
+    for number, (edge, rise, fall) in enumerate(steps, start=1):
         # the final-value window closes just before the held phase ends, at every corner
         t_end = fall - args.final_guard
         t_final = t_end - args.final_span
         if t_final <= rise + args.delay:
             raise MeasureError(f"settling: step {number} holds its phase {1e9 * (fall - rise):.3g} ns, "
                                f"too short for the final window after the time judged")
-        result = settling(time, output, rise, rise + args.delay, t_final, t_end)
-        step_mv = 1000 * abs(np.interp(t_final, time, output) - np.interp(rise, time, output))
+        # the step starts from the output at the marker edge, which the bench places in the reset
+        # phase, because the reference selection can start the transfer before the phase rises
+        result = settling(time, output, rise, rise + args.delay, t_final, t_end, edge)
+        step_mv = 1000 * abs(np.interp(t_final, time, output) - np.interp(edge, time, output))
         if step_mv < 1000 * args.min_step:
             raise MeasureError(f"settling: step {number} is {step_mv:.3g} mV, below --min-step")
         label = f"{args.prefix}{number}_"
@@ -680,7 +685,8 @@ def parser():
     step.add_argument("--t-step", type=float)
     step.add_argument("--t-at", type=float)
     step.add_argument("--t-final", type=float)
-    step.add_argument("--marker", help="vector whose every rising edge is followed by one held phase under test")
+    step.add_argument("--marker", help="vector whose every rising edge, in a reset phase, starts one step; "
+                      "the phase under test rises next")
     step.add_argument("--phase", help="vector of the held phase, which starts the step when it rises")
     step.add_argument("--delay", type=float, help="from the step to the time judged, in s")
     step.add_argument("--final-span", type=float, help="length of the final-value window, in s")
@@ -726,8 +732,8 @@ def parser():
     codes.add_argument("--read-at", required=True, type=float, help="time the replica result is read")
     codes.add_argument("--after", required=True, type=float, help="p2 rises after this time in the step cycle")
     codes.add_argument("--delay", type=float, default=2.2e-9)
-    codes.add_argument("--final-span", type=float, default=2e-9)
-    codes.add_argument("--final-guard", type=float, default=0.5e-9,
+    codes.add_argument("--final-span", type=float, default=1e-9)
+    codes.add_argument("--final-guard", type=float, default=1.5e-9,
                        help="from the end of the final-value window to the fall of p2, in s")
     codes.add_argument("--threshold", type=float, default=0.6)
     codes.set_defaults(run=run_codesweep)
