@@ -4,10 +4,19 @@ ones-density at 75 mV after a power-up with calibration
 vinsource insource 0 {u}
 vclock clocksource 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
 
+* END OF RUN
+* The run stops 3 ns after the 200th rising clock edge after done.
+aendin [done] [doned] to_digital
+aend doned ended end_delay
+.model end_delay d_buffer rise_delay=1003n fall_delay=10p
+aendout [ended] [finished] end_driver
+.model end_driver dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+
 .control
 set num_threads=1
 set wr_vecnames
-save v(bit) v(clk) v(done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(bit) v(clk) v(done) v(finished) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4)
+stop when v(finished) > 0.6
 tran 100p 2.36u 0 500p uic
 let bit = v(bit)
 let clk = v(clk)
