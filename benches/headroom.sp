@@ -5,12 +5,17 @@ follower saturation edge at the calibrated code
 .param u=0.15 tclock=1.0u
 .include benches/modulator_tb.inc
 vinsource insource 0 {u}
+
+* CLOCK STOP
+* The clock is held high from 10 ns after done, two cycles after calibration has ended; the ramp
+* starts at a fixed time after the longest search.
 vbase base 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
-vrun run 0 pwl(0 {vdd} 1.3425u {vdd} 1.34255u 0)
-aclockin [base run] [based rund] to_digital
-aclockand [based rund] clockd clock_and
+aclockin [base done] [based doned] to_digital
+astop doned stopped stop_delay
+.model stop_delay d_buffer rise_delay=10n fall_delay=10p
+alatch based ~stopped null null clockd clockdb clock_latch
+.model clock_latch d_dlatch data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p ic=0
 aclockout [clockd] [clocksource] clock_driver
-.model clock_and d_and rise_delay=1p fall_delay=1p
 .model clock_driver dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * FOLLOWER COPIES
