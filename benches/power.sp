@@ -4,18 +4,38 @@ power from vdd and vref, clocked, 150 mV input, after calibration
 vinsource insource 0 {u}
 vclock clocksource 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
 
+* END OF RUN
+* The average starts 25 cycles after done, because the power still falls by about 0.008 mW over
+* the first 25 cycles of the loop, and runs over 40 cycles; the run stops 1 ns after it.
+aendin [done] [doned] to_digital
+aend doned ended end_delay
+.model end_delay d_buffer rise_delay=326n fall_delay=10p
+aendout [ended] [finished] end_driver
+.model end_driver dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+
 .control
 set num_threads=1
-save v(done) v(supply) v(refsource) i(vsupply) i(vrefsource)
-tran 100p 1.86u 0 500p uic
+save v(done) v(finished) v(supply) v(refsource) i(vsupply) i(vrefsource)
+stop when v(finished) > 0.6
+tran 100p 1.6u 0 500p uic
 
-* 100 CYCLES AFTER THE LATEST DONE
-* Calibration ends by 1.335 us even with the longest search, so the window is fixed; t_done
-* enters the figure only so that a run whose calibration never ended has no power figure.
+* 40 CYCLES FROM 25 AFTER DONE
 meas tran t_done when v(done)=0.6 rise=1
 let power = -(v(supply)*i(vsupply) + v(refsource)*i(vrefsource))
-meas tran power_w avg power from=1.35u to=1.85u
-let total_mw = power_w * 1000 + 0 * t_done
+let from = t_done + 125n
+let to = from + 200n
+meas tran power_w avg power from=$&from to=$&to
+let total_mw = power_w * 1000
 echo "total_mw = $&total_mw"
+
+* SHORTER WINDOWS
+let to = from + 100n
+meas tran power_20_w avg power from=$&from to=$&to
+let to = from + 50n
+meas tran power_10_w avg power from=$&from to=$&to
+let cycles_20_mw = power_20_w * 1000
+let cycles_10_mw = power_10_w * 1000
+echo "cycles_20_mw = $&cycles_20_mw"
+echo "cycles_10_mw = $&cycles_10_mw"
 .endc
 .end
