@@ -154,12 +154,8 @@ def ideal_loop(u, vref, cycles, states=False):
     return (bits, history) if states else bits
 
 
-def sample_bits(t, bit, clock, done, threshold):
-    """The bit at each rising clock edge after done has risen, read as bit > threshold.
-
-    The logic samples bit on the rising edge of clk, so the bench's own reading is taken there too.
-    """
-    t, bit = trace(t, bit, 3, "bits")
+def edges_after_done(t, clock, done, threshold):
+    """Times of the rising clock edges after done has risen, each interpolated at the threshold."""
     _, clock = trace(t, clock, 3, "bits clock")
     _, done = trace(t, done, 3, "bits done")
     if np.any(np.diff(t) <= 0):
@@ -170,8 +166,16 @@ def sample_bits(t, bit, clock, done, threshold):
     high = clock > threshold
     edges = np.nonzero(~high[:-1] & high[1:])[0] + 1
     edges = edges[edges > finished[0]]
-    # interpolate each edge's crossing, then the bit there
-    crossing = t[edges - 1] + (threshold - clock[edges - 1]) / (clock[edges] - clock[edges - 1]) * (t[edges] - t[edges - 1])
+    return t[edges - 1] + (threshold - clock[edges - 1]) / (clock[edges] - clock[edges - 1]) * (t[edges] - t[edges - 1])
+
+
+def sample_bits(t, bit, clock, done, threshold):
+    """The bit at each rising clock edge after done has risen, read as bit > threshold.
+
+    The logic samples bit on the rising edge of clk, so the bench's own reading is taken there too.
+    """
+    t, bit = trace(t, bit, 3, "bits")
+    crossing = edges_after_done(t, clock, done, threshold)
     return [int(np.interp(when, t, bit) > threshold) for when in crossing]
 
 
@@ -650,16 +654,10 @@ def run_recovery(args):
     names, time, vectors = read_wrdata(args.wave)
     t, bit, clock, done = time, *(select(args.wave, names, vectors, key) for key in ("bit", "clk", "done"))
     after_done = sample_bits(t, bit, clock, done, args.threshold)
-    # the clock edges after done, kept only after the input switch
-    high = clock > args.threshold
-    edges = np.nonzero(~high[:-1] & high[1:])[0] + 1
-    finished = np.nonzero(done > args.threshold)[0]
-    edges = edges[edges > finished[0]]
-    if edges.size != len(after_done):
-        raise MeasureError("recovery: clock edges and bits disagree")
-    if t[-1] <= args.switch or t[edges[0]] > args.switch:
+    edges = edges_after_done(t, clock, done, args.threshold)
+    if t[-1] <= args.switch or edges.size == 0 or edges[0] > args.switch:
         raise MeasureError(f"recovery: the switch at {args.switch:g} s is not inside the record after calibration")
-    bits = [value for value, edge in zip(after_done, edges) if t[edge] > args.switch]
+    bits = [value for value, edge in zip(after_done, edges) if edge > args.switch]
     cycles = recovery_cycles(bits, exact(args.u) / exact(args.vref), args.window, args.tolerance)
     return [("recovery_cycles", cycles), ("cycles_after_switch", len(bits)),
             ("final_density", ones_density(bits[-args.window:]))]
