@@ -523,46 +523,67 @@ CPU time
 --------
 
 Each run is one single-threaded ngspice process, so its wall time on a loaded machine is close to
-its CPU time. Times of one run at one corner, read from the process table during the CI run of
-commit 886440c on 8 cores (typical unless stated), with design runs where marked:
+its CPU time. The first column is read from the process table during the CI run of commit 886440c
+on 8 cores, the second is the CPU time of one design run at typical after the benches were cut
+(commits 012e381 to 3339f16, schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs in CI
-     - minutes a run
+     - minutes a run, CI run of 886440c
+     - seconds a run, after the cuts
    * - density_75mv, density_150mv
      - 8
      - 17 to 20
+     - 955 (density_150mv)
    * - code_sweep
      - 4
      - 19 to 23
+     - 193 (149 at slow)
    * - settling_300mhz
      - 4
      - more than 22
+     - 725
    * - settling
      - 4
      - about 14
+     - 603 to 677
    * - power
      - 1
      - about 14
+     - 481
    * - calibration
-     - 4, 10 mismatch samples, 4 for the planted fault
+     - 4, 10 mismatch samples, 8 for the planted faults
      - 6 to 8
+     - 378
    * - headroom
      - 4
      - about 7 (design run at cold)
+     - 324
    * - code_step
      - 4
      - 2.5 to 5
+     - not rerun
    * - leak
      - 4
      - about 3
+     - 144 to 228 (slow, extracted and schematic)
    * - comparator
      - 4, and 4 for the planted fault
      - under 1
+     - not rerun
+   * - first_integrator_step, second_integrator_step
+     - 4 each
+     - not in that run
+     - 98 and 118
 
-The whole CI run took 94 minutes on 8 cores (659 minutes of CPU), against the aim of
-30. The density and settling benches dominate; the settling benches and the code sweep give no
-figure yet, and their cost is the first to cut.
+The density runs now stop 3 ns after their 200th cycle, the code sweep bisects for the smallest
+passing code in five or six short trials, the power bench averages 40 cycles and the settling
+benches hold each phase under test for 30 ns. The sparse solver stays: KLU gave the same figures
+and was 1 to 3 % faster (a 20-cycle density cut and the calibration bench at typical). The 1 us
+power-up costs 16 s of CPU, about 1 % of a density run. The whole CI came to about 410 minutes of
+CPU on the schematic by this table, against 659 in the CI run of commit 886440c, still well over
+the aim of 30 minutes on 8 cores. The density benches and the calibration with its mismatch
+samples and planted faults are the largest parts left.
