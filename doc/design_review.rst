@@ -235,9 +235,11 @@ Review of the first cut
      - The settling bench never steps through the reference branch, and its final window held a
        phase edge at slow.
      - serious
-     - Not fixed. A rewrite of the bench that steps with the bit at 0 and at 1 and keeps the
-       final window inside the held phase found no usable bit-0 cycle at typical and slow,
-       because small loop decisions are not ready when p2d rises; it is not in use.
+     - The bench holds cal_en 40 ns past done, releases it inside a p2 held for 30 ns so that
+       the zero state decides bit 0, then steps the first follower with the bit at 0, the second
+       in the next held p1 and the first again with the bit at 1. The final window closes 1.5 ns
+       before the held phase falls, and the post checks the selection from p2 rising. The rows
+       are still unmet, largest with the bit at 1 (see the open list).
      - ``settling``, ``settling_300mhz`` (pending).
    * - F8
      - The isolated p-well's diode stopped the leak and code-sweep benches and a mismatch sample.
@@ -247,7 +249,9 @@ Review of the first cut
    * - F9
      - The sign-off run took about 42 minutes on 8 cores.
      - moderate
-     - CPU table per bench in the design notes. Not met: the CI run took 94 minutes on 8 cores, and the density benches cost 17 to 20 minutes of one core each.
+     - CPU table per bench in the design notes. The density runs stop after their 200th cycle,
+       the code sweep bisects, the power bench averages 40 cycles; about 410 CPU minutes on the
+       schematic against 659 in the CI run of commit 886440c. Not met.
      - CPU table in the design notes.
    * - F10
      - Smallest passing code 29 at cold, the end of the DAC.
