@@ -513,7 +513,8 @@ fast code at slow gives 0.04 and 0.07 where the slow code gives 0.04 and 0.055. 
 therefore follows temperature and supply, not the bias current.
 
 At the edges of the range (``make edges``, density points only, commit 95cf4f3, schematic) the
-error at cold is 0.01 at 15 mV and 0.045 at 285 mV, where every bit is a one. EDGESFASTHOT
+error at cold is 0.01 at 15 mV and 0.045 at 285 mV, where every bit is a one. At fast and hot
+both points give 0.045 (0.095 against 0.05 at 15 mV, and again every bit a one at 285 mV).
 
 At 250 mV the bits stick at one zero in ten or twelve, and at slow the density runs high at both
 inputs; the loop comparator's offset (see the integrators) is the likely common cause. The worst
