@@ -1,4 +1,4 @@
-.subckt comparator inp inn clk q qb vdd vss scale=1
+.subckt comparator inp inn clk q qb vdd vss scale=1 dummies=1
 * INPUT PAIR
 * scale = 1 is the size for a 2 mV offset. The calibration comparator runs at 0.5 and the loop
 * comparator, whose offset the loop shapes away, at 0.2, to lighten the followers that drive them.
@@ -49,17 +49,19 @@ xeq dp clk dn vdd sg13_lv_pmos w={max(0.5u,2u*scale)} l=0.13u
 * KICKBACK COMPENSATION
 * The dummies hold channel charge while clk is low and give it back as clk rises, while the input
 * pair draws about as much from the inputs. The resistor delays the release to when the tail pulls down.
-xrk clk ck vss rppd w=2u l={1.5u/scale}                    ; about 200 ohm at scale 1, the same delay into the scaled dummies
-xkp0 ck inp ck vss sg13_lv_nmos w={15u*scale} l=0.14u ng={max(1,floor(3*scale+0.5))}                ; five units a side, three quarters of the pair's gate area
-xkp1 ck inp ck vss sg13_lv_nmos w={15u*scale} l=0.14u ng={max(1,floor(3*scale+0.5))}
-xkp2 ck inp ck vss sg13_lv_nmos w={15u*scale} l=0.14u ng={max(1,floor(3*scale+0.5))}
-xkp3 ck inp ck vss sg13_lv_nmos w={15u*scale} l=0.14u ng={max(1,floor(3*scale+0.5))}
-xkp4 ck inp ck vss sg13_lv_nmos w={15u*scale} l=0.14u ng={max(1,floor(3*scale+0.5))}
-xkn0 ck inn ck vss sg13_lv_nmos w={15u*scale} l=0.14u ng={max(1,floor(3*scale+0.5))}
-xkn1 ck inn ck vss sg13_lv_nmos w={15u*scale} l=0.14u ng={max(1,floor(3*scale+0.5))}
-xkn2 ck inn ck vss sg13_lv_nmos w={15u*scale} l=0.14u ng={max(1,floor(3*scale+0.5))}
-xkn3 ck inn ck vss sg13_lv_nmos w={15u*scale} l=0.14u ng={max(1,floor(3*scale+0.5))}
-xkn4 ck inn ck vss sg13_lv_nmos w={15u*scale} l=0.14u ng={max(1,floor(3*scale+0.5))}
+* An input whose follower gate floats while the comparator decides keeps whatever net charge it
+* gets, so an instance on such a node sets dummies below 1 to bring that charge to about zero.
+xrk clk ck vss rppd w=2u l={1.5u/(scale*dummies)}          ; about 200 ohm at scale 1, the same delay into the scaled dummies
+xkp0 ck inp ck vss sg13_lv_nmos w={15u*scale*dummies} l=0.14u ng={max(1,floor(3*scale+0.5))}                ; five units a side, three quarters of the pair's gate area
+xkp1 ck inp ck vss sg13_lv_nmos w={15u*scale*dummies} l=0.14u ng={max(1,floor(3*scale+0.5))}
+xkp2 ck inp ck vss sg13_lv_nmos w={15u*scale*dummies} l=0.14u ng={max(1,floor(3*scale+0.5))}
+xkp3 ck inp ck vss sg13_lv_nmos w={15u*scale*dummies} l=0.14u ng={max(1,floor(3*scale+0.5))}
+xkp4 ck inp ck vss sg13_lv_nmos w={15u*scale*dummies} l=0.14u ng={max(1,floor(3*scale+0.5))}
+xkn0 ck inn ck vss sg13_lv_nmos w={15u*scale*dummies} l=0.14u ng={max(1,floor(3*scale+0.5))}
+xkn1 ck inn ck vss sg13_lv_nmos w={15u*scale*dummies} l=0.14u ng={max(1,floor(3*scale+0.5))}
+xkn2 ck inn ck vss sg13_lv_nmos w={15u*scale*dummies} l=0.14u ng={max(1,floor(3*scale+0.5))}
+xkn3 ck inn ck vss sg13_lv_nmos w={15u*scale*dummies} l=0.14u ng={max(1,floor(3*scale+0.5))}
+xkn4 ck inn ck vss sg13_lv_nmos w={15u*scale*dummies} l=0.14u ng={max(1,floor(3*scale+0.5))}
 
 * SR LATCH
 * The transistor driven from lp or ln sits at the foot of its stack, so that both nodes carry the same

@@ -10,7 +10,7 @@ xphase clk p1 p1a p2 p2a p2d pc vdd vss phase_generator
 * LOOP
 xint1 vin x1 out1 tap1 p1 p1a p2 ra rb hold vref vbp vbc vdd vss first_integrator
 xint2 vin tap1 x2 out2 outt p1 p2 p2a p2d ra rb hold vref vhalf vbp vbc vdd vss second_integrator
-xcmp out2 outt pc q qb vdd vss comparator scale=0.2
+xcmp out2 outt pc q qb vdd vss comparator scale=0.2 dummies=0.8   ; out2 floats at pc, no net kick onto it
 xdacsw q qb p2d ra rb vdd vss reference_switch
 
 * CALIBRATION
