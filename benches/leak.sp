@@ -28,7 +28,7 @@ xselect 0 vdd p2d ra rb vdd 0 reference_switch
 xfirst vin x1 out1 tap1 p1 p1a p2 ra rb hold vref vbp vbc vdd 0 first_integrator
 xsecond vin zero_tap x2 out2 outt p1 p2 p2a p2d ra rb hold vref vhalf vbp vbc vdd 0 second_integrator
 xzero 0 zero_out zero_tap vbp vbc vdd 0 follower size=1
-xcompare out2 outt pc q qb vdd 0 comparator scale=0.2
+xcompare out2 outt pc q qb vdd 0 comparator scale=0.2 dummies=0.8
 
 * The leak is a fraction of a percent a cycle, so this deck keeps the tighter tolerance.
 .options reltol=1e-4

@@ -43,7 +43,7 @@ xphase clk p1 p1a p2 p2a p2d pc vdd 0 phase_generator
 xselect 0 vdd p2d ra rb vdd 0 reference_switch
 xfirst vin x1 out1 tap1 p1 p1a p2 ra rb hold vref vbp vbc vdd 0 first_integrator
 xsecond vin tap1 x2 out2 outt p1 p2 p2a p2d ra rb hold vref vhalf vbp vbc vdd 0 second_integrator
-xcompare out2 outt pc q qb vdd 0 comparator scale=0.2
+xcompare out2 outt pc q qb vdd 0 comparator scale=0.2 dummies=0.8
 
 * WIRE ESTIMATES OUTSIDE THE CELL, AS IN THE MODULATOR
 xw1 p1 0 cparasitic c=20f
