@@ -18,13 +18,13 @@ test: cosim
 	python3 tests/run.py
 
 # SIMULATION
-density: cosim
+density: cosim layout
 	signoff sim $(CONFIG) density_150mv --corner $(CORNER)
 
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
 # RUNS OUTSIDE CI

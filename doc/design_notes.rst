@@ -125,12 +125,23 @@ The states are held at zero while calibrating, by 4 um and 2 um switches.
 
 The loop comparator compares the second follower's output with a quarter-size threshold follower
 whose gate is on ground. The 0.5 pF balancing capacitors of the first cut are gone, because they
-overloaded the second follower. The two inputs are now unlike nodes: the comparator's kick lifts
-out2 by 0.29 V and the threshold output by 0.09 V (design run at typical, 250 mV input), which
-acts as an offset of about 0.2 V. The loop shapes a comparator offset, but this one drives both
-states below ground at the top of the input range, where the off switches on x1 start to conduct,
-and it leaves small decisions undecided when p2d rises at slow. Balancing the two inputs is the
-next repair of the loop.
+overloaded the second follower. out2 floats when pc fires, because the second follower's gate is
+open then, so the comparator's kick stays on it, while the threshold output recovers within about
+200 ps. With the loop instance's kick-back dummies at 0.8 of their width the net kick on out2 is
++15 mV at typical and -14 mV at slow (block scratch runs), against +37 mV with full dummies. An
+earlier reading of a 0.29 V kick on out2 was not reproduced: at a fixed code of 10, typical, 250
+mV, out2 rises by 30 to 40 mV.
+
+The density error at slow and at the top of the range does not come from the comparator. The
+first state averages about -70 mV at slow (75 mV input) and about -0.1 V at typical (250 mV), and
+the first integrator's leak p turns a mean first state m into a density error of about
+2 (1 - p) m / vref: 2 x 0.072 x 0.07 / 0.3 = 0.034 at slow against 0.04 measured, and 0.039 at
+typical and 250 mV against 0.042 (design runs of commit 35c4e8c with the comparator changes).
+The second integrator drives the mean of its input, 0.93 x1 + u - vref b plus its offsets, to
+zero, so any offset in its path moves the first state. The candidates are the drain taps of the
+full-size first follower and of the quarter-size zero follower, which do not match, and about
+-7 mV a cycle of charge on x2 when p1 falls. Slow 1-decisions take 366 to 479 ps after pc, and
+p2d rises 383 to 395 ps after pc, so a late 1 can miss its own cycle's selection.
 
 Switches
 --------
@@ -517,8 +528,8 @@ error at cold is 0.01 at 15 mV and 0.045 at 285 mV, where every bit is a one. At
 both points give 0.045 (0.095 against 0.05 at 15 mV, and again every bit a one at 285 mV).
 
 At 250 mV the bits stick at one zero in ten or twelve, and at slow the density runs high at both
-inputs; the loop comparator's offset (see the integrators) is the likely common cause. The worst
-error seen is 0.09 against the specification's 0.02.
+inputs; the first state's mean offset times the first integrator's leak (see the integrators)
+accounts for most of it. The worst error seen is 0.09 against the specification's 0.02.
 
 CPU time
 --------
