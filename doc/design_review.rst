@@ -271,5 +271,8 @@ Review of the first cut
    * - F12
      - The ones-density followed the input only near 75 and 150 mV at typical.
      - serious
-     - The repairs of F4 and F5. Not closed at 250 mV, where the bits stick at one zero in ten.
-     - ``make dc_sweep`` (outside CI), results in the design notes.
+     - The repairs of F4 and F5. Not closed: at 125 C and 1.08 V, at 250 and 285 mV, and on the
+       extracted integrators the density runs high. The first state's mean offset times the first
+       integrator's leak accounts for most of the error at slow.
+     - ``make crossings`` and ``make edges`` (outside CI, density points run, results in the
+       design notes); ``make dc_sweep`` and the overload step not run yet.
