@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+
 FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|undefined parameter", re.I | re.M)
 
 
@@ -40,13 +43,21 @@ def main():
         sys.exit(f"ngspice failed on {deck}; see step.log")
 
     # ERROR 2.2 NS INTO THE PHASE
-    measured = subprocess.run([sys.executable, str(ROOT / "tools/measure.py"), "settling", "--wave", str(folder / "steps.txt"),
-                               "--column", "output", "--phase", args.phase, "--after", f"{args.after:g}",
-                               "--delay", "2.2e-9", "--final-delay", "14e-9", "--final-span", "2e-9"],
-                              capture_output=True, text=True)
-    print(measured.stdout, end="")
-    if measured.returncode:
-        sys.exit(measured.stderr or "measure.py settling failed")
+    # The final value is the mean from 14 to 16 ns into the phase, which the deck holds longer.
+    try:
+        names, time, vectors = measure.read_wrdata(folder / "steps.txt")
+        phase = measure.select(folder / "steps.txt", names, vectors, args.phase)
+        rises = measure.rising_edges(time, phase, 0.6)
+        rises = rises[rises > args.after]
+        if rises.size == 0:
+            raise measure.MeasureError(f"{args.phase} does not rise after {args.after:g} s")
+        output = measure.select(folder / "steps.txt", names, vectors, "output")
+        step = rises[0]
+        result = measure.settling(time, output, step, step + 2.2e-9, step + 14e-9, step + 16e-9)
+    except measure.MeasureError as error:
+        sys.exit(f"integrator_step: {error}")
+    print(f"error_pct = {result['error_pct']:.6g}")
+    print(f"overshoot_pct = {result['overshoot_pct']:.6g}")
     print(f"code = {codes[corner]}")
 
 
