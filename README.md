@@ -64,7 +64,7 @@ integrators were drawn, and "design run" a single `signoff sim` run (commit name
 | ones-density error at 75 mV | at most 0.02 | 0.02, 0.04, 0.01, 0.02 | CI run, schematic |
 | | | 0.165 at typical; not met | design run, extracted integrators |
 | ones-density error at 150 mV | at most 0.02 | 0.005, 0.055, 0, 0.005 | CI run, schematic |
-| | | D150 at typical; not met | design run, extracted integrators |
+| | | 0.215 at typical; not met | design run, extracted integrators |
 | calibration, cycles from rst_n release to done | at most 64 | 43 at every corner and in the ten mismatch samples | CI run, schematic |
 | calibration, final code against the sweep's smallest passing code plus two | within 1 code | 1, 0, 0, 0 (final codes 10, 17, 6, 31) | CI run, schematic |
 | headroom margin of the followers | at least 0 mV | -78, -220, -42, -189 mV, set by the second follower; not met | CI run, schematic |
