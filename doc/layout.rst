@@ -313,3 +313,16 @@ since its track used to lie beside vss. The two removal runs account for about 5
 8.5 points between the extracted and the schematic first integrator, and for about 9 of the
 16 points in the second. We have not broken down the rest. The plot is made by
 ``layout/compare_states.py`` from the two runs' ``states.txt``.
+
+Modulator on the extracted integrators
+--------------------------------------
+
+With both integrators extracted, the ones-density at typical misses by far more than on the
+schematics: 0.165 at 75 mV and 0.215 at 150 mV, against 0.02 and 0.005 (design runs of
+density_75mv and density_150mv on commits ea65e94 and 4620ae2, code 11). The bits run high at
+both inputs. On the schematics the first state sits below zero on average, and the first
+integrator's leak turns that mean into a density error of about 2 (1 - p) m / vref (see the
+design notes). A leak of 15 % instead of 6 % multiplies that error by about 2.5, and the phase
+lines in the channel beside the floating gate and state nodes may add an offset of their own. We
+have not yet separated the two. Until the leak and the offset are mended, the density rows are
+listed as open with these figures.
