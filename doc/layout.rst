@@ -324,5 +324,7 @@ both inputs. On the schematics the first state sits below zero on average, and t
 integrator's leak turns that mean into a density error of about 2 (1 - p) m / vref (see the
 design notes). A leak of 15 % instead of 6 % multiplies that error by about 2.5, and the phase
 lines in the channel beside the floating gate and state nodes may add an offset of their own. We
-have not yet separated the two. Until the leak and the offset are mended, the density rows are
+have not yet separated the two. Both integrators take part: with only the first integrator
+extracted the error at 150 mV is 0.1 (design run at typical, commit de47da6, code 10), against
+0.005 with both on the schematic and 0.215 with both extracted. Until the leak and the offset are mended, the density rows are
 listed as open with these figures.
