@@ -598,4 +598,6 @@ and was 1 to 3 % faster (a 20-cycle density cut and the calibration bench at typ
 power-up costs 16 s of CPU, about 1 % of a density run. The whole CI came to about 410 minutes of
 CPU on the schematic by this table, against 659 in the CI run of commit 886440c, still well over
 the aim of 30 minutes on 8 cores. The density benches and the calibration with its mismatch
-samples and planted faults are the largest parts left.
+samples and planted faults are the largest parts left. The CI run of commit de47da6, with both
+integrators extracted and their own configurations added, took 93 minutes on 8 cores and 620
+minutes of CPU: the extracted netlists cost back most of what the cuts saved.

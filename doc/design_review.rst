@@ -251,7 +251,8 @@ Review of the first cut
      - moderate
      - CPU table per bench in the design notes. The density runs stop after their 200th cycle,
        the code sweep bisects, the power bench averages 40 cycles; about 410 CPU minutes on the
-       schematic against 659 in the CI run of commit 886440c. Not met.
+       schematic against 659 in the CI run of commit 886440c. Not met: the CI run of commit
+       de47da6, with the integrators extracted, took 93 minutes on 8 cores.
      - CPU table in the design notes.
    * - F10
      - Smallest passing code 29 at cold, the end of the DAC.

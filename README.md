@@ -54,29 +54,31 @@ final value, so that the bias reference has started; a new low pulse reruns the 
 ## Results
 
 Figures after the repairs of the first cut. The run and view that made each figure are named
-beside it: "CI run" is the sign-off run of commit 886440c in CI on a clean clone, before the
-integrators were drawn, and "design run" a single `signoff sim` run (commit named in
-`signoff/pending`). Corners are given as typical, slow, fast, cold. Rows not met are listed in
-`signoff/pending` with their reasons.
+beside it: "CI run" is the sign-off run of commit de47da6 in CI on a clean clone, with both
+integrators extracted; "CI run, schematic" is the sign-off run of commit 886440c, before they were
+drawn; "design run" is a single `signoff sim` run (commit named in `signoff/pending`). Corners are
+given as typical, slow, fast, cold. Rows not met are listed in `signoff/pending` with their
+reasons.
 
 | row | limit | figure | run, view |
 |---|---|---|---|
-| ones-density error at 75 mV | at most 0.02 | 0.02, 0.04, 0.01, 0.02 | CI run, schematic |
-| | | 0.165 at typical; not met | design run, extracted integrators |
-| ones-density error at 150 mV | at most 0.02 | 0.005, 0.055, 0, 0.005 | CI run, schematic |
-| | | 0.215 at typical; not met | design run, extracted integrators |
-| calibration, cycles from rst_n release to done | at most 64 | 43 at every corner and in the ten mismatch samples | CI run, schematic |
-| calibration, final code against the sweep's smallest passing code plus two | within 1 code | 1, 0, 0, 0 (final codes 10, 17, 6, 31) | CI run, schematic |
-| headroom margin of the followers | at least 0 mV | -78, -220, -42, -189 mV, set by the second follower; not met | CI run, schematic |
-| reference current 2 us after a 1 us ramp | at least 1 uA | 10.04, 11.10, 9.91, 6.63 uA | design runs, schematic |
-| power from vdd and vref, clocked, 150 mV input | at most 1.5 mW | 1.504 mW at typical; not met | CI run, schematic |
-| leak of the first and second integrator | at most 1 % and 5 % | 5.9 and 9.3 % at typical, up to 7.2 and 10.5 % at slow; not met | CI run, schematic |
-| | | 15.2 and 26.5 % at slow; not met | design runs, extracted |
-| first follower error 2.2 ns into p2, bit 0 and bit 1 | at most 0.2 % | 0.36 and 0.31 % at typical, up to 8.1 % at slow; not met | design runs, schematic |
-| first integrator alone, step error | at most 0.2 % | 1.42, 0.22, 0.24, 0.78 %; not met | design runs, extracted |
-| second integrator alone, step error | at most 0.2 % | 2.50, 1.60, 3.04, 5.29 %; not met | design runs, extracted |
-| kit DRC, both integrators | no error | clean | design runs of `signoff run` |
-| LVS, both integrators | match | twin without the isolbox matches; signoff's own LVS stops on the isolbox | `make layout` |
+| ones-density error at 75 mV | at most 0.02 | 0.155 at typical, up to 0.21 at slow; not met | CI run, extracted integrators |
+| | | 0.02, 0.04, 0.01, 0.02 | CI run, schematic |
+| ones-density error at 150 mV | at most 0.02 | 0.23 at typical, up to 0.29 at slow; not met | CI run, extracted integrators |
+| | | 0.005, 0.055, 0, 0.005 | CI run, schematic |
+| calibration, cycles from rst_n release to done | at most 64 | 43 at every corner and in the ten mismatch samples | CI run, extracted integrators |
+| calibration, final code against the sweep's smallest passing code plus two | within 1 code | 0 at every corner (final codes 12, 18, 7, 31), 0 to 1 over mismatch | CI run, extracted integrators |
+| calibration, smallest passing code | at most 27 | 10, 16, 5, 31; not met at cold | CI run, extracted integrators |
+| headroom margin of the followers | at least 0 mV | -87, -222, -41, -189 mV, set by the second follower; not met | CI run, extracted integrators |
+| reference current 2 us after a 1 us ramp | at least 1 uA | 10.04, 11.10, 9.91, 6.63 uA | CI run |
+| power from vdd and vref, clocked, 150 mV input | at most 1.5 mW | 1.619 mW at typical; not met | CI run, extracted integrators |
+| leak of the first and second integrator | at most 1 % and 5 % | 14.5 and 30.9 % at typical, 14 to 15 % and 24 to 31 % at the other corners, no value at fast; not met | CI run, extracted integrators |
+| follower error 2.2 ns after a step, first and second | at most 0.2 % | 0.63 and 2.59 % at typical, up to 4.5 and 10.3 % at cold, no value at slow; not met | CI run, extracted integrators |
+| calibration comparator decision | at most 300 ps | 166, 248, 123, 249 ps | CI run |
+| first integrator alone, step error | at most 0.2 % | 0.22 to 1.42 %; not met | CI run, extracted |
+| second integrator alone, step error | at most 0.2 % | 1.92 to 5.38 %; not met | CI run, extracted |
+| kit DRC, both integrators | no error | clean | CI run |
+| LVS, both integrators | match | the twin without the isolbox matches in `make layout`; signoff's own LVS stops on the isolbox | CI run |
 
 ## Tools
 
