@@ -226,24 +226,24 @@ def highest_states(vref, low, high, step=0.005, cycles=2000, tone=True):
     return first[1], second[1]
 
 
-def rising_crossing(t, v, level, after):
-    """First time after `after` at which v rises through level, linearly interpolated."""
+def first_crossing(t, v, level, after, direction):
+    """First time after `after` at which v crosses level, rising for direction 1 and falling for
+    -1, linearly interpolated."""
     t, v = trace(t, v, 2, "crossing")
-    index = np.nonzero((t[1:] > after) & (v[:-1] <= level) & (v[1:] > level))[0]
+    signed, target = direction * v, direction * level
+    index = np.nonzero((t[1:] > after) & (signed[:-1] <= target) & (signed[1:] > target))[0]
     if index.size == 0:
-        raise MeasureError(f"no rising crossing of {level:g} after {after:g}")
+        raise MeasureError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level:g} after {after:g}")
     i = index[0]
-    return float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
+    return float(t[i] + (target - signed[i]) / (signed[i + 1] - signed[i]) * (t[i + 1] - t[i]))
+
+
+def rising_crossing(t, v, level, after):
+    return first_crossing(t, v, level, after, 1)
 
 
 def falling_crossing(t, v, level, after):
-    """First time after `after` at which v falls through level, linearly interpolated."""
-    t, v = trace(t, v, 2, "crossing")
-    index = np.nonzero((t[1:] > after) & (v[:-1] >= level) & (v[1:] < level))[0]
-    if index.size == 0:
-        raise MeasureError(f"no falling crossing of {level:g} after {after:g}")
-    i = index[0]
-    return float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
+    return first_crossing(t, v, level, after, -1)
 
 
 # CALIBRATION
