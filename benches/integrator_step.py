@@ -47,12 +47,8 @@ def main():
     try:
         names, time, vectors = measure.read_wrdata(folder / "steps.txt")
         phase = measure.select(folder / "steps.txt", names, vectors, args.phase)
-        rises = measure.rising_edges(time, phase, 0.6)
-        rises = rises[rises > args.after]
-        if rises.size == 0:
-            raise measure.MeasureError(f"{args.phase} does not rise after {args.after:g} s")
+        step = measure.rising_crossing(time, phase, 0.6, args.after)
         output = measure.select(folder / "steps.txt", names, vectors, "output")
-        step = rises[0]
         result = measure.settling(time, output, step, step + 2.2e-9, step + 14e-9, step + 16e-9)
     except measure.MeasureError as error:
         sys.exit(f"integrator_step: {error}")
