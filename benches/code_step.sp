@@ -2,6 +2,8 @@ first follower current after code steps, whole modulator in calibration mode
 * The code runs 8, 24, 23, 7 and 8, twelve cycles each, so the steps are sixteen codes up, one
 * down with every bit toggling, sixteen down and one up. The source current of the first follower
 * is sampled once a cycle near the end of p2, so the per-cycle kick does not enter the figure.
+* benches/code_step.py runs this deck. It adds the source transistor's fingers to the save line
+* and defines the vector source as their summed drain current, from the netlist simulated.
 .param tclock=1.0u
 .csparam tclock={tclock}
 
@@ -30,10 +32,10 @@ xdut vin vref clk bit cal_pass code0 code1 code2 code3 code4 cal_en vdd 0 modula
 
 .control
 set num_threads=1
-save @n.xdut.xint1.xfol.xm5.nsg13_lv_pmos[ids] v(xdut.vbp) v(xdut.vbc)
+save v(xdut.vbp) v(xdut.vbc)
 let stop = tclock + 300n
 tran 20p $&stop 0 100p uic
-let source_ua = abs(@n.xdut.xint1.xfol.xm5.nsg13_lv_pmos[ids]) * 1e6
+let source_ua = abs(source) * 1e6
 
 * ONE SAMPLE A CYCLE
 let samples = vector(60)

@@ -321,6 +321,65 @@ class HeldSteps(unittest.TestCase):
         self.assertNotEqual(status, 0)
 
 
+SCHEMATIC = """
+.subckt follower gate out drain vbp vbc vdd vss size=1
+xm1 out gate drain out sg13_lv_pmos w={120u*size} l=0.2u ng={24*size}
+xm5 tail vbpl vdd vdd sg13_lv_pmos w={120u*size} l=0.3u ; source
+xm6 out vbcl tail vdd sg13_lv_pmos w={120u*size}
++ l=0.5u
+xm7 shift vbpl vdd vdd sg13_lv_pmos w={6u*size} l=0.3u ng=1
+xrp vbp vbpl vss rppd w=0.5u l=1.6u
+xrc vbc vbcl vss rppd w=0.5u l=1.6u
+.ends
+.subckt integrator x out vbp vbc vdd vss
+* FOLLOWER
+xfol gate out tap vbp vbc vdd vss follower size=1
+xc x vss cap_cmim w=21u l=21u
+.ends
+"""
+
+EXTRACTED = """
+.subckt integrator x out vbp vbc vdd vss
+X0 xfol_tail xfol_vbpl vdd vdd sg13_lv_pmos ad=1.9p w=10u l=0.3u
+X7 vdd xfol_vbpl xfol_tail vdd sg13_lv_pmos ad=1.9p w=10u l=0.3u
+X3 xfol_shift xfol_vbpl vdd vdd sg13_lv_pmos w=6u l=0.3u
+X4 vdd xfol_vbpl xfol_shift vdd sg13_lv_pmos w=6u l=0.3u
+X5 xfol_tail xfol_vbcl out vdd sg13_lv_pmos w=10u l=0.5u
+X6 out xfol_vbcl xfol_tail vdd sg13_lv_pmos w=10u l=0.5u
+X9 vbc xfol_vbcl vss rppd l=1.6u w=0.5u b=0
+X65 vbp xfol_vbpl vss rppd l=1.6u w=0.5u b=0
+Cw1 vss xfol_vbpl 6.8e-15
+.ends
+"""
+
+
+class SourceFingers(unittest.TestCase):
+    def test_schematic(self):
+        self.assertEqual(measure.source_fingers(SCHEMATIC, "integrator"), ["xfol.xm5"])
+
+    def test_extracted_fingers_either_way_round(self):
+        self.assertEqual(measure.source_fingers(EXTRACTED, "integrator"), ["x0", "x7"])
+
+    def test_first_definition_wins(self):
+        text = EXTRACTED + SCHEMATIC
+        self.assertEqual(measure.source_fingers(text, "integrator"), ["x0", "x7"])
+
+    def test_refused(self):
+        cases = {
+            "no such cell": (EXTRACTED, "first_integrator"),
+            "no resistor from vbp": (EXTRACTED.replace("X65 vbp", "X65 vbpx"), "integrator"),
+            "no cascode": ("\n".join(line for line in EXTRACTED.splitlines() if "xfol_vbcl out" not in line
+                                     and "out xfol_vbcl" not in line), "integrator"),
+            "no .ends": (EXTRACTED.replace(".ends", ""), "integrator"),
+            "empty": ("", "integrator"),
+            "port count": (SCHEMATIC.replace("xfol gate out tap", "xfol gate out"), "integrator"),
+        }
+        for name, (text, cell) in cases.items():
+            with self.subTest(name):
+                with self.assertRaises(MeasureError):
+                    measure.source_fingers(text, cell)
+
+
 class CodeSweep(unittest.TestCase):
     # the replica passes from code 13, so the step is judged at 15; p2 is held from 25 to 45 ns
     def setUp(self):

@@ -440,6 +440,100 @@ def saturation_edge(vin, vout, vmid):
     return float(x0 + (bound - g0) / (gain[last] - g0) * (vin[last] - x0))
 
 
+# NETLISTS
+
+def subcircuits(text):
+    """Subcircuit name -> (ports, instances) of a SPICE netlist, each instance (name, nodes, model).
+
+    Only X instances are kept, since the kit's devices are subcircuits too. ngspice keeps the first
+    definition of a name, and so does this.
+    """
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].split("$ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("netlist: continuation line before any line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found, current = {}, None
+    for line in lines:
+        words = [word for word in line.lower().split() if "=" not in word and word != "params:"]
+        if words[0] == ".subckt":
+            if len(words) < 2 or current is not None:
+                raise MeasureError(f"netlist: unexpected {line!r}")
+            current = (words[1], words[2:], [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasureError("netlist: .ends without .subckt")
+            found.setdefault(current[0], current[1:])
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            if len(words) < 3:
+                raise MeasureError(f"netlist: instance without nodes: {line!r}")
+            current[2].append((words[0], words[1:-1], words[-1]))
+    if current is not None:
+        raise MeasureError(f"netlist: subcircuit {current[0]} has no .ends")
+    return found
+
+
+def flatten(circuits, cell):
+    """Leaf instances of cell as (path, nodes, model). Inner nodes and paths join names with dots."""
+    if cell not in circuits:
+        raise MeasureError(f"netlist: no subcircuit {cell}")
+    leaves = []
+
+    def expand(name, mapping, prefix):
+        for instance, nodes, model in circuits[name][1]:
+            named = [mapping.get(node, prefix + node) for node in nodes]
+            if model not in circuits:
+                leaves.append((prefix + instance, named, model))
+                continue
+            ports = circuits[model][0]
+            if len(ports) != len(named):
+                raise MeasureError(f"netlist: {prefix + instance} has {len(named)} nodes, {model} has {len(ports)} ports")
+            if prefix.count(".") > 20:
+                raise MeasureError(f"netlist: {model} contains itself")
+            expand(model, dict(zip(ports, named)), prefix + instance + ".")
+
+    ports = circuits[cell][0]
+    expand(cell, {port: port for port in ports}, "")
+    return leaves
+
+
+def source_fingers(text, cell, supply="vdd", source_bias="vbp", cascode_bias="vbc", device="sg13_lv_pmos",
+                   resistor="rppd"):
+    """Path of every finger of the cascoded current source in cell, in either orientation.
+
+    The source fingers have their gate on the line that a resistor feeds from the port source_bias,
+    one end on supply and the other on the tail, which the cascode fingers (gate on the line fed
+    from cascode_bias) share.
+    """
+    leaves = flatten(subcircuits(text), cell)
+
+    def line(port):
+        ends = [node for _, nodes, model in leaves if model == resistor and port in nodes[:2]
+                for node in nodes[:2] if node != port]
+        if len(ends) != 1:
+            raise MeasureError(f"netlist: {len(ends)} resistors from {port} in {cell}, expected one")
+        return ends[0]
+
+    source_gate, cascode_gate = line(source_bias), line(cascode_bias)
+    devices = [(path, nodes) for path, nodes, model in leaves if model == device and len(nodes) >= 3]
+    hanging = {nodes[0] if nodes[2] == supply else nodes[2] for _, nodes in devices
+               if nodes[1] == source_gate and supply in (nodes[0], nodes[2])}
+    cascoded = {node for _, nodes in devices if nodes[1] == cascode_gate for node in (nodes[0], nodes[2])}
+    tails = hanging & cascoded
+    if len(tails) != 1:
+        raise MeasureError(f"netlist: {len(tails)} nodes join the source and the cascode in {cell}, expected one")
+    tail = tails.pop()
+    return [path for path, nodes in devices if nodes[1] == source_gate and {nodes[0], nodes[2]} == {tail, supply}]
+
+
 # COMMAND LINE
 
 def run_density(args):
