@@ -1,7 +1,12 @@
 leak of both integrators, fixed mid-range code
-* The states are held at zero, then the input is 300 mV for one cycle, so that the first state
-* steps by 150 mV in p2 and the second by 150 mV in the next p1. After that the input is zero,
-* both reference branches stay empty, and each state is read once a cycle while it decays.
+* The states are released ten cycles before the input steps, so that each has settled where its
+* own offset and leak balance before the step moves it away. The input is 300 mV for one period,
+* with both edges in the gap after p1 falls, so the second integrator samples it in one p2 and the
+* first in the p1 that follows. The second state steps by 40 to 50 mV (gain 0.125) in that p1 and
+* the first by 150 mV in the next p2. After that the input is zero, both reference branches stay
+* empty, and each state is read once a cycle while it decays.
+* An input edge inside a phase after its island switch has opened moves the floating island with
+* the plate, and a falling edge takes the island below ground, where its switch conducts.
 * The gate kick on the shared bias line (vbp) is part of what is measured. Every node starts at
 * 0 V and the clock waits 1 us for the bias to start, as in the modulator testbenches; a start
 * from a solved operating point failed to converge at some corners.
@@ -9,7 +14,7 @@ leak of both integrators, fixed mid-range code
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vrefsource refsource 0 pwl(0 0 100n 0.3)
 rref refsource vref 50
-vinsource insource 0 pwl(0 0 {tclock+24n} 0 {tclock+24.05n} 0.3 {tclock+30.15n} 0.3 {tclock+30.2n} 0)
+vinsource insource 0 pwl(0 0 {tclock+73.05n} 0 {tclock+73.1n} 0.3 {tclock+78.05n} 0.3 {tclock+78.1n} 0)
 rin insource vin 200
 vclock clocksource 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
 rclock clocksource clk 50
@@ -37,7 +42,7 @@ xcompare out2 outt pc q qb vdd 0 comparator scale=0.2 dummies=0.8
 set num_threads=1
 set wr_vecnames
 save v(x1) v(x2)
-tran 20p 1.13u 0 50p uic
+tran 20p 1.18u 0 50p uic
 let first = v(x1)
 let second = v(x2)
 wrdata states.txt first second
