@@ -1,13 +1,17 @@
 * The code changes as calibration ends, and the bias lines take several cycles to follow it, so
 * the testbench keeps cal_en high for 40 ns more with the states held at zero. It then stops the
 * clock in p2 for 30 ns and lets cal_en fall 5 ns into that phase, so that the lines have settled
-* again after the replica turns off before the comparator decides on the zero state, which gives
-* the bit 0. The input steps to 300 mV as p1 of the next cycle rises, so the first state steps to
-* 150 mV in that cycle's p2 with the bit at 0, and the second state takes that step in the next p1.
-* The larger second state then decides the bit 1, and the first follower steps again from its gate
-* reset with the charged reference branch joined. The clock stops in each phase under test for
-* 30 ns, a whole number of periods, so that the output reaches its final value before the phase
-* ends.
+* again after the replica turns off. The input steps to 300 mV as p1 of the next cycle rises, and
+* the clock stops in each of the five phases that follow, so that each output reaches its final
+* value before its phase ends. The stops are whole numbers of periods.
+* The comparator decides that first cycle on a second state of a few millivolts, inside its
+* offset, so the bit can come out either way. With the bit at 0 the first state steps to 150 mV in
+* the first held p2, the second state takes that step in the held p1 after it, and the larger
+* second state decides the bit 1 for the later held p2s, where the first follower steps again from
+* its gate reset with the charged reference branch joined. With the bit at 1 the first state stays
+* near zero, so the testbench drops the input for the rest of that p2. The second integrator then
+* takes no input, and the steps with the bit at 0 and at 1 come one cycle later. The post leaves
+* out the held steps that are too small to judge.
 * The including deck sets tclock, period, hold and wait. These lines wire the modulator and its
 * logic themselves, like the modulator testbench but with the longer hold on cal_en.
 
@@ -51,6 +55,16 @@ astart released p1d null null started startedb sample_stage
 amark started ~based null null marked markedb sample_stage
 .model sample_stage d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0
 
+* INPUT DROPPED AFTER A FIRST BIT OF 1
+* The bit is read 5 ns into the first held p2, long after the comparator has decided, and the
+* input comes back as p1 rises, after the second integrator has taken its sample.
+abitin [bit] [bit_d] to_digital
+aread marked read read_delay
+.model read_delay d_buffer rise_delay=5n fall_delay=10p
+aresume marked p1d null null resumed resumedb sample_stage
+aretry bit_d read null resumed retry retryb sample_stage
+adrive [started retryb] drive hold_and
+
 * HELD PHASES
 * Each hold starts 0.1 ns after a clock edge, inside the phase before the one under test, and ends
 * a whole number of periods later, where the clock has the level it is held at, so the clock only
@@ -67,15 +81,26 @@ athirdstart marked third_start third_start_delay
 .model third_start_delay d_buffer rise_delay={2*hold+period+100p} fall_delay=10p
 athirdend marked third_end third_end_delay
 .model third_end_delay d_buffer rise_delay={3*hold+period+100p} fall_delay=10p
+afourthstart marked fourth_start fourth_start_delay
+.model fourth_start_delay d_buffer rise_delay={3*hold+3*period/2+100p} fall_delay=10p
+afourthend marked fourth_end fourth_end_delay
+.model fourth_end_delay d_buffer rise_delay={4*hold+3*period/2+100p} fall_delay=10p
+afifthstart marked fifth_start fifth_start_delay
+.model fifth_start_delay d_buffer rise_delay={4*hold+2*period+100p} fall_delay=10p
+afifthend marked fifth_end fifth_end_delay
+.model fifth_end_delay d_buffer rise_delay={5*hold+2*period+100p} fall_delay=10p
 afinish marked finish finish_delay
-.model finish_delay d_buffer rise_delay={3*hold+2*period+100p} fall_delay=10p
+.model finish_delay d_buffer rise_delay={5*hold+3*period+100p} fall_delay=10p
 
 afirst [first_start ~first_end] first_hold hold_and
 asecond [second_start ~second_end] second_hold hold_and
 athird [third_start ~third_end] third_hold hold_and
+afourth [fourth_start ~fourth_end] fourth_hold hold_and
+afifth [fifth_start ~fifth_end] fifth_hold hold_and
 aquiethold [quiet_start ~quiet_end] quiet_hold hold_and
-afreeze [quiet_hold first_hold second_hold third_hold] freeze hold_or
-afirstmark [first_hold third_hold] first_steps hold_or
+afreeze [quiet_hold first_hold second_hold third_hold fourth_hold fifth_hold] freeze hold_or
+afirstmark [first_hold third_hold fifth_hold] first_steps hold_or
+asecondmark [second_hold fourth_hold] second_steps hold_or
 .model hold_and d_and rise_delay=1p fall_delay=1p
 
 * CLOCK AND INPUT
@@ -84,10 +109,10 @@ alatch based ~freeze null null clockd clockdb clock_latch
 aclockout [clockd] [clocksource] clock_driver
 .model clock_driver dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 rclock clocksource clk 50
-ainput [started] [input_level] level_driver
+ainput [drive] [input_level] level_driver
 .model level_driver dac_bridge out_low=0 out_high=0.3 t_rise=50p t_fall=50p
 binput insource 0 v=v(input_level)
-amarkout [first_steps second_hold finish] [first_mark second_mark finished] clock_driver
+amarkout [first_steps second_steps finish] [first_mark second_mark finished] clock_driver
 
 * The settling error is judged to 0.02 % of the step, so this deck keeps the tighter tolerance.
 .options reltol=1e-4

@@ -321,6 +321,51 @@ class HeldSteps(unittest.TestCase):
         self.assertNotEqual(status, 0)
 
 
+class SkippedSteps(HeldSteps):
+    # the first held phase barely moves the output, the second is a 150 mV step
+    def test_small_step_left_out(self):
+        path = self.wave((0.3e-9, 0.4e-9), bits=(1, 0), finals=(0.505, 0.65))
+        status, figures, _ = self.run_steps(path, "--min-step", 0.1, "--skip-small", "--select", "ra", "rb",
+                                            "--cover-bits", 0)
+        self.assertEqual(status, 0)
+        self.assertEqual((figures["first_1_bit"], figures["first_1_skipped"]), (1, 1))
+        self.assertAlmostEqual(figures["first_1_step_mv"], 5, delta=0.1)
+        self.assertNotIn("first_1_error_pct", figures)
+        expected = 100 * math.exp(-2.2 / 0.4)
+        self.assertAlmostEqual(figures["first_error_pct"], expected, delta=0.02 * expected)
+        self.assertEqual(figures["first_2_bit"], 0)
+
+    def test_bits_in_either_order(self):
+        for bits in ((0, 1), (1, 0)):
+            path = self.wave((0.3e-9, 0.3e-9), bits=bits)
+            status, figures, _ = self.run_steps(path, "--min-step", 0.1, "--skip-small", "--select", "ra", "rb",
+                                                "--cover-bits", 0, 1)
+            self.assertEqual(status, 0, bits)
+            self.assertEqual((figures["first_1_bit"], figures["first_2_bit"]), bits)
+
+    def saved(self, name, **wave):
+        path = self.path / name
+        self.wave((0.3e-9, 0.3e-9), **wave).rename(path)
+        return path
+
+    def test_refused(self):
+        small = self.saved("small.txt", bits=(1, 0), finals=(0.505, 0.65))
+        cases = {
+            "bit 1 only in the skipped step": (small, ("--min-step", 0.1, "--skip-small", "--select", "ra", "rb",
+                                                       "--cover-bits", 0, 1)),
+            "small step without --skip-small": (small, ("--min-step", 0.1, "--select", "ra", "rb", "--cover-bits", 0)),
+            "every step small": (small, ("--min-step", 0.2, "--skip-small")),
+            "both bit options": (small, ("--select", "ra", "rb", "--bits", 1, 0, "--cover-bits", 0)),
+            "no selection": (small, ("--cover-bits", 0)),
+            "same bit twice": (self.saved("zeros.txt", bits=(0, 0)),
+                               ("--select", "ra", "rb", "--cover-bits", 0, 1)),
+        }
+        for name, (path, extra) in cases.items():
+            with self.subTest(name):
+                status, _, _ = self.run_steps(path, *extra)
+                self.assertNotEqual(status, 0)
+
+
 SCHEMATIC = """
 .subckt follower gate out drain vbp vbc vdd vss size=1
 xm1 out gate drain out sg13_lv_pmos w={120u*size} l=0.2u ng={24*size}

@@ -598,15 +598,18 @@ def run_settling(args):
         raise MeasureError("--marker needs --phase, --delay and --final-span, and no --t-step")
     if args.final_guard < 0 or args.final_span <= 0 or args.delay <= 0:
         raise MeasureError("--delay and --final-span must be positive and --final-guard not negative")
-    if (args.select is None) != (args.bits is None):
-        raise MeasureError("give --select and --bits together")
+    if args.bits is not None and args.cover_bits is not None:
+        raise MeasureError("give --bits or --cover-bits, not both")
+    wanted = args.bits if args.bits is not None else args.cover_bits
+    if (args.select is None) != (wanted is None):
+        raise MeasureError("give --select together with --bits or --cover-bits")
     output = select(args.wave, names, vectors, args.column)
     steps = held_steps(time, select(args.wave, names, vectors, args.phase),
                        select(args.wave, names, vectors, args.marker), args.threshold)
     if args.bits is not None and len(args.bits) != len(steps):
         raise MeasureError(f"settling: {len(steps)} steps found, --bits names {len(args.bits)}")
 
-    figures, errors, overshoots = [], [], []
+    figures, errors, overshoots, judged_bits = [], [], [], []
     for number, (edge, rise, fall) in enumerate(steps, start=1):
         # the final-value window closes just before the held phase ends, at every corner
         t_end = fall - args.final_guard
@@ -616,21 +619,32 @@ def run_settling(args):
                                f"too short for the final window after the time judged")
         # the step starts from the output at the marker edge, which the bench places in the reset
         # phase, because the reference selection can start the transfer before the phase rises
-        result = settling(time, output, rise, rise + args.delay, t_final, t_end, edge)
         step_mv = 1000 * abs(np.interp(t_final, time, output) - np.interp(edge, time, output))
-        if step_mv < 1000 * args.min_step:
-            raise MeasureError(f"settling: step {number} is {step_mv:.3g} mV, below --min-step")
         label = f"{args.prefix}{number}_"
-        if args.bits is not None:
+        if wanted is not None:
             bit = selected_bit(time, *(select(args.wave, names, vectors, key) for key in args.select), rise, t_end,
                                args.threshold)
-            if bit != args.bits[number - 1]:
+            if args.bits is not None and bit != args.bits[number - 1]:
                 raise MeasureError(f"settling: step {number} ran with the bit at {bit}, expected {args.bits[number - 1]}")
             figures.append((label + "bit", bit))
-        figures += [(label + "step_mv", step_mv), (label + "hold_ns", 1e9 * (fall - rise)),
+        figures.append((label + "step_mv", step_mv))
+        if step_mv < 1000 * args.min_step:
+            if not args.skip_small:
+                raise MeasureError(f"settling: step {number} is {step_mv:.3g} mV, below --min-step")
+            figures.append((label + "skipped", 1))
+            continue
+        result = settling(time, output, rise, rise + args.delay, t_final, t_end, edge)
+        figures += [(label + "hold_ns", 1e9 * (fall - rise)),
                     (label + "error_pct", result["error_pct"]), (label + "overshoot_pct", result["overshoot_pct"])]
         errors.append(result["error_pct"])
         overshoots.append(result["overshoot_pct"])
+        if wanted is not None:
+            judged_bits.append(bit)
+    if not errors:
+        raise MeasureError("settling: every step is below --min-step")
+    missing = sorted(set(wanted or ()) - set(judged_bits))
+    if missing:
+        raise MeasureError(f"settling: no step of at least --min-step ran with the bit at {' or '.join(map(str, missing))}")
     return figures + [(args.prefix + "error_pct", worst(errors, "max")),
                       (args.prefix + "overshoot_pct", worst(overshoots, "max"))]
 
@@ -787,6 +801,10 @@ def parser():
     step.add_argument("--min-step", type=float, default=0.0, help="smallest step accepted, in V")
     step.add_argument("--select", nargs=2, help="reference selection vectors, for the bit at 1 then at 0")
     step.add_argument("--bits", nargs="+", type=int, choices=(0, 1), help="bit expected at each step")
+    step.add_argument("--cover-bits", nargs="+", type=int, choices=(0, 1),
+                      help="bits that the judged steps must include, each at least once, in any order")
+    step.add_argument("--skip-small", action="store_true",
+                      help="leave out a step below --min-step instead of failing; one at least must remain")
     step.add_argument("--threshold", type=float, default=0.6, help="logic threshold of the phase, marker and selection in V")
     step.add_argument("--prefix", default="")
     step.set_defaults(run=run_settling)
