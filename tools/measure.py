@@ -463,6 +463,8 @@ def subcircuits(text):
     found, current = {}, None
     for line in lines:
         words = [word for word in line.lower().split() if "=" not in word and word != "params:"]
+        if not words:
+            continue
         if words[0] == ".subckt":
             if len(words) < 2 or current is not None:
                 raise MeasureError(f"netlist: unexpected {line!r}")
