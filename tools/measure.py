@@ -440,6 +440,102 @@ def saturation_edge(vin, vout, vmid):
     return float(x0 + (bound - g0) / (gain[last] - g0) * (vin[last] - x0))
 
 
+# NETLISTS
+
+def subcircuits(text):
+    """Subcircuit name -> (ports, instances) of a SPICE netlist, each instance (name, nodes, model).
+
+    Only X instances are kept, since the kit's devices are subcircuits too. ngspice keeps the first
+    definition of a name, and so does this.
+    """
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].split("$ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("netlist: continuation line before any line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found, current = {}, None
+    for line in lines:
+        words = [word for word in line.lower().split() if "=" not in word and word != "params:"]
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            if len(words) < 2 or current is not None:
+                raise MeasureError(f"netlist: unexpected {line!r}")
+            current = (words[1], words[2:], [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasureError("netlist: .ends without .subckt")
+            found.setdefault(current[0], current[1:])
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            if len(words) < 3:
+                raise MeasureError(f"netlist: instance without nodes: {line!r}")
+            current[2].append((words[0], words[1:-1], words[-1]))
+    if current is not None:
+        raise MeasureError(f"netlist: subcircuit {current[0]} has no .ends")
+    return found
+
+
+def flatten(circuits, cell):
+    """Leaf instances of cell as (path, nodes, model). Inner nodes and paths join names with dots."""
+    if cell not in circuits:
+        raise MeasureError(f"netlist: no subcircuit {cell}")
+    leaves = []
+
+    def expand(name, mapping, prefix):
+        for instance, nodes, model in circuits[name][1]:
+            named = [mapping.get(node, prefix + node) for node in nodes]
+            if model not in circuits:
+                leaves.append((prefix + instance, named, model))
+                continue
+            ports = circuits[model][0]
+            if len(ports) != len(named):
+                raise MeasureError(f"netlist: {prefix + instance} has {len(named)} nodes, {model} has {len(ports)} ports")
+            if prefix.count(".") > 20:
+                raise MeasureError(f"netlist: {model} contains itself")
+            expand(model, dict(zip(ports, named)), prefix + instance + ".")
+
+    ports = circuits[cell][0]
+    expand(cell, {port: port for port in ports}, "")
+    return leaves
+
+
+def source_fingers(text, cell, supply="vdd", source_bias="vbp", cascode_bias="vbc", device="sg13_lv_pmos",
+                   resistor="rppd"):
+    """Path of every finger of the cascoded current source in cell, in either orientation.
+
+    The source fingers have their gate on the line that a resistor feeds from the port source_bias,
+    one end on supply and the other on the tail, which the cascode fingers (gate on the line fed
+    from cascode_bias) share.
+    """
+    leaves = flatten(subcircuits(text), cell)
+
+    def line(port):
+        ends = [node for _, nodes, model in leaves if model == resistor and port in nodes[:2]
+                for node in nodes[:2] if node != port]
+        if len(ends) != 1:
+            raise MeasureError(f"netlist: {len(ends)} resistors from {port} in {cell}, expected one")
+        return ends[0]
+
+    source_gate, cascode_gate = line(source_bias), line(cascode_bias)
+    devices = [(path, nodes) for path, nodes, model in leaves if model == device and len(nodes) >= 3]
+    hanging = {nodes[0] if nodes[2] == supply else nodes[2] for _, nodes in devices
+               if nodes[1] == source_gate and supply in (nodes[0], nodes[2])}
+    cascoded = {node for _, nodes in devices if nodes[1] == cascode_gate for node in (nodes[0], nodes[2])}
+    tails = hanging & cascoded
+    if len(tails) != 1:
+        raise MeasureError(f"netlist: {len(tails)} nodes join the source and the cascode in {cell}, expected one")
+    tail = tails.pop()
+    return [path for path, nodes in devices if nodes[1] == source_gate and {nodes[0], nodes[2]} == {tail, supply}]
+
+
 # COMMAND LINE
 
 def run_density(args):
@@ -504,15 +600,18 @@ def run_settling(args):
         raise MeasureError("--marker needs --phase, --delay and --final-span, and no --t-step")
     if args.final_guard < 0 or args.final_span <= 0 or args.delay <= 0:
         raise MeasureError("--delay and --final-span must be positive and --final-guard not negative")
-    if (args.select is None) != (args.bits is None):
-        raise MeasureError("give --select and --bits together")
+    if args.bits is not None and args.cover_bits is not None:
+        raise MeasureError("give --bits or --cover-bits, not both")
+    wanted = args.bits if args.bits is not None else args.cover_bits
+    if (args.select is None) != (wanted is None):
+        raise MeasureError("give --select together with --bits or --cover-bits")
     output = select(args.wave, names, vectors, args.column)
     steps = held_steps(time, select(args.wave, names, vectors, args.phase),
                        select(args.wave, names, vectors, args.marker), args.threshold)
     if args.bits is not None and len(args.bits) != len(steps):
         raise MeasureError(f"settling: {len(steps)} steps found, --bits names {len(args.bits)}")
 
-    figures, errors, overshoots = [], [], []
+    figures, errors, overshoots, judged_bits = [], [], [], []
     for number, (edge, rise, fall) in enumerate(steps, start=1):
         # the final-value window closes just before the held phase ends, at every corner
         t_end = fall - args.final_guard
@@ -522,21 +621,32 @@ def run_settling(args):
                                f"too short for the final window after the time judged")
         # the step starts from the output at the marker edge, which the bench places in the reset
         # phase, because the reference selection can start the transfer before the phase rises
-        result = settling(time, output, rise, rise + args.delay, t_final, t_end, edge)
         step_mv = 1000 * abs(np.interp(t_final, time, output) - np.interp(edge, time, output))
-        if step_mv < 1000 * args.min_step:
-            raise MeasureError(f"settling: step {number} is {step_mv:.3g} mV, below --min-step")
         label = f"{args.prefix}{number}_"
-        if args.bits is not None:
+        if wanted is not None:
             bit = selected_bit(time, *(select(args.wave, names, vectors, key) for key in args.select), rise, t_end,
                                args.threshold)
-            if bit != args.bits[number - 1]:
+            if args.bits is not None and bit != args.bits[number - 1]:
                 raise MeasureError(f"settling: step {number} ran with the bit at {bit}, expected {args.bits[number - 1]}")
             figures.append((label + "bit", bit))
-        figures += [(label + "step_mv", step_mv), (label + "hold_ns", 1e9 * (fall - rise)),
+        figures.append((label + "step_mv", step_mv))
+        if step_mv < 1000 * args.min_step:
+            if not args.skip_small:
+                raise MeasureError(f"settling: step {number} is {step_mv:.3g} mV, below --min-step")
+            figures.append((label + "skipped", 1))
+            continue
+        result = settling(time, output, rise, rise + args.delay, t_final, t_end, edge)
+        figures += [(label + "hold_ns", 1e9 * (fall - rise)),
                     (label + "error_pct", result["error_pct"]), (label + "overshoot_pct", result["overshoot_pct"])]
         errors.append(result["error_pct"])
         overshoots.append(result["overshoot_pct"])
+        if wanted is not None:
+            judged_bits.append(bit)
+    if not errors:
+        raise MeasureError("settling: every step is below --min-step")
+    missing = sorted(set(wanted or ()) - set(judged_bits))
+    if missing:
+        raise MeasureError(f"settling: no step of at least --min-step ran with the bit at {' or '.join(map(str, missing))}")
     return figures + [(args.prefix + "error_pct", worst(errors, "max")),
                       (args.prefix + "overshoot_pct", worst(overshoots, "max"))]
 
@@ -693,6 +803,10 @@ def parser():
     step.add_argument("--min-step", type=float, default=0.0, help="smallest step accepted, in V")
     step.add_argument("--select", nargs=2, help="reference selection vectors, for the bit at 1 then at 0")
     step.add_argument("--bits", nargs="+", type=int, choices=(0, 1), help="bit expected at each step")
+    step.add_argument("--cover-bits", nargs="+", type=int, choices=(0, 1),
+                      help="bits that the judged steps must include, each at least once, in any order")
+    step.add_argument("--skip-small", action="store_true",
+                      help="leave out a step below --min-step instead of failing; one at least must remain")
     step.add_argument("--threshold", type=float, default=0.6, help="logic threshold of the phase, marker and selection in V")
     step.add_argument("--prefix", default="")
     step.set_defaults(run=run_settling)
