@@ -1,17 +1,17 @@
 .subckt bias_dac iref code0 code1 code2 code3 code4 vbp vbc vdd vss
 * REFERENCE MIRROR
-xmin iref iref vss vss sg13_lv_nmos w=22.2u l=0.5u ng=2       ; 10 uA diode, wider to undo the gain of the cascoded line diode at typical
+xmin iref iref vss vss sg13_lv_nmos w=22.6u l=0.5u ng=2       ; 10 uA diode, wider to undo the gain of the cascoded line diode at typical
 
 * BASE AND SINKS
 * The top bit carries 24 steps instead of 16, so codes 16 to 31 reach about a fifth more current than a
 * binary DAC while codes 0 to 15 keep their current. The cold corner calibrates above 16 because
 * the reference gives two thirds of its typical current there; typical and fast stay below 16.
-xmb0 vbp iref vss vss sg13_lv_nmos w=60u l=0.5u ng=6          ; base 30 uA, the smallest follower bias
-xmw0 s0 iref vss vss sg13_lv_nmos w=4.8u l=0.5u ng=1          ; 2.4 uA, one code step is 12 uA at the first follower
+xmb0 vbp iref vss vss sg13_lv_nmos w=60u l=0.5u ng=6          ; base 27 uA, the smallest follower bias
+xmw0 s0 iref vss vss sg13_lv_nmos w=4.8u l=0.5u ng=1          ; 2.1 uA, one code step is about 14 uA at the first follower
 xmw1 s1 iref vss vss sg13_lv_nmos w=9.6u l=0.5u ng=1
 xmw2 s2 iref vss vss sg13_lv_nmos w=19.2u l=0.5u ng=2
 xmw3 s3 iref vss vss sg13_lv_nmos w=38.4u l=0.5u ng=4
-xmw4 s4 iref vss vss sg13_lv_nmos w=115.2u l=0.5u ng=12       ; 24 steps of 2.4 uA
+xmw4 s4 iref vss vss sg13_lv_nmos w=115.2u l=0.5u ng=12       ; 24 steps
 
 * BIT SWITCHES
 xms0 vbp bit0 s0 vss sg13_lv_nmos w=1u l=0.13u
