@@ -6,6 +6,7 @@ xmin iref iref vss vss sg13_lv_nmos w=22.6u l=0.5u ng=2       ; 10 uA diode, wid
 * The top bit carries 24 steps instead of 16, so codes 16 to 31 reach about a fifth more current than a
 * binary DAC while codes 0 to 15 keep their current. The cold corner calibrates above 16 because
 * the reference gives two thirds of its typical current there; typical and fast stay below 16.
+* Code 16 lies nine steps above code 15, so a corner that needs just over code 15 ends well above it.
 xmb0 vbp iref vss vss sg13_lv_nmos w=60u l=0.5u ng=6          ; base 27 uA, the smallest follower bias
 xmw0 s0 iref vss vss sg13_lv_nmos w=4.8u l=0.5u ng=1          ; 2.1 uA, one code step is about 14 uA at the first follower
 xmw1 s1 iref vss vss sg13_lv_nmos w=9.6u l=0.5u ng=1
