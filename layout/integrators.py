@@ -31,6 +31,7 @@ WELL_GAP = 2.0               # NW.b1 is 1.8 um between wells of different nets
 CAP_GAP = 2.0                # between Metal5 plates
 ISOLATED_MARGIN = 0.75       # from the isolated p-well's edge to its active
 MIN_TRACK = 0.6              # M3.d asks for 0.144 um2
+TRACK_GAP = 1.0              # between tracks that share a row
 
 
 def snap(value):
@@ -259,16 +260,30 @@ class Block:
         self.pins.append((top, 4, snap(tx), snap(ty)))
         return x + width + 1.2 + CAP_GAP
 
-    def channel(self, order, labels):
-        """One Metal3 track a net, straps from the device row up and from the capacitor row down."""
-        nets = sorted({net for net, *_ in self.pins}, key=lambda net: (order.index(net) if net in order else len(order), net))
+    def channel(self, groups, labels):
+        """Metal3 tracks, straps from the device row up and from the capacitor row down. The groups
+        take rows from the device row up. Within a packed group, nets whose spans do not overlap
+        share a row; a group that is not packed gives each net its own row, in the order given."""
+        pinned = {net for net, *_ in self.pins}
+        listed = [net for _, nets in groups for net in nets]
+        groups = [*groups, (True, sorted(pinned - set(listed)))]
         base = self.top + 1.5
-        rows = {net: base + n * TRACK_PITCH for n, net in enumerate(nets)}
-        for net, track in rows.items():
+        rows, taken, first = {}, [], 0
+        for packed, nets in groups:
+            for net in (net for net in nets if net in pinned and net not in rows):
+                ends = [pin for pin in self.pins if pin[0] == net]
+                low, high = min(pin[2] for pin in ends), max(pin[2] for pin in ends)
+                if high - low < MIN_TRACK:
+                    low, high = (low + high - MIN_TRACK) / 2, (low + high + MIN_TRACK) / 2
+                row = first
+                while any(other == row and (not packed or (low - TRACK_GAP < right and left < high + TRACK_GAP))
+                          for other, left, right in taken):
+                    row += 1
+                taken.append((row, low, high))
+                rows[net] = (base + row * TRACK_PITCH, low, high)
+            first = 1 + max((row for row, *_ in taken), default=-1)
+        for net, (track, low, high) in rows.items():
             ends = [pin for pin in self.pins if pin[0] == net]
-            low, high = min(pin[2] for pin in ends), max(pin[2] for pin in ends)
-            if high - low < MIN_TRACK:
-                low, high = (low + high - MIN_TRACK) / 2, (low + high + MIN_TRACK) / 2
             box(self.cell, METAL[3], low - 0.15, track - TRACK / 2, high + 0.15, track + TRACK / 2)
             for _, layer, x, y in ends:
                 if layer == 2:
@@ -279,38 +294,60 @@ class Block:
                     square(self.cell, VIA[3], x, track, VIA_SIZE)
             if net in labels:
                 self.cell.add(gdstk.Label(net, ((low + high) / 2, track), layer=LABEL[3][0], texttype=LABEL[3][1]))
-        return base + len(nets) * TRACK_PITCH
+        return first
 
 
 FOLLOWER_ORDER = ["xrc", "xrp", "xm5", "xm6", "xm7", "xm4", "xiso", "xm3", "xm1"]
 
-# Capacitors split into units, and the order of each capacitor row. A dummy has both plates on vss.
-UNITS = {"xc1": 2, "xc2a": 2, "xc2b": 2, "xcu": 2, "xc2": 2, "xc3": 2}
+# Capacitors drawn in more than one unit, and the order of each capacitor row, which is common
+# centroid about Cu. A dummy has both plates on vss. The branch capacitors are two half units in
+# the schematic, each with its own switches, and those switches are placed beneath their unit.
+UNITS = {"xcu": 2}
 ROWS = {
-    "first_integrator": ["dummy", "xc1", "xc2a", "xc2b", "xcu", "xcu", "xc2b", "xc2a", "xc1", "dummy", "xc"],
-    "second_integrator": ["dummy", "xc3", "xc1", "xc2", "xcu", "xcu", "xc2", "xc1", "xc3", "dummy", "xc"],
+    "first_integrator": ["dummy", "xc1l", "xc2al", "xc2bl", "xcu", "xcu", "xc2br", "xc2ar", "xc1r", "dummy", "xc"],
+    "second_integrator": ["dummy", "xc3l", "xc1l", "xc2l", "xcu", "xcu", "xc2r", "xc1r", "xc3r", "dummy", "xc"],
     "follower": [],
 }
 
-# The lowest tracks of the channel. Each plate node that joins the state runs between nets that
-# move with the state in the transfer phase. Beside a quiet net its track would carry charge of the
-# state away every cycle.
+# The plate nodes take the lowest tracks, packed, so that the two straps up from their switches are
+# short. The nets that follow the state in the transfer phase come next, one track each, and keep
+# the island away from the quiet lines above them.
 TRACKS = {
-    "first_integrator": ["gate", "tap", "a2a", "x", "a1", "out", "a2b", "y", "b2a", "b2b"],
-    "second_integrator": ["gate", "drain", "a2", "x", "a1", "out", "a3", "y", "b1", "b2"],
+    "first_integrator": ["x", "y", "out", "tap", "gate"],
+    "second_integrator": ["x", "y", "out", "drain", "gate"],
     "follower": ["gate"],
 }
 
 
-def draw(name, parts, kit):
+def draw(name, parts, kit, rows=None, top=None):
+    """The block, drawn twice: the first pass finds the device row's height and the number of
+    channel rows, which place the capacitor row of the second."""
+    if rows is None:
+        first = draw(name, parts, kit, rows=0, top=0.0)
+        return draw(name, parts, kit, rows=first.rows, top=first.top)
     devices = flatten(parts, name)
     block = Block(name, kit)
     capacitors = [device for device in devices if device["model"] == "cap_cmim"]
     others = [device for device in devices if device["model"] != "cap_cmim"]
+    ports = parts[name]["ports"]
     inside = {}
     for device in others:
         if device["model"] == "isolbox":
             inside[device["name"]] = next(one for one in others if one["model"].endswith("nmos") and one["nets"][3] == device["nets"][0])
+
+    # LOCAL SWITCHES
+    # A plate node belongs to one capacitor unit, and the switches on it are drawn beneath it.
+    touches = {}
+    for device in capacitors:
+        for net in device["nets"]:
+            touches.setdefault(net, []).append(device["name"])
+    plates = {net: owners[0] for net, owners in touches.items()
+              if len(owners) == 1 and owners[0] in ROWS[name] and net not in ports and net != "vss"}
+    local = {}
+    for device in others:
+        owner = next((plates[net] for net in device["nets"] if net in plates), None)
+        if owner:
+            local.setdefault(owner, []).append(device)
 
     # DEVICE ROW
     # Each follower is drawn in the order below, so that its input device ends up beside the gate
@@ -326,27 +363,28 @@ def draw(name, parts, kit):
             return (0, prefix == "xfol", prefix, FOLLOWER_ORDER.index(own) if own in FOLLOWER_ORDER else len(FOLLOWER_ORDER))
         return (1,)
 
-    others.sort(key=rank)
-    starts = {}
-    x = 0.0
-    for device in others:
-        if device in inside.values():
-            continue
-        starts.setdefault(group(device), x)
+    def put(device, x):
         if device["model"] == "isolbox":
             x, size = block.isolated(inside[device["name"]], device, x)
             block.sizes[device["name"]] = size
-        elif device["model"] == "rppd":
-            x = block.resistor(device, x)
-        else:
-            x = block.mos(device, x)
+            return x
+        if device["model"] == "rppd":
+            return block.resistor(device, x)
+        return block.mos(device, x)
+
+    placed_locally = [device for group_devices in local.values() for device in group_devices]
+    shared = sorted((device for device in others if device not in placed_locally and device not in inside.values()), key=rank)
+    starts = {}
+    x = 0.0
+    for device in shared:
+        starts.setdefault(group(device), x)
+        x = put(device, x)
+    device_x = x
 
     # CAPACITOR ROW
-    # A follower's own capacitors sit above its devices, then come the array and C.
-    nets = {net for net, *_ in block.pins} | {net for device in capacitors for net in device["nets"]} | {"vss"}
-    ports = parts[name]["ports"]
-    channel = block.top + 1.5
-    y = channel + (len(nets) + 1) * TRACK_PITCH + 1.0 + 3.3
+    # A follower's own capacitors sit above its devices, then come the array and C. Each unit of
+    # the array starts where its switches start.
+    y = top + 1.5 + (rows + 1) * TRACK_PITCH + 1.0 + 3.3
     x = 0.0
     own = sorted((one for one in capacitors if name == "follower" or group(one)), key=lambda one: (starts.get(group(one), 0), one["name"]))
     for device in own:
@@ -360,13 +398,17 @@ def draw(name, parts, kit):
             continue
         device = named[key]
         side, count = units_of(device)
+        if key in local:
+            x = device_x = max(x, device_x)
+            for switch in local[key]:
+                device_x = put(switch, device_x)
         x = block.capacitor(device["nets"][0], device["nets"][1], side, side, x, y)
 
     # CHANNEL
     for port in ports:
         if port not in {net for net, *_ in block.pins}:
             block.pins.append((port, 2, snap(-2.0 - 0.6 * ports.index(port)), snap(block.top)))
-    block.channel([*TRACKS[name], *ports], ports)
+    block.rows = block.channel([(True, sorted(plates)), (False, TRACKS[name]), (True, ports)], ports)
     return block
 
 

@@ -19,26 +19,44 @@ xshold x hold vss vss sg13_lv_nmos w=4u l=0.13u            ; holds the state at 
 xcu y out cap_cmim w=25.8u l=25.8u                         ; Cu = 1 pF, bottom plate on the driven output
 xsy y p1a vss vss sg13_lv_nmos w=6u l=0.13u                ; island reset, carries Cu and C1
 
+* BRANCHES IN HALF UNITS
+* Each branch capacitor is two half units, l and r, drawn on either side of the array's centre,
+* and each half has its own switches beneath it. A plate node then stays inside its column, because
+* the stray of a plate that is reset each cycle takes charge of the state away when it joins x.
+* The switch widths below are those of one half.
+* Every branch capacitor has its bottom plate on the island side, which is reset each cycle.
+
 * INPUT BRANCH
-* The plate switches are a compromise. Each micrometre on a1 or a2 adds about 0.15 % of leak and
-* releases its channel charge into x, while the 200 ohm source alone gives 0.2 ns on C1.
-* Every branch capacitor has its bottom plate on the island side, which is reset each cycle. The
-* Metal5 plate's stray on a node that joins x would carry away charge of the state every cycle.
-xc1 a1 y cap_cmim w=25.8u l=25.8u                          ; C1 = 1 pF
-xs1i a1 p1 vin vss sg13_lv_nmos w=8u l=0.13u               ; 0.4 kohm at 0.3 V, slow and cold
-xs1x a1 p2 x vss sg13_lv_nmos w=3u l=0.13u                 ; 0.6 kohm at the highest state, 0.2 V
+* Each micrometre of switch on a1 or a2 adds about 0.15 % of leak and releases its channel charge
+* into x, while the 200 ohm source alone gives 0.2 ns on C1.
+xc1l a1l y cap_cmim w=18.245u l=18.245u                    ; C1 = 1 pF in two halves
+xs1il a1l p1 vin vss sg13_lv_nmos w=4u l=0.13u             ; 0.4 kohm for the whole branch at 0.3 V, slow and cold
+xs1xl a1l p2 x vss sg13_lv_nmos w=1.5u l=0.13u             ; 0.6 kohm for the whole branch at the highest state, 0.2 V
+xc1r a1r y cap_cmim w=18.245u l=18.245u
+xs1ir a1r p1 vin vss sg13_lv_nmos w=4u l=0.13u
+xs1xr a1r p2 x vss sg13_lv_nmos w=1.5u l=0.13u
 
 * REFERENCE BRANCH, CHARGED TO VREF
-xc2a a2a b2a cap_cmim w=25.8u l=25.8u                      ; C2 = 1 pF, used when the bit is 1
-xs2av b2a p1 vref vss sg13_lv_nmos w=8u l=0.13u            ; as the input switch
-xs2ag a2a p1 vss vss sg13_lv_nmos w=4u l=0.13u             ; 0.27 kohm at 0 V
-xs2ay b2a sel_a y vss sg13_lv_nmos w=3u l=0.13u            ; as the state switches
-xs2ax a2a sel_a x vss sg13_lv_nmos w=3u l=0.13u
+xc2al a2al b2al cap_cmim w=18.245u l=18.245u               ; C2 = 1 pF in two halves, used when the bit is 1
+xs2avl b2al p1 vref vss sg13_lv_nmos w=4u l=0.13u          ; as the input switch
+xs2agl a2al p1 vss vss sg13_lv_nmos w=2u l=0.13u           ; 0.27 kohm for the whole branch at 0 V
+xs2ayl b2al sel_a y vss sg13_lv_nmos w=1.5u l=0.13u        ; as the state switches
+xs2axl a2al sel_a x vss sg13_lv_nmos w=1.5u l=0.13u
+xc2ar a2ar b2ar cap_cmim w=18.245u l=18.245u
+xs2avr b2ar p1 vref vss sg13_lv_nmos w=4u l=0.13u
+xs2agr a2ar p1 vss vss sg13_lv_nmos w=2u l=0.13u
+xs2ayr b2ar sel_a y vss sg13_lv_nmos w=1.5u l=0.13u
+xs2axr a2ar sel_a x vss sg13_lv_nmos w=1.5u l=0.13u
 
 * REFERENCE BRANCH, EMPTY
-xc2b a2b b2b cap_cmim w=25.8u l=25.8u                      ; matched to C2, keeps the island the same size when the bit is 0
-xs2bv b2b p1 vss vss sg13_lv_nmos w=4u l=0.13u
-xs2bg a2b p1 vss vss sg13_lv_nmos w=4u l=0.13u
-xs2by b2b sel_b y vss sg13_lv_nmos w=3u l=0.13u
-xs2bx a2b sel_b x vss sg13_lv_nmos w=3u l=0.13u
+xc2bl a2bl b2bl cap_cmim w=18.245u l=18.245u               ; matched to C2, keeps the island the same size when the bit is 0
+xs2bvl b2bl p1 vss vss sg13_lv_nmos w=2u l=0.13u
+xs2bgl a2bl p1 vss vss sg13_lv_nmos w=2u l=0.13u
+xs2byl b2bl sel_b y vss sg13_lv_nmos w=1.5u l=0.13u
+xs2bxl a2bl sel_b x vss sg13_lv_nmos w=1.5u l=0.13u
+xc2br a2br b2br cap_cmim w=18.245u l=18.245u
+xs2bvr b2br p1 vss vss sg13_lv_nmos w=2u l=0.13u
+xs2bgr a2br p1 vss vss sg13_lv_nmos w=2u l=0.13u
+xs2byr b2br sel_b y vss sg13_lv_nmos w=1.5u l=0.13u
+xs2bxr a2br sel_b x vss sg13_lv_nmos w=1.5u l=0.13u
 .ends

@@ -27,26 +27,44 @@ xshold x hold vss vss sg13_lv_nmos w=2u l=0.13u           ; parks the state on t
 xcu y out cap_cmim w=9.1u l=9.1u                           ; Cu = 0.125 pF
 xsy y p2a vss vss sg13_lv_nmos w=2u l=0.13u                ; island reset, carries Cu and C3, 0.13 ns at 0 V
 
+* BRANCHES IN HALF UNITS
+* Each branch capacitor is two half units, l and r, on either side of the array's centre, and
+* each half has its own switches beneath it, so that a plate node stays inside its column. Widths
+* are those of one half. Bottom plates are on the island side, as in the first integrator.
+
 * INPUT FEEDFORWARD
 * The input reaches the second integrator directly, so that the first state carries no signal
 * and its leak does not move the ones-density.
-* Bottom plates on the island side, as in the first integrator
-xc3 a3 y cap_cmim w=9.1u l=9.1u                            ; 0.125 pF, each branch
-xs3i a3 p2 vin vss sg13_lv_nmos w=2u l=0.13u               ; 0.2 ns on 0.125 pF at 0.3 V
-xs3x a3 p1 x vss sg13_lv_nmos w=1u l=0.13u
+xc3l a3l y cap_cmim w=6.435u l=6.435u                      ; 0.125 pF in two halves, as each branch
+xs3il a3l p2 vin vss sg13_lv_nmos w=1u l=0.13u             ; 0.2 ns on the whole branch at 0.3 V
+xs3xl a3l p1 x vss sg13_lv_nmos w=0.5u l=0.13u
+xc3r a3r y cap_cmim w=6.435u l=6.435u
+xs3ir a3r p2 vin vss sg13_lv_nmos w=1u l=0.13u
+xs3xr a3r p1 x vss sg13_lv_nmos w=0.5u l=0.13u
 
 * FIRST STATE
-xc1 a1 b1 cap_cmim w=9.1u l=9.1u
-xs1t a1 p2 tap vss sg13_lv_nmos w=5u l=0.13u               ; the tap reaches 0.46 V at slow, 0.2 ns there
-xs1z b1 p2 zero vss sg13_lv_nmos w=2u l=0.13u
-xs1y b1 p1 y vss sg13_lv_nmos w=2u l=0.13u                 ; the island reaches 0.34 V
-xs1x a1 p1 x vss sg13_lv_nmos w=1u l=0.13u
+xc1l a1l b1l cap_cmim w=6.435u l=6.435u
+xs1tl a1l p2 tap vss sg13_lv_nmos w=2.5u l=0.13u           ; the tap reaches 0.46 V at slow, 0.2 ns there
+xs1zl b1l p2 zero vss sg13_lv_nmos w=1u l=0.13u
+xs1yl b1l p1 y vss sg13_lv_nmos w=1u l=0.13u               ; the island reaches 0.34 V
+xs1xl a1l p1 x vss sg13_lv_nmos w=0.5u l=0.13u
+xc1r a1r b1r cap_cmim w=6.435u l=6.435u
+xs1tr a1r p2 tap vss sg13_lv_nmos w=2.5u l=0.13u
+xs1zr b1r p2 zero vss sg13_lv_nmos w=1u l=0.13u
+xs1yr b1r p1 y vss sg13_lv_nmos w=1u l=0.13u
+xs1xr a1r p1 x vss sg13_lv_nmos w=0.5u l=0.13u
 
 * REFERENCE
-xc2 a2 b2 cap_cmim w=9.1u l=9.1u
-xs2v b2 ra vref vss sg13_lv_nmos w=2u l=0.13u
-xs2g b2 rb vss vss sg13_lv_nmos w=1u l=0.13u
-xs2a a2 p2 vss vss sg13_lv_nmos w=2u l=0.13u
-xs2y b2 p1 y vss sg13_lv_nmos w=2u l=0.13u
-xs2x a2 p1 x vss sg13_lv_nmos w=1u l=0.13u
+xc2l a2l b2l cap_cmim w=6.435u l=6.435u
+xs2vl b2l ra vref vss sg13_lv_nmos w=1u l=0.13u
+xs2gl b2l rb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs2al a2l p2 vss vss sg13_lv_nmos w=1u l=0.13u
+xs2yl b2l p1 y vss sg13_lv_nmos w=1u l=0.13u
+xs2xl a2l p1 x vss sg13_lv_nmos w=0.5u l=0.13u
+xc2r a2r b2r cap_cmim w=6.435u l=6.435u
+xs2vr b2r ra vref vss sg13_lv_nmos w=1u l=0.13u
+xs2gr b2r rb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs2ar a2r p2 vss vss sg13_lv_nmos w=1u l=0.13u
+xs2yr b2r p1 y vss sg13_lv_nmos w=1u l=0.13u
+xs2xr a2r p1 x vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
