@@ -260,18 +260,17 @@ class Block:
         self.pins.append((top, 4, snap(tx), snap(ty)))
         return x + width + 1.2 + CAP_GAP
 
-    def channel(self, groups, labels):
-        """Metal3 tracks, straps from the device row up and from the capacitor row down. The groups
-        take rows from the device row up. Within a packed group, nets whose spans do not overlap
-        share a row; a group that is not packed gives each net its own row, in the order given."""
-        pinned = {net for net, *_ in self.pins}
+    def channel(self, groups, labels, base, pins):
+        """Metal3 tracks from base up, with straps to the given pins from below (Metal2) and from
+        above (Metal4). Within a packed group, nets whose spans do not overlap share a row; a group
+        that is not packed gives each net its own row, in the order given. Returns the rows used."""
+        pinned = {net for net, *_ in pins}
         listed = [net for _, nets in groups for net in nets]
         groups = [*groups, (True, sorted(pinned - set(listed)))]
-        base = self.top + 1.5
         rows, taken, first = {}, [], 0
         for packed, nets in groups:
             for net in (net for net in nets if net in pinned and net not in rows):
-                ends = [pin for pin in self.pins if pin[0] == net]
+                ends = [pin for pin in pins if pin[0] == net]
                 low, high = min(pin[2] for pin in ends), max(pin[2] for pin in ends)
                 if high - low < MIN_TRACK:
                     low, high = (low + high - MIN_TRACK) / 2, (low + high + MIN_TRACK) / 2
@@ -283,14 +282,15 @@ class Block:
                 rows[net] = (base + row * TRACK_PITCH, low, high)
             first = 1 + max((row for row, *_ in taken), default=-1)
         for net, (track, low, high) in rows.items():
-            ends = [pin for pin in self.pins if pin[0] == net]
+            ends = [pin for pin in pins if pin[0] == net]
             box(self.cell, METAL[3], low - 0.15, track - TRACK / 2, high + 0.15, track + TRACK / 2)
             for _, layer, x, y in ends:
+                bottom, top = min(y, track) - 0.145, max(y, track) + 0.145
                 if layer == 2:
-                    box(self.cell, METAL[2], x - 0.1, y - 0.145, x + 0.1, track + 0.145)
+                    box(self.cell, METAL[2], x - 0.1, bottom, x + 0.1, top)
                     square(self.cell, VIA[2], x, track, VIA_SIZE)
                 else:
-                    box(self.cell, METAL[4], x - 0.1, track - 0.145, x + 0.1, y + 0.145)
+                    box(self.cell, METAL[4], x - 0.1, bottom, x + 0.1, top)
                     square(self.cell, VIA[3], x, track, VIA_SIZE)
             if net in labels:
                 self.cell.add(gdstk.Label(net, ((low + high) / 2, track), layer=LABEL[3][0], texttype=LABEL[3][1]))
@@ -319,12 +319,12 @@ TRACKS = {
 }
 
 
-def draw(name, parts, kit, rows=None, top=None):
-    """The block, drawn twice: the first pass finds the device row's height and the number of
-    channel rows, which place the capacitor row of the second."""
-    if rows is None:
-        first = draw(name, parts, kit, rows=0, top=0.0)
-        return draw(name, parts, kit, rows=first.rows, top=first.top)
+def draw(name, parts, kit, plan=None):
+    """The block, drawn twice: the first pass finds the heights that place the upper bands of the
+    second."""
+    if plan is None:
+        first = draw(name, parts, kit, plan={"main": 0, "upper": 0, "height": 0.0})
+        return draw(name, parts, kit, plan=first.plan)
     devices = flatten(parts, name)
     block = Block(name, kit)
     capacitors = [device for device in devices if device["model"] == "cap_cmim"]
@@ -363,14 +363,14 @@ def draw(name, parts, kit, rows=None, top=None):
             return (0, prefix == "xfol", prefix, FOLLOWER_ORDER.index(own) if own in FOLLOWER_ORDER else len(FOLLOWER_ORDER))
         return (1,)
 
-    def put(device, x):
+    def put(device, x, y=0.0):
         if device["model"] == "isolbox":
             x, size = block.isolated(inside[device["name"]], device, x)
             block.sizes[device["name"]] = size
             return x
         if device["model"] == "rppd":
             return block.resistor(device, x)
-        return block.mos(device, x)
+        return block.mos(device, x, y)
 
     placed_locally = [device for group_devices in local.values() for device in group_devices]
     shared = sorted((device for device in others if device not in placed_locally and device not in inside.values()), key=rank)
@@ -381,16 +381,23 @@ def draw(name, parts, kit, rows=None, top=None):
         x = put(device, x)
     device_x = x
 
-    # CAPACITOR ROW
-    # A follower's own capacitors sit above its devices, then come the array and C. Each unit of
-    # the array starts where its switches start.
-    y = top + 1.5 + (rows + 1) * TRACK_PITCH + 1.0 + 3.3
+    # SWITCH ROW AND CAPACITOR ROW
+    # The switches of the branch units stand in a second row above the main channel, each group
+    # beneath its unit, and a short upper channel joins them to the plates. A plate node then has
+    # no strap through the main channel, whose wiring would be its stray to ground.
+    # A follower's own capacitors sit above its devices, then come the array and C.
+    low_top = block.top
+    main_base = low_top + 1.5
+    switch_row = main_base + plan["main"] * TRACK_PITCH + 1.2
+    upper_base = switch_row + plan["height"] + 1.5
+    y = upper_base + (plan["upper"] + 1) * TRACK_PITCH + 1.0 + 3.3
     x = 0.0
     own = sorted((one for one in capacitors if name == "follower" or group(one)), key=lambda one: (starts.get(group(one), 0), one["name"]))
     for device in own:
         side, _ = units_of(device)
         x = block.capacitor(device["nets"][0], device["nets"][1], side, side, max(x, starts.get(group(device), 0)), y)
     named = {device["name"]: device for device in capacitors if device not in own}
+    block.top = switch_row
     for key in ROWS[name]:
         if key == "dummy":
             side = units_of(named[ROWS[name][1]])[0]
@@ -401,14 +408,20 @@ def draw(name, parts, kit, rows=None, top=None):
         if key in local:
             x = device_x = max(x, device_x)
             for switch in local[key]:
-                device_x = put(switch, device_x)
+                device_x = put(switch, device_x, switch_row)
         x = block.capacitor(device["nets"][0], device["nets"][1], side, side, x, y)
+    height = block.top - switch_row
 
-    # CHANNEL
+    # CHANNELS
     for port in ports:
         if port not in {net for net, *_ in block.pins}:
-            block.pins.append((port, 2, snap(-2.0 - 0.6 * ports.index(port)), snap(block.top)))
-    block.rows = block.channel([(True, sorted(plates)), (False, TRACKS[name]), (True, ports)], ports)
+            block.pins.append((port, 2, snap(-2.0 - 0.6 * ports.index(port)), snap(low_top)))
+    block.plan = {
+        "main": block.channel([(False, TRACKS[name]), (True, ports)], ports, main_base,
+                              [pin for pin in block.pins if pin[0] not in plates]),
+        "upper": block.channel([(True, sorted(plates))], (), upper_base, [pin for pin in block.pins if pin[0] in plates]),
+        "height": height,
+    }
     return block
 
 
