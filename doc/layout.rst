@@ -15,16 +15,25 @@ and ``build/layout/second_integrator.gds`` from scratch, with a follower alone i
 Floorplan
 ---------
 
-Each cell is three bands:
+Each cell is five bands, from the bottom:
 
-- a row of transistors and resistors at the bottom. Every transistor has its own substrate or
-  well tie on its left. Its gates are joined by a poly bar above the fingers, its sources by a
-  Metal1 comb below and its drains by a Metal2 comb above. The n-well of a pMOS covers its gate
-  bar;
-- a channel of Metal3 tracks, one for each net. Every terminal rises to its track on a Metal2
-  strap;
-- a row of MIM capacitors on top. Both plates come down to the channel on Metal4 straps, the top
-  plate through a TopMetal1 tongue and TopVia1 outside the Metal5 plate.
+- a row of transistors and resistors: the followers and the switches that every branch shares
+  (gate reset and transfer, state dummy, hold, island reset). Every transistor has its own
+  substrate or well tie on its left. Its gates are joined by a poly bar above the fingers, its
+  sources by a Metal1 comb below and its drains by a Metal2 comb above. The n-well of a pMOS
+  covers its gate bar;
+- the main channel of Metal3 tracks, reached on Metal2 straps from the transistors and on Metal4
+  straps from the capacitors;
+- a row of branch switches, each group beneath its capacitor unit, with its drain on the plate;
+- an upper channel that joins each plate to its switches;
+- a row of MIM capacitors. The top plate comes out through a TopMetal1 tongue and TopVia1 outside
+  the Metal5 plate.
+
+A plate node thus runs a few micrometres from its unit to its switches and never enters the main
+channel. The nets that follow the state in the transfer phase (x, y, out, the follower's drain or
+tap, and gate) take the lowest tracks of the main channel, one each, so that the island lies
+between nets that move with it. The ports and the remaining nets are packed above them, and nets
+whose spans do not overlap share a track.
 
 Each follower is drawn as a group, in the order xrc, xrp, xm5, xm6, xm7, xm4, xm3 and xm1, with
 its own capacitors straight above it. The follower of the integrator comes last of the followers,
@@ -34,24 +43,6 @@ capacitor row. There the compensation node ``shift`` carried 33 fF instead of 17
 first integrator's step error was 1.99 % against 1.32 % (first_integrator_step, typical,
 extracted, design runs).
 
-The channel is ordered for the leak, which is described below. Each plate track lies between
-tracks of nets that follow the state in the transfer phase (the state, the gate, the follower
-output and its drain node, and the island). The lowest tracks are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - tracks, from the device row up
-   * - first_integrator
-     - gate, tap, a2a, x, a1, out, a2b, y, b2a, b2b
-   * - second_integrator
-     - gate, drain, a2, x, a1, out, a3, y, b1, b2
-
-The ports and the remaining nets follow. Before this order the plate nodes lay beside one another
-and a1 lay beside vss. The well over the gate bar of xm1 is the follower output, so the bar's
-stray follows the gate too.
-
 The level shifter xm3 of each follower sits in the kit's isolbox. The box must keep every active
 area 1.24 um inside its buried layer (nmosi.b), so it is larger than the first schematic gave it.
 The schematic now reads w = 9.5 um and l = 6.5 um + 5 um x size, which is the size drawn.
@@ -59,9 +50,9 @@ The schematic now reads w = 9.5 um and l = 6.5 um + 5 um x size, which is the si
 Capacitor arrays
 ----------------
 
-C1, C2 (used when the bit is 1), the empty reference branch and Cu are each split into two equal
-units. The units sit in one row that is mirrored about its middle, with a dummy unit at each
-end:
+Every branch capacitor is two half units in the schematic, l and r, and each half has its own
+switches at half the branch's width. Cu is one capacitor drawn as two units. The units sit in one
+row that is mirrored about Cu, with a dummy unit at each end:
 
 .. list-table::
    :header-rows: 1
