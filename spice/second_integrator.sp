@@ -17,7 +17,7 @@ xsgx gate p1 x vss sg13_lv_nmos w=0.5u l=0.13u
 
 * STATE
 * The dummy takes back the channel charge of the switches that open onto x when p1 falls.
-xc x vss cap_cmim w=12.9u l=12.9u                          ; C = 0.25 pF, twice each branch, so the gains are 0.125
+xc x vss cap_cmim w=18.25u l=18.25u                        ; C = 0.5 pF, four times each branch, against the strays of the plates
 xsxd x p1b x vss sg13_lv_nmos w=1.75u l=0.13u              ; half of the 3.5 um that opens onto x
 xip p1b p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xin p1b p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
