@@ -114,8 +114,10 @@ same size whatever the bit, and the bit, decided at the end of p1, only has to s
 before p2 rises.
 
 The second integrator has three input branches of 0.125 pF (input, first state, reference), Cu of
-0.125 pF and C of 0.25 pF, so its gains are 0.125 and its state stays within about 0.2 V; a 1-bit
-loop's bitstream does not depend on the second integrator's gain. It samples the first state as
+0.125 pF and C of 0.5 pF, so its gains are 0.0625 and its state stays within about 0.1 V; a 1-bit
+loop's bitstream does not depend on the second integrator's gain. C was 0.25 pF until the
+integrators were drawn. Doubling it halved the second integrator's leak and offset on the
+extracted netlist (see the layout notes), since the plates' strays stay as they are. It samples the first state as
 the difference between the first follower's drain tap and the drain tap of a zero follower, a
 quarter-size follower with its gate on ground. Both taps sit one Vgs below the follower outputs, at 0.1 to 0.45 V, where NMOS switches
 conduct; the follower outputs themselves, at 0.45 to 0.95 V, would need PMOS or boosted switches.

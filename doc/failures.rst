@@ -215,3 +215,14 @@ that the Metal5 bottom plate sits on the island, and ordering the tracks so that
 lies between nets that move with it gave 15.2 % and 26.5 % (commit ab5e038). The island is no
 virtual ground either, so its stray leaks too. Not fixed: the leak rows need a circuit change,
 for example a larger C or plates referenced to the state.
+
+Ones-density on the extracted integrators
+-----------------------------------------
+
+With both integrators extracted the ones-density error at typical rose to 0.155 at 75 mV and
+0.23 at 150 mV (CI run of commit de47da6), against 0.02 and 0.005 on the schematics. Cause: the
+strays of the plate nodes and the island, which leak the states and unbalance the input and
+reference paths; without those capacitors the same netlists gave 0 at 150 mV (design run). Fix,
+in part: each branch capacitor is two half units with their own switches in a row beneath them
+(0.1 at 150 mV), and the second integrator's C is 0.5 pF (0.075, design runs of commits d106da4
+and 990e840). The density rows stay open on the extracted view.

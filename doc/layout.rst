@@ -81,7 +81,7 @@ follower's compensation capacitor xcf is now a cap_cmim of 20 fF at size 1. The 
 schematic and keeps the n-well estimate of its two followers (40 fF each) beside them.
 
 Magic finds these loads on the main nodes (total capacitance to every other net, from
-``build/layout/*.extracted.spice``):
+``build/layout/*.extracted.spice`` of the layout with the switch row):
 
 .. list-table::
    :header-rows: 1
@@ -91,30 +91,29 @@ Magic finds these loads on the main nodes (total capacitance to every other net,
      - second integrator (fF)
      - schematic estimate before (fF)
    * - gate
-     - 16.1
-     - 10.9
+     - 17.2
+     - 12.3
      - 1
    * - x
-     - 48.0
-     - 31.8
+     - 46.2
+     - 37.8
      - 4 and 2
    * - y
-     - 55.9
-     - 38.4
+     - 58.3
+     - 37.2
      - 2 and none
    * - out
-     - 63.8
-     - 34.3
+     - 67.0
+     - 38.0
      - 40 and 20 (well)
    * - xfol_shift
-     - 18.1
-     - 16.9
+     - 17.3
+     - 14.5
      - 20 and 10 (xcf)
 
-The gate node is about 15 times its estimate, although only 4.3 fF (first) and 3.4 fF (second)
-of it goes to ground. The rest couples to nets that follow the gate. Much of x is now coupling to
-the plate tracks beside it, which is harmless. The modulator's leak rows must be judged on these
-netlists.
+The gate node is far above its estimate, although only 4.4 fF (first) and 3.6 fF (second) of it
+goes to ground. The rest couples to nets that follow the gate. The modulator's leak rows must be
+judged on these netlists.
 
 Checks
 ------
@@ -150,8 +149,8 @@ extraction.
      - fails in the tool (isolbox)
      - fails in the tool (isolbox)
    * - wiring, Magic
-     - 420.9 fF
-     - 567.3 fF
+     - 425.3 fF
+     - 492.0 fF
 
 The planted layout fault ``tests/faults/isolated_well_margin.patch`` puts the level shifter
 0.3 um inside its isolated p-well. DRC catches it (NW.d).
@@ -218,9 +217,7 @@ errors were 1.32 %, 0.23 %, 0.20 % and 0.76 % (first) and 2.05 %, 2.14 %, 2.92 %
 Leak on the extracted integrators
 ---------------------------------
 
-The modulator's leak bench runs on the extracted integrators. At slow the first integrator leaks
-15.2 % a cycle and the second 26.5 %, against 6.7 % and 10.2 % on the schematics (leak bench,
-slow, commit ab5e038). The first layout gave 16.0 % and 30.9 % (commit 3eb7ff2).
+The modulator's leak bench runs on the extracted integrators.
 
 .. image:: first_state_slow.png
 
@@ -231,91 +228,87 @@ reset in the sampling phase and ends the transfer close to the state, so its cap
 ground leaks too, scaled by the branches' share of the island (two thirds in the first
 integrator, three quarters in the second).
 
-Capacitance to ground in fF, from the extracted netlists:
+Most of what remains on a plate is the capacitor's own. Magic gives each unit's top plate 3.4 to
+4.5 fF to ground in the first integrator and about 2 fF in the second, in proportion to the
+unit's edge, and each bottom plate 5.7 to 5.9 fF and 2.4 to 3.1 fF. The plate nodes of the first
+integrator carry 46 fF to ground in all, against 59 fF with the plates routed through the main
+channel, and the island 25 fF.
 
-.. list-table::
-   :header-rows: 1
-
-   * - node
-     - first, commit 3eb7ff2
-     - first, commit ab5e038
-     - second, commit 3eb7ff2
-     - second, commit ab5e038
-   * - gate
-     - 4.9
-     - 4.3
-     - 3.8
-     - 3.4
-   * - a1
-     - 27.2
-     - 10.9
-     - 11.9
-     - 5.1
-   * - a2a or a2
-     - 14.7
-     - 12.1
-     - 9.8
-     - 8.3
-   * - a2b or a3
-     - 14.0
-     - 8.8
-     - 7.7
-     - 6.1
-   * - y
-     - 25.6
-     - 24.8
-     - 18.1
-     - 14.0
-
-Leak at slow in design runs of the leak bench, in %:
+Leak and offset a cycle at typical, design runs of the leak bench:
 
 .. list-table::
    :header-rows: 1
 
    * - integrators
-     - first
-     - second
-   * - first layout (commit 3eb7ff2)
-     - 16.0
+     - first leak (%)
+     - first offset (mV)
+     - second leak (%)
+     - second offset (mV)
+   * - first layout, plates routed in the main channel (commit 6897aad)
+     - 14.5
+     - -3.4
      - 30.9
-   * - bottom plates on the island side only (commit d1b778e)
-     - 15.7
-     - 31.7
-   * - channel order only, plates as first drawn
-     - 15.3
-     - 26.7
-   * - both (commit ab5e038)
-     - 15.2
-     - 26.5
-   * - both, without the capacitance to ground of y and the b nodes
-     - 12.7
-     - 22.3
-   * - both, without the capacitance to ground of the gate and the plate nodes
-     - 12.9
-     - 21.3
+     - 24.7
+   * - half units, channel packed from the plates up (working copy before commit 87ce4c1)
+     - 13.6
+     - -4.6
+     - 27.8
+     - 20.2
+   * - switch row beneath the units (commit d106da4)
+     - 12.1
+     - -5.6
+     - 22.2
+     - 12.2
+   * - and the second integrator's C at 0.5 pF (commit 990e840)
+     - 12.1
+     - -5.6
+     - 11.9
+     - 6.3
+   * - first layout without the capacitance of the plate nodes and the island (copy of the netlists of commit 6897aad)
+     - 5.6
+     - -2.1
+     - 9.1
+     - 6.6
    * - schematics
-     - 6.7
-     - 10.2
+     - 5.4
+     - -3.1
+     - 9.1
+     - 7.6
 
-The last two extracted rows use copies of the netlists of commit ab5e038 with those capacitors
-taken out. Turning the plates gains little, because the Metal5 plate of a unit in the first
-integrator has only about 2 fF to ground and the island leaks as well. Most of what a1 lost came from the channel order,
-since its track used to lie beside vss. The two removal runs account for about 5 points of the
-8.5 points between the extracted and the schematic first integrator, and for about 9 of the
-16 points in the second. We have not broken down the rest. The plot is made by
-``layout/compare_states.py`` from the two runs' ``states.txt``.
+At slow the first layout leaked 16.0 % and 30.9 %, and turning the branch capacitors and ordering
+the channel gave 15.2 % and 26.5 % (design runs of commits 3eb7ff2 and ab5e038). The plot is made
+by ``layout/compare_states.py`` from the states of two leak runs at slow (commit ab5e038).
 
 Modulator on the extracted integrators
 --------------------------------------
 
-With both integrators extracted, the ones-density at typical misses by far more than on the
-schematics: 0.165 at 75 mV and 0.215 at 150 mV, against 0.02 and 0.005 (design runs of
-density_75mv and density_150mv on commits ea65e94 and 4620ae2, code 11). The bits run high at
-both inputs. On the schematics the first state sits below zero on average, and the first
-integrator's leak turns that mean into a density error of about 2 (1 - p) m / vref (see the
-design notes). A leak of 15 % instead of 6 % multiplies that error by about 2.5, and the phase
-lines in the channel beside the floating gate and state nodes may add an offset of their own. We
-have not yet separated the two. Both integrators take part: with only the first integrator
-extracted the error at 150 mV is 0.1 (design run at typical, commit de47da6, code 10), against
-0.005 with both on the schematic and 0.215 with both extracted. Until the leak and the offset are mended, the density rows are
-listed as open with these figures.
+With both integrators extracted as first drawn, the ones-density at typical missed by far more
+than on the schematics: 0.155 at 75 mV and 0.23 at 150 mV (CI run of commit de47da6), against
+0.02 and 0.005. With only the first integrator extracted the error at 150 mV was 0.1 (design run
+of commit de47da6). A copy of those netlists without the capacitors of the plate nodes and the
+island gave 0 at 150 mV (design run), so those strays alone account for the error.
+
+The three layout changes above each reduced the error at 150 mV and typical (design runs of
+density_150mv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - integrators
+     - ones-density error at 150 mV
+   * - first layout (CI run of commit de47da6)
+     - 0.23
+   * - half units, channel packed from the plates up (a density_150mv deck that also saves the states)
+     - 0.17
+   * - switch row beneath the units (commit d106da4)
+     - 0.1
+   * - and the second integrator's C at 0.5 pF (commit 990e840)
+     - 0.075
+
+The island is no virtual ground, so a stray on the plates or the island also unbalances the two
+paths into the state. The input is sampled on the top plate of C1, on the state's side, and its
+stray there adds to the input's charge. The reference is sampled on the bottom plate of C2a, on the
+island's side, and its stray and the island's share it with ground. From the extracted strays of
+the switch row we estimate the input's gain at about 5 % above the reference's in the first
+integrator, which alone moves the density by about 0.025 at 150 mV. The rest has not been
+separated.
