@@ -375,6 +375,12 @@ integrator's leak rose from 4.1 % with the wider switches of the switch table. B
 unmet. An ideal loop with leaks of 3.7 % and 10 % already falls below 60 dB of SQNR at -6 dBFS,
 so the leak rows gate the model row to come.
 
+The leak bench now releases the states ten cycles before the input step, so that each state has
+settled where its own offset and leak balance, and puts the input's edges in the gap after p1
+falls. Before that change the second state was still approaching that balance inside the post's
+window, which read 30.9 % at typical instead of 25.0 % (extracted integrators as first drawn), and
+at fast neither state moved enough for a fit. The extracted figures are in the layout notes.
+
 Settling
 --------
 
@@ -390,11 +396,16 @@ comparator's 0.3 pF input tau2 is about 0.55 ns, and with a fifth of that input 
 The design run of the settling bench showed what a single pole does not: the output first
 overshoots, by 6 % at 1 ns, through the island capacitors, and then settles with about 0.4 ns,
 so the error at 2.2 ns was 1.1 % for the first follower and 0.85 % for the second. Neither meets
-0.2 % yet. A rewrite of the settling bench that steps with the bit at 0 and at 1 and keeps the
-final window inside a held phase found no usable bit-0 cycle at typical and slow, because small
-loop decisions are not ready when p2d rises, and it is not in use. In a draft of it at typical the
-first follower's error at 2.2 ns was -0.64 % with 13.7 % overshoot at 1 ns, and the second
-follower's 1.0 % on a 43 mV step; both outputs still drifted by 0.1 to 0.4 % between 6 and 10 ns.
+0.2 % yet.
+
+The settling bench steps the first follower with the bit at 0 and at 1 and judges each step
+against the final value inside a held phase. The loop decides the first bit on a second state
+of only 6 to 14 mV, so its sign differs between corners. The deck therefore reads that bit 5 ns
+into the held p2 and, after a 1, drops the input for the rest of the phase, which gives a step at
+each bit at every corner. The post leaves out held steps smaller than its least step (0.1 V for
+the first follower, 20 mV for the second) and fails unless each bit has a judged step. At slow
+the bit-1 step of 16 mV is left out, and the first follower's error is 0.41 % with the bit at 0
+and 6.55 % with the bit at 1 (design run of commit 151856a, extracted integrators as first drawn).
 
 Headroom
 --------
@@ -450,10 +461,24 @@ below the result upwards. Figures of the CI run of commit 886440c:
      - 0
      - 43
 
-At cold the search ends at 31, the end of the DAC, with no margin for mismatch: the plan's
-budget of at most 27 is not met there. A design run of the calibration bench on the bias and
-calibration repairs alone, before the loop's repairs were merged, gave 24 and 27 at cold; the
-loop's blocks share the bias lines, and the difference has not been traced.
+At cold the search ended at 31, the end of the DAC, with no margin for mismatch. The replica's
+full-reference step slewed there: its state reached 0.11 of 0.19 V by pc, while the current
+source kept 0.11 V and the cascode 0.22 V (block scratch runs at cold). The current was short for
+two reasons. The constant-gm reference gives 6.7 uA at cold against 10.1 uA at typical, and the
+plain line diode sat at 0.5 to 0.6 V while the follower sources keep 0.1 to 0.15 V at 1.08 V,
+which put the followers about a quarter below their typical ratio. We cascode the line diode from
+vbc and give the top bit 24 steps instead of 16. Codes 0 to 15 keep their typical current within
+1 %, so the typical code and the power are unchanged, and codes 16 to 31 reach about a fifth more.
+The cost is a jump of nine steps from code 15 to 16. The first follower now runs 109 to 388 uA
+over the codes at cold, against 103 to 321 uA before.
+
+Design runs of the calibration bench with the repaired DAC (commit 3fd7428, extracted
+integrators as first drawn): smallest passing code 10, 16, 5 and 21 at typical, slow, fast and
+cold, final code 12, 18, 7 and 22, code error 0, 0, 0 and 1, 43 cycles each. The code error of 1
+at cold comes from code 20, which passed in the search coming down from 24 and failed in the sweep
+coming up from 19, so some memory of the bias lines is left. The first follower still needs 410
+to 480 uA to settle within 0.2 % at cold, more than the replica asks for, because its error at
+2.2 ns is a ringing of about 1 GHz read at one instant.
 
 The ten mismatch samples at typical all ran (smallest passing code 8 to 10, code error 0 to 1, 43
 cycles, design run of commit dd62fb8, which has the same circuit). The comparator decides pass with

@@ -162,8 +162,10 @@ Step benches
 as extracted, with the schematic bias blocks at the code that calibration ends at at that corner,
 the phase generator, the reference switch and the next stage as load. The second integrator is fed
 by a schematic first integrator. ``benches/integrator_step.py`` takes the code from
-``benches/calibrated_codes.csv`` (the final codes of the calibration bench in the CI run of
-commit 886440c), so that table must be renewed when the calibration moves. The clock stops after
+``benches/calibrated_codes.csv`` (12, 18, 7 and 22, the final codes of the calibration bench
+with the repaired bias DAC: the CI run of commit de47da6 at typical, slow and fast, where the DAC's
+lower codes are unchanged, and a design run of commit 3fd7428 at cold), so that table must be
+renewed when the calibration moves. The clock stops after
 the step, which keeps the transfer phase open. The error is read 2.2 ns into the phase against
 the mean over 14 to 16 ns, where the outputs have stopped moving.
 
