@@ -24,8 +24,8 @@ xin p1b p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xshold x hold vss vss sg13_lv_nmos w=2u l=0.13u           ; parks the state on the threshold while calibrating
 
 * FEEDBACK CAPACITOR
-xcu y out cap_cmim w=9.1u l=9.1u                           ; Cu = 0.125 pF
-xsy y p2a vss vss sg13_lv_nmos w=2u l=0.13u                ; island reset, carries Cu and C3, 0.13 ns at 0 V
+xcu y out cap_cmim w=15.76u l=15.76u                         ; Cu = 0.375 pF, three times a branch, so the island passes half of a branch's charge
+xsy y p2a vss vss sg13_lv_nmos w=4u l=0.13u                ; island reset, carries Cu and C3, 0.13 ns at 0 V
 
 * BRANCHES IN HALF UNITS
 * Each branch capacitor is two half units, l and r, on either side of the array's centre, and
