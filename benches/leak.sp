@@ -2,7 +2,7 @@ leak of both integrators, fixed mid-range code
 * The states are released ten cycles before the input steps, so that each has settled where its
 * own offset and leak balance before the step moves it away. The input is 300 mV for one period,
 * with both edges in the gap after p1 falls, so the second integrator samples it in one p2 and the
-* first in the p1 that follows. The second state steps by about 20 to 30 mV (gain 0.0625) in that p1 and
+* first in the p1 that follows. The second state steps by about 40 to 60 mV (gain 0.125) in that p1 and
 * the first by 150 mV in the next p2. After that the input is zero, both reference branches stay
 * empty, and each state is read once a cycle while it decays.
 * An input edge inside a phase after its island switch has opened moves the floating island with

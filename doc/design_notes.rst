@@ -114,10 +114,13 @@ same size whatever the bit, and the bit, decided at the end of p1, only has to s
 before p2 rises.
 
 The second integrator has three input branches of 0.125 pF (input, first state, reference), Cu of
-0.125 pF and C of 0.5 pF, so its gains are 0.0625 and its state stays within about 0.1 V; a 1-bit
-loop's bitstream does not depend on the second integrator's gain. C was 0.25 pF until the
-integrators were drawn. Doubling it halved the second integrator's leak and offset on the
-extracted netlist (see the layout notes), since the plates' strays stay as they are. It samples the first state as
+0.375 pF and C of 0.5 pF, so its gains are 0.125 and its state stays within about 0.2 V; a 1-bit
+loop's bitstream does not depend on the second integrator's gain. Cu was 0.125 pF and C 0.25 pF
+until the integrators were drawn. The island then passed only a quarter of a branch's charge, so
+the strays of the first-state branch's plates, which sit at the taps' common level of about
+0.3 V, weighed as an offset of about 90 mV on the first state, which the loop cancelled with the
+first state's mean. With Cu at three branches the island passes half, and C at 0.5 pF halves the
+leak that the plates give (see the layout notes). It samples the first state as
 the difference between the first follower's drain tap and the drain tap of a zero follower, a
 quarter-size follower with its gate on ground. Both taps sit one Vgs below the follower outputs, at 0.1 to 0.45 V, where NMOS switches
 conduct; the follower outputs themselves, at 0.45 to 0.95 V, would need PMOS or boosted switches.
@@ -627,4 +630,8 @@ CPU on the schematic by this table, against 659 in the CI run of commit 886440c,
 the aim of 30 minutes on 8 cores. The density benches and the calibration with its mismatch
 samples and planted faults are the largest parts left. The CI run of commit de47da6, with both
 integrators extracted and their own configurations added, took 93 minutes on 8 cores and 620
-minutes of CPU: the extracted netlists cost back most of what the cuts saved.
+minutes of CPU: the extracted netlists cost back most of what the cuts saved. Design runs at typical on
+the extracted integrators as first drawn took 290 s for code_step (now a command bench that finds
+the source fingers in the netlist), 319 s for leak, 961 s for settling, 510 s for calibration and
+649 s for power (commits e49e3f6 to d5442c6); a density run on the redrawn integrators takes
+about 25 minutes of CPU.

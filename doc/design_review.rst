@@ -193,9 +193,10 @@ Review of the first cut
      - Bias lines with a 45 to 80 ns time constant, judged by a search trial 20 to 40 ns after
        each code step; the follower's gain in transient falls to 0.985.
      - serious
-     - Line diode at a fifth of the follower current, local decoupling of 0.8 kohm with 0.16 pF
-       (0.48 pF on the cascode gate). The one-cycle aim is not reached: 2.9 cycles to 1 % at
-       slow and cold.
+     - Line diode at a fifth of the follower current, cascoded from vbc, local decoupling of
+       0.8 kohm with 0.16 pF (0.48 pF on the cascode gate). The one-cycle aim is not reached: 2.9
+       cycles to 1 % at typical, 4.9 at cold. The code-step bench finds the source fingers in
+       either netlist, so it runs on the extracted integrators.
      - ``code_step`` (one code and sixteen codes, every corner); ``leak``.
    * - F2
      - The sweep that judges the search ran on a second replica with slower lines.
@@ -213,8 +214,9 @@ Review of the first cut
    * - F4
      - Second follower loaded with about 0.85 pF; second state up to 0.43 V; leaks of 10 to 40 %.
      - serious
-     - No balancing capacitor, scaled dummies, C = 0.25 pF with gains of 0.125. The leak rows are
-       still unmet.
+     - No balancing capacitor, scaled dummies, gains of 0.125 with Cu = 0.375 pF and C = 0.5 pF
+       since the integrators were drawn (0.125 and 0.25 pF before). The leak rows are still
+       unmet.
      - ``leak_first``, ``leak_second``; ``headroom``.
    * - F5
      - Switches sized at typical, with time constants of 2 to 5 ns at slow and cold.
@@ -235,11 +237,12 @@ Review of the first cut
      - The settling bench never steps through the reference branch, and its final window held a
        phase edge at slow.
      - serious
-     - The bench holds cal_en 40 ns past done, releases it inside a p2 held for 30 ns so that
-       the zero state decides bit 0, then steps the first follower with the bit at 0, the second
-       in the next held p1 and the first again with the bit at 1. The final window closes 1.5 ns
-       before the held phase falls, and the post checks the selection from p2 rising. The rows
-       are still unmet, largest with the bit at 1 (see the open list).
+     - The bench holds cal_en 40 ns past done and releases it inside a held p2, reads the first
+       bit 5 ns into that phase and, after a 1, drops the input for the rest of it, so that the
+       first follower steps with the bit at 0 and at 1 at every corner. The final window closes
+       1.5 ns before the held phase falls, the post checks the selection from p2 rising, leaves
+       out steps below its least step and fails unless each bit has one. The rows are still
+       unmet (see the open list).
      - ``settling``, ``settling_300mhz`` (pending).
    * - F8
      - The isolated p-well's diode stopped the leak and code-sweep benches and a mismatch sample.
@@ -258,9 +261,10 @@ Review of the first cut
      - Smallest passing code 29 at cold, the end of the DAC.
      - serious
      - The replica state is kicked to about -0.11 V before its full-reference step, so it stays in
-       the first follower's range.
-     - ``calibration_smallest_code`` (at most 27, every corner), still 29 at cold in the CI run
-       of commit 886440c, so it is pending.
+       the first follower's range. The bias DAC's line diode is cascoded and its top bit carries 24
+       steps, so that cold reaches the current it needs: smallest passing codes 10, 16, 5 and 21
+       (design runs of commit 3fd7428).
+     - ``calibration_smallest_code`` (at most 27, every corner).
    * - F11
      - The planted fault did not apply.
      - serious

@@ -222,7 +222,10 @@ Ones-density on the extracted integrators
 With both integrators extracted the ones-density error at typical rose to 0.155 at 75 mV and
 0.23 at 150 mV (CI run of commit de47da6), against 0.02 and 0.005 on the schematics. Cause: the
 strays of the plate nodes and the island, which leak the states and unbalance the input and
-reference paths; without those capacitors the same netlists gave 0 at 150 mV (design run). Fix,
-in part: each branch capacitor is two half units with their own switches in a row beneath them
-(0.1 at 150 mV), and the second integrator's C is 0.5 pF (0.075, design runs of commits d106da4
-and 990e840). The density rows stay open on the extracted view.
+reference paths; without those capacitors the same netlists gave 0 at 150 mV (design run). The
+second integrator's first-state branch turned its plates' strays at the taps' level into an
+offset of about 90 mV on the first state, because its island passed only a quarter of a branch's
+charge. Fix: each branch capacitor is two half units with their own switches in a row beneath
+them (0.1 at 150 mV), the second integrator's C is 0.5 pF (0.075) and its Cu 0.375 pF (0.005 at
+150 mV and 0.025 at 75 mV, design runs of commits d106da4, 990e840 and 5f4720f). The row at
+75 mV is still open.

@@ -67,7 +67,8 @@ row that is mirrored about Cu, with a dummy unit at each end:
      - dummy, C3, C1, C2, Cu, Cu, C2, C1, C3, dummy, then C
      - 6.435 um square, 62.5 fF
 
-Both plates of a dummy are on vss, so LVS drops it. C is one capacitor beside the array, since its
+The second integrator's Cu units are 11.145 um square (0.1875 pF). Both plates of a dummy are on
+vss, so LVS drops it. C is one capacitor beside the array, since its
 ratio to the branch capacitors is not an integer.
 
 Every branch unit has its bottom plate (Metal5) on the island side, that is y or a b node, and its
@@ -96,15 +97,15 @@ Magic finds these loads on the main nodes (total capacitance to every other net,
      - 1
    * - x
      - 46.2
-     - 37.8
+     - 39.0
      - 4 and 2
    * - y
      - 58.3
-     - 37.2
+     - 40.1
      - 2 and none
    * - out
      - 67.0
-     - 38.0
+     - 41.2
      - 40 and 20 (well)
    * - xfol_shift
      - 17.3
@@ -150,7 +151,7 @@ extraction.
      - fails in the tool (isolbox)
    * - wiring, Magic
      - 425.3 fF
-     - 492.0 fF
+     - 504.8 fF
 
 The planted layout fault ``tests/faults/isolated_well_margin.patch`` puts the level shifter
 0.3 um inside its isolated p-well. DRC catches it (NW.d).
@@ -306,11 +307,21 @@ density_150mv):
      - 0.1
    * - and the second integrator's C at 0.5 pF (commit 990e840)
      - 0.075
+   * - and the second integrator's Cu at 0.375 pF (commit 5f4720f)
+     - 0.005
+
+The last change is in the circuit, not the layout. The island of the second integrator passed only
+a quarter of a branch's charge, with Cu at 0.125 pF against three branches of 0.125 pF. The plates
+of the first-state branch sit at the taps' common level of about 0.3 V in the sampling phase, so
+their strays (about 5 fF on the state side and 6 fF on the island side) carry a charge of about
+2.8 fC a cycle that the branch's own gain of a quarter turns into an offset of about 90 mV on the
+first state. The loop cancels it with the first state's mean, and the first integrator's leak then
+moves the density. With Cu at three branches the island passes half, so the offset is a third as
+large. The error at 75 mV is 0.025 at typical (design run of commit 5f4720f).
 
 The island is no virtual ground, so a stray on the plates or the island also unbalances the two
 paths into the state. The input is sampled on the top plate of C1, on the state's side, and its
 stray there adds to the input's charge. The reference is sampled on the bottom plate of C2a, on the
 island's side, and its stray and the island's share it with ground. From the extracted strays of
 the switch row we estimate the input's gain at about 5 % above the reference's in the first
-integrator, which alone moves the density by about 0.025 at 150 mV. The rest has not been
-separated.
+integrator, which alone moves the density by about 0.025 at 150 mV.
