@@ -309,9 +309,9 @@ ROWS = {
     "follower": [],
 }
 
-# The plate nodes take the lowest tracks, packed, so that the two straps up from their switches are
-# short. The nets that follow the state in the transfer phase come next, one track each, and keep
-# the island away from the quiet lines above them.
+# The lowest tracks of the main channel, one each: the nets that follow the state in the transfer
+# phase, which keep the island away from the quiet lines above them. The plate nodes have the upper
+# channel to themselves.
 TRACKS = {
     "first_integrator": ["x", "y", "out", "tap", "gate"],
     "second_integrator": ["x", "y", "out", "drain", "gate"],
