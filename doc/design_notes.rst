@@ -493,7 +493,62 @@ Transfer over the input range
 ``make dc_sweep`` runs the ones-density over 25 to 275 mV in steps of 25 mV at typical and cold,
 ``make edges`` the 15 and 285 mV points and the overload step at cold and at fast and hot, and
 ``make crossings`` the corner crossings; their printouts are kept in build/runs. Each costs 12 to
-20 minutes of one core a point. ``make dc_sweep`` and the overload step have not been run yet.
+20 minutes of one core a point.
+
+``make dc_sweep`` on commit 6897aad (schematic, before the bias DAC repair and the second
+integrator's new capacitors; codes 10 at typical and 31 at cold), error against the ideal loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input (mV)
+     - 25
+     - 50
+     - 75
+     - 100
+     - 125
+     - 150
+     - 175
+     - 200
+     - 225
+     - 250
+     - 275
+   * - typical
+     - 0.005
+     - 0.01
+     - 0.015
+     - 0.01
+     - 0.02
+     - 0
+     - 0.015
+     - 0
+     - 0.025
+     - 0.03
+     - 0.035
+   * - cold
+     - 0.005
+     - 0.01
+     - 0.005
+     - 0
+     - 0.015
+     - 0.005
+     - 0.005
+     - 0
+     - 0.015
+     - 0.035
+     - 0.055
+
+Up to 200 mV the density follows the input within the specification's 0.02 at both corners. Above
+it the error grows towards the top of the range, to 0.035 at typical and 0.055 at cold at 275 mV,
+where the bits run high. The worst error is 0.055 against 0.02.
+
+The overload step (330 mV for 300 cycles, then 150 mV, ``make edges``' overload runs on commit
+6897aad, schematic) recovers at cold within 6 cycles: every window of 100 cycles after that is
+within 1/50 of the ideal density, and the last one reads 0.5. At fast and hot the post finds no
+recovery, because the loop settles within about 25 cycles to a density of 0.55 to 0.56, the same
+error that the fast and hot crossing shows at 150 mV without an overload (0.06), so every window
+stays more than 1/50 off.
+
 The design runs of the density benches on the merged repairs (error against the ideal loop, at
 most 0.02):
 

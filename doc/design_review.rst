@@ -276,8 +276,10 @@ Review of the first cut
    * - F12
      - The ones-density followed the input only near 75 and 150 mV at typical.
      - serious
-     - The repairs of F4 and F5. Not closed: at 125 C and 1.08 V, at 250 and 285 mV, and on the
-       extracted integrators the density runs high. The first state's mean offset times the first
-       integrator's leak accounts for most of the error at slow.
-     - ``make crossings`` and ``make edges`` (outside CI, density points run, results in the
-       design notes); ``make dc_sweep`` and the overload step not run yet.
+     - The repairs of F4 and F5. Not closed: at 125 C and 1.08 V and above 200 mV the density runs
+       high (0.055 at cold and 275 mV), and at fast and hot the overload step settles 0.05 off.
+       The first state's mean offset times the first integrator's leak accounts for most of the
+       error at slow. On the extracted integrators the second integrator's Cu at 0.375 pF
+       brought 150 mV back within the limit at typical.
+     - ``make dc_sweep``, ``make crossings`` and ``make edges`` with the overload step (outside
+       CI, run once, results in the design notes, misses in the open list).
