@@ -479,7 +479,10 @@ Design runs of the calibration bench with the repaired DAC (commit 3fd7428, extr
 integrators as first drawn): smallest passing code 10, 16, 5 and 21 at typical, slow, fast and
 cold, final code 12, 18, 7 and 22, code error 0, 0, 0 and 1, 43 cycles each. The code error of 1
 at cold comes from code 20, which passed in the search coming down from 24 and failed in the sweep
-coming up from 19, so some memory of the bias lines is left. The first follower still needs 410
+coming up from 19, so some memory of the bias lines is left. In the CI run of commit 3db6b41, with
+the redrawn integrators and the second integrator's new capacitors, the smallest passing codes
+are 10, 16, 5 and 22, the final codes 12, 18, 7 and 24, the code error 0 at every corner and in
+the ten mismatch samples, and the search takes 43 cycles everywhere. The first follower still needs 410
 to 480 uA to settle within 0.2 % at cold, more than the replica asks for, because its error at
 2.2 ns is a ringing of about 1 GHz read at one instant.
 
@@ -685,7 +688,7 @@ CPU on the schematic by this table, against 659 in the CI run of commit 886440c,
 the aim of 30 minutes on 8 cores. The density benches and the calibration with its mismatch
 samples and planted faults are the largest parts left. The CI run of commit de47da6, with both
 integrators extracted and their own configurations added, took 93 minutes on 8 cores and 620
-minutes of CPU: the extracted netlists cost back most of what the cuts saved. Design runs at typical on
+minutes of CPU (the CI run of commit 3db6b41: 91 minutes and 625 minutes of CPU): the extracted netlists cost back most of what the cuts saved. Design runs at typical on
 the extracted integrators as first drawn took 290 s for code_step (now a command bench that finds
 the source fingers in the netlist), 319 s for leak, 961 s for settling, 510 s for calibration and
 649 s for power (commits e49e3f6 to d5442c6); a density run on the redrawn integrators takes

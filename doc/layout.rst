@@ -166,7 +166,8 @@ by a schematic first integrator. ``benches/integrator_step.py`` takes the code f
 ``benches/calibrated_codes.csv`` (12, 18, 7 and 22, the final codes of the calibration bench
 with the repaired bias DAC: the CI run of commit de47da6 at typical, slow and fast, where the DAC's
 lower codes are unchanged, and a design run of commit 3fd7428 at cold), so that table must be
-renewed when the calibration moves. The clock stops after
+renewed when the calibration moves. In the CI run of commit 3db6b41, with the redrawn integrators,
+the calibration ended at 24 at cold, so the cold entry is two codes low there. The clock stops after
 the step, which keeps the transfer phase open. The error is read 2.2 ns into the phase against
 the mean over 14 to 16 ns, where the outputs have stopped moving.
 

@@ -53,30 +53,31 @@ final value, so that the bias reference has started; a new low pulse reruns the 
 
 ## Results
 
-Figures after the repairs of the first cut. The run and view that made each figure are named
-beside it: "CI run" is the sign-off run of commit de47da6 in CI on a clean clone, with both
-integrators extracted; "CI run, schematic" is the sign-off run of commit 886440c, before they were
-drawn; "design run" is a single `signoff sim` run (commit named in `signoff/pending`). Corners are
-given as typical, slow, fast, cold. Rows not met are listed in `signoff/pending` with their
-reasons.
+Figures after the repairs of the first cut and the redrawn integrators. The run and view that made
+each figure are named beside it: "CI run" is the sign-off run of commit 3db6b41 in CI on a clean
+clone, with both integrators extracted; "CI run, schematic" is the sign-off run of commit 886440c,
+before they were drawn. Corners are given as typical, slow, fast, cold. Rows not met are listed in
+`signoff/pending` with their reasons.
 
 | row | limit | figure | run, view |
 |---|---|---|---|
-| ones-density error at 75 mV | at most 0.02 | 0.155 at typical, up to 0.21 at slow; not met | CI run, extracted integrators |
+| ones-density error at 75 mV | at most 0.02 | 0.025, 0.06, 0.02, 0.03; not met at typical, slow and cold | CI run, extracted integrators |
 | | | 0.02, 0.04, 0.01, 0.02 | CI run, schematic |
-| ones-density error at 150 mV | at most 0.02 | 0.23 at typical, up to 0.29 at slow; not met | CI run, extracted integrators |
+| ones-density error at 150 mV | at most 0.02 | 0.005, 0.1, 0, 0; not met at slow | CI run, extracted integrators |
 | | | 0.005, 0.055, 0, 0.005 | CI run, schematic |
 | calibration, cycles from rst_n release to done | at most 64 | 43 at every corner and in the ten mismatch samples | CI run, extracted integrators |
-| calibration, final code against the sweep's smallest passing code plus two | within 1 code | 0 at every corner (final codes 12, 18, 7, 31), 0 to 1 over mismatch | CI run, extracted integrators |
-| calibration, smallest passing code | at most 27 | 10, 16, 5, 31; not met at cold | CI run, extracted integrators |
-| headroom margin of the followers | at least 0 mV | -87, -222, -41, -189 mV, set by the second follower; not met | CI run, extracted integrators |
+| calibration, final code against the sweep's smallest passing code plus two | within 1 code | 0 at every corner (final codes 12, 18, 7, 24) and in every mismatch sample | CI run, extracted integrators |
+| calibration, smallest passing code | at most 27 | 10, 16, 5, 22 | CI run, extracted integrators |
+| headroom margin of the followers | at least 0 mV | -85, -229, -41, -197 mV, set by the second follower; not met | CI run, extracted integrators |
 | reference current 2 us after a 1 us ramp | at least 1 uA | 10.04, 11.10, 9.91, 6.63 uA | CI run |
-| power from vdd and vref, clocked, 150 mV input | at most 1.5 mW | 1.619 mW at typical; not met | CI run, extracted integrators |
-| leak of the first and second integrator | at most 1 % and 5 % | 14.5 and 30.9 % at typical, 14 to 15 % and 24 to 31 % at the other corners, no value at fast; not met | CI run, extracted integrators |
-| follower error 2.2 ns after a step, first and second | at most 0.2 % | 0.63 and 2.59 % at typical, up to 4.5 and 10.3 % at cold, no value at slow; not met | CI run, extracted integrators |
-| calibration comparator decision | at most 300 ps | 166, 248, 123, 249 ps | CI run |
-| first integrator alone, step error | at most 0.2 % | 0.22 to 1.42 %; not met | CI run, extracted |
-| second integrator alone, step error | at most 0.2 % | 1.92 to 5.38 %; not met | CI run, extracted |
+| power from vdd and vref, clocked, 150 mV input | at most 1.5 mW | 1.626 mW at typical; not met | CI run, extracted integrators |
+| leak of the first and second integrator | at most 1 % and 5 % | 12.1, 13.0, 12.8, 11.4 % and 9.5, 8.3, 10.1, 8.4 %; not met | CI run, extracted integrators |
+| follower error 2.2 ns after a step, first and second | at most 0.2 % | 0.87, 7.9, 0.88, 6.0 % and 2.8, 2.4, 2.1, 5.3 %; not met | CI run, extracted integrators |
+| follower overshoot, first and second | at most 5 % | 17 to 43 % and 33 to 42 %; not met | CI run, extracted integrators |
+| bias line settling after a code step | at most 1 cycle | 5.88, 4.88, 4.88, 4.88 cycles; not met | CI run, extracted integrators |
+| calibration comparator decision | at most 300 ps | 163, 248, 120, 249 ps | CI run |
+| first integrator alone, step error | at most 0.2 % | 0.65, no value (still moving after the final window), 0.18, 0.26 %; not met | CI run, extracted |
+| second integrator alone, step error | at most 0.2 % | 0.91, 0.93, 1.20, 1.94 %; not met | CI run, extracted |
 | kit DRC, both integrators | no error | clean | CI run |
 | LVS, both integrators | match | the twin without the isolbox matches in `make layout`; signoff's own LVS stops on the isolbox | CI run |
 
