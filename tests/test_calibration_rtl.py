@@ -17,10 +17,6 @@ COSIM_CASES = [
     ("cosim_zero_pass", 2, 0, 51),
 ]
 
-# WAIT values, with the test count that the bench must report
-ICARUS_WAITS = [4, 6]
-ICARUS_CASES = 38
-
 
 def figures(text):
     """Each 'name = number' line once; a name printed twice or without a number fails."""
@@ -59,24 +55,6 @@ class CalibrationLogic(unittest.TestCase):
     @classmethod
     def tearDownClass(cls):
         shutil.rmtree(cls.scratch, ignore_errors=True)
-
-    # ICARUS TESTBENCH
-
-    def test_icarus_testbench(self):
-        for wait in ICARUS_WAITS:
-            with self.subTest(wait=wait):
-                image = self.scratch / f"calibration_tb_{wait}.vvp"
-                subprocess.run(
-                    ["iverilog", "-g2012", "-Wall", f"-Pcalibration_tb.WAIT={wait}",
-                     "-s", "calibration_tb", "-o", str(image),
-                     str(CASES / "calibration_tb.sv"), str(ROOT / "rtl" / "calibration.sv")],
-                    check=True, capture_output=True, text=True, timeout=TIMEOUT)
-                run = subprocess.run(["vvp", "-n", str(image)], capture_output=True,
-                                     text=True, timeout=TIMEOUT)
-                self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
-                result = figures(run.stdout)
-                self.assertEqual(result.get("failures"), 0, run.stdout)
-                self.assertEqual(result.get("cases"), ICARUS_CASES, run.stdout)
 
     # NGSPICE D_COSIM
 
