@@ -490,6 +490,49 @@ The ten mismatch samples at typical all ran (smallest passing code 8 to 10, code
 cycles, design run of commit dd62fb8, which has the same circuit). The comparator decides pass with
 the replica about 9 mV below the trip follower, about one code at code 8.
 
+We check the search itself in Icarus, against a behavioural replica test that passes from a
+smallest passing code upwards and whose result lags the code by a set number of cycles, as the
+bias lines do. cal_pass changes 2.75 ns after a rising edge. The logic bench runs every smallest
+passing code from 0 to 31 and the case where none passes, at lags of 0 to 4 cycles, and compares
+code, done, cal_en and cal_fail after every edge with a reference search. Each trial must hold its
+code for WAIT + 4 cycles, and done must rise on edge 43 after the release (51 when code 0 is
+tried) and hold its code after. Four more cases force one failing sample into the trial at code
+16, which must fail the trial in the sampling window and be ignored in the wait. With WAIT = 4
+the first sample comes five edges after a code change, so a lag of 4 is the longest that the
+search takes. A lag of 5 gives wrong codes, and a unit test keeps that so. Note that the bias line
+settling row, which asks for 1 % of the final current, gives 4.9 to 5.9 cycles (CI run of commit
+3db6b41), longer than the wait. How many cycles the replica's decision itself lags on transistors
+has not been measured.
+
+The reset test releases rst_n mid-cycle, 0.3 ns and 1 ps before a rising edge, in the same time
+step as the edge, and 1 ps and 0.3 ns after it. It asserts rst_n again during the wait and the
+sampling of a trial, for a 1 ns pulse between edges, with the edge that raises done, and after
+done. Every time the search must restart from code 31 and finish with the right code and edge
+count (one edge less is accepted for the release with the edge). cal_pass is unknown while rst_n
+is low. The outputs are sampled every 50 ps from 1 ps after the first assertion, and each output
+that is x or z at a sample counts. A search that does not restart or finish fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - figure
+     - cases
+     - result
+   * - logic bench
+     - failures = 0
+     - 169
+     - met
+   * - reset test
+     - unknown_outputs = 0
+     - 14
+     - met
+
+Both are design runs of commit b018a16 (``signoff sim`` of logic_bench and logic_reset). The
+planted fault, which adds the margin to the largest failing code instead of the smallest passing
+one, gave 288 failures in the logic bench on a patched copy of the same commit, and made the
+reset test fail.
+
 Transfer over the input range
 -----------------------------
 
