@@ -1,0 +1,127 @@
+laobuffermodulator datasheet
+============================
+
+laobuffermodulator is a second-order, 1-bit switched-capacitor delta-sigma modulator for IHP SG13G2
+at 1.2 V. It converts 0 to 300 mV against a 300 mV reference at a 200 MHz clock, for a 1 MHz band
+after decimation. Both integrators are pMOS source followers with correlated double sampling, so
+every switch works between ground and a few hundred millivolts. A replica of the first follower
+and a 5-bit current DAC set the follower bias at start-up, under the calibration logic.
+
+The decimation filter is not part of the IP. The two integrators are drawn; the other analog
+blocks are simulated as schematics with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, ground
+   * - clk
+     - input
+     - 200 MHz, 50 % duty, CMOS levels
+   * - vin
+     - input
+     - 0 to 300 mV, sampled at the end of each clock phase
+   * - vref
+     - input
+     - 300 mV
+   * - bit
+     - output
+     - ones-density vin / vref, valid from 3 ns after a rising clk edge to the next rising edge
+   * - rst_n
+     - input
+     - low starts a calibration, asynchronous assertion
+   * - done
+     - output
+     - high once the calibration has ended
+   * - cal_fail
+     - output
+     - high if the replica failed at every code
+
+code[4:0], cal_en and cal_pass connect the analog part to the calibration logic inside the IP.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typ
+     - max
+   * - supply vdd (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - temperature (C)
+     - -40
+     - 25
+     - 125
+   * - clock (MHz)
+     -
+     - 200
+     -
+   * - reference vref (mV)
+     -
+     - 300
+     -
+   * - input vin (mV)
+     - 0
+     -
+     - 300
+
+The figures below were taken with source impedances of 200 ohm on vin, 50 ohm on vref and 50 ohm on
+clk, and 50 ps clock edges. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 125 C),
+fast (ff, 1.32 V, -40 C) and cold (ss, 1.08 V, -40 C), with the passives at their matching corner.
+
+Calibration
+-----------
+
+rst_n must stay low for at least 1 us after vdd has reached its final value, so that the bias
+reference has started. After rst_n rises the logic holds both integrator states at zero (cal_en
+high) and searches the bias code by successive approximation. Each trial runs the replica follower
+for eight cycles against three times the sampling load with a full-reference step, and the replica
+passes when it comes within 10 % of its final value by the end of the half period. The search keeps
+the largest failing code and ends at the smallest passing code plus two, at most 31. done rises 43
+cycles after rst_n (51 when every trial passed and code 0 is tried), and bit follows the input from
+the next cycle. cal_fail rises with done when code 31 fails. A new low pulse on rst_n reruns the
+calibration.
+
+.. image:: calibration_search.png
+
+The search and the bench's own sweep of the codes below its result, on the same replica,
+comparator and DAC (calibration bench, typical, extracted integrators, design run of commit
+bd3724a). The replica's result lags a code change by up to two cycles.
+
+.. image:: follower_step.png
+
+The first follower through the transfer phase after a 150 mV step (first_integrator_step, typical,
+extracted, code 12, design run of commit dfd659c). It overshoots by 12 % and is 0.65 % from its
+final value at 2.2 ns, against the specification's 0.2 %.
+
+Performance
+-----------
+
+Every row of the specification at each corner. "Worst margin" is the distance to the limit, negative
+where the row is not met. Transistor rows are judged over 200 cycles after a real calibration. The
+model's noise is an estimate from .noise and kT/C. Rows not met are listed with their reasons and
+best figures in the open items of the sign-off (``signoff/pending``).
+
+.. include:: datasheet_rows.rst
+
+Layout
+------
+
+.. image:: first_integrator_layout.png
+
+.. image:: second_integrator_layout.png
+
+The first and the second integrator as drawn by ``layout/integrators.py``, clean in the kit's DRC
+deck (CI run of commit 3db6b41).
