@@ -2,7 +2,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= typical
 comma := ,
 
-.PHONY: all cosim tables test density signoff sim sweeps dc_sweep edges crossings clean
+.PHONY: all cosim tables test density signoff sim sweeps dc_sweep edges crossings clean flow
 
 all: cosim tables
 
@@ -12,6 +12,10 @@ cosim:
 
 tables:
 	python3 tools/gmid.py --out tables/gmid
+
+# DIGITAL FLOW
+flow:
+	python3 flow/run.py build/flow
 
 # TESTS
 test: cosim

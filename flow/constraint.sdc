@@ -1,0 +1,29 @@
+current_design calibration
+
+# CLOCK
+create_clock -name clk -period 5.0 [get_ports clk]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVERS AND LOADS
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# CALIBRATION INPUT
+# The replica comparator is strobed from the clk pin itself, ahead of the tree, so
+# cal_pass's valid window (2.5 to 3 ns after the rising edge) counts from the source.
+set_input_delay -clock clk -min 2.5 [get_ports cal_pass]
+set_input_delay -clock clk -max 3.0 [get_ports cal_pass]
+
+# RESET
+# rst_n only clears the reset synchronizer, whose release is resynchronized, so its
+# removal check is dropped and its assertion is bounded to one period.
+set_false_path -hold -from [get_ports rst_n]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
+
+# OUTPUTS
+# The bias DAC and the integrators' hold take code, cal_en, done and cal_fail as levels,
+# so they only have to settle within the cycle that launched them.
+set_output_delay -clock clk 0.0 [all_outputs]
