@@ -619,6 +619,64 @@ At 250 mV the bits stick at one zero in ten or twelve, and at slow the density r
 inputs; the first state's mean offset times the first integrator's leak (see the integrators)
 accounts for most of it. The worst error seen is 0.09 against the specification's 0.02.
 
+Calibration logic through the stock flow
+----------------------------------------
+
+The calibration logic goes through the kit's stock OpenROAD flow (``make flow``, or the flow bench
+of the sign-off configuration). ``flow/run.py`` runs the flow from synthesis to the final report in
+a run folder of its own, with slang as the SystemVerilog front end, and then times the routed
+design once for each corner in a separate OpenSTA session, with the slow or the fast Liberty
+alone, the committed constraints and the flow's extracted SPEF. We time it again because the
+flow's final report gives a single worst slack over both corners. Both corners read the same SPEF,
+the one extraction that the flow makes with the platform's rules. The router's count of remaining
+violations is read from the flow's route metrics.
+
+The constraints are these:
+
+- The clock is 200 MHz (5 ns), propagated once the tree is built.
+- cal_pass is valid from 2.5 to 3 ns after the rising clk edge, so its input delay is 2.5 ns
+  (min) and 3 ns (max). The replica comparator is strobed from the clk pin ahead of the tree, so
+  the window counts from the clock source, not from the registers' mean arrival, and the tree's
+  latency is credit for setup and a cost for hold.
+- rst_n only clears the two-stage reset synchronizer. Its removal check is dropped and its path
+  is held to 5 ns, because the release is resynchronized inside the logic.
+- The outputs feed the bias DAC and the integrators' hold as levels, so they are held to the cycle
+  that launched them (output delay 0, 10 fF load).
+- Every cell and net is derated by 5 %, early and late, in the constraints themselves, so the
+  flow's repairs and the timing per corner see the same derate.
+- The flow repairs at two corners, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), with the kit's
+  Liberty of sg13g2_stdcell and a margin of 0.1 ns for setup and hold.
+
+Two settings follow from the kit. Liberty limits every net to a fanout of 8, the clock too, so the
+tree's leaves are clustered by 8 at most and its root is buffered every 100 um. The platform's
+routing tracks miss the cells' grid, so Metal1 to Metal5 get tracks of 0.48 um in x and 0.42 um in
+y, and global routing a layer adjustment of 0.3. Decap cells are left out of the fill. The core is
+placed at 35 % utilization, which gives a die of 118 um by 118 um.
+
+The logic maps to 168 cells, 26 of them flip-flops, with a clock tree of 5 buffers. Figures of the
+design run of commit 39f535d (``signoff sim signoff/modulator.toml flow --samples 0 -j 1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - worst setup slack
+     - 0.478 ns
+     - 1.379 ns
+   * - worst hold slack
+     - 0.297 ns
+     - 0.125 ns
+
+The detailed router ended with no violation. The flow's own final report gives 0.478 ns for setup and 0.125 ns for hold over both corners,
+the same as the two sessions. Setup at slow is set by cal_pass: from its 3 ns arrival the trial
+decision reaches the code registers with under 0.5 ns to spare, so a comparator that decides half
+a nanosecond later than the port table allows would fail at slow. Hold at fast is set by the
+direct path between the two stages of the reset synchronizer, which the repair left just above its
+0.1 ns margin. The whole run took 108 s of CPU (88 s user and 21 s system) and 91 s of wall
+time with at most two threads, and gave the same figures as an earlier run of the same sources.
+
 CPU time
 --------
 

@@ -18,8 +18,8 @@ set_input_delay -clock clk -min 2.5 [get_ports cal_pass]
 set_input_delay -clock clk -max 3.0 [get_ports cal_pass]
 
 # RESET
-# rst_n only clears the reset synchronizer, whose release is resynchronized, so its
-# removal check is dropped and its assertion is bounded to one period.
+# rst_n only clears the reset synchronizer, which resynchronizes its release, so removal
+# is not timed and the assertion is bounded to one period.
 set_false_path -hold -from [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 

@@ -145,7 +145,7 @@ def main():
             if not (results / name).is_file():
                 raise FlowError(f"the flow left no {results / name}")
 
-        # SIGN-OFF TIMING
+        # TIMING PER CORNER
         # The final report merges both corners into one worst slack, so every corner is
         # timed again on its own, with the committed constraints and the routed parasitics.
         liberty = corner_liberty(flow_home, work, env)
