@@ -56,7 +56,7 @@ xw9 vbp 0 cparasitic c=10f
 set num_threads=1
 set wr_vecnames
 save v(out1) v(p2)
-tran 20p 1.045u 0 50p uic
+tran 20p 1.055u 0 50p uic
 let output = v(out1)
 let p2 = v(p2)
 wrdata steps.txt output p2

@@ -43,13 +43,13 @@ def main():
         sys.exit(f"ngspice failed on {deck}; see step.log")
 
     # ERROR 2.2 NS INTO THE PHASE
-    # The final value is the mean from 14 to 16 ns into the phase, which the deck holds longer.
+    # The final value is the mean from 24 to 26 ns into the phase, which the deck holds longer.
     try:
         names, time, vectors = measure.read_wrdata(folder / "steps.txt")
         phase = measure.select(folder / "steps.txt", names, vectors, args.phase)
         step = measure.rising_crossing(time, phase, 0.6, args.after)
         output = measure.select(folder / "steps.txt", names, vectors, "output")
-        result = measure.settling(time, output, step, step + 2.2e-9, step + 14e-9, step + 16e-9)
+        result = measure.settling(time, output, step, step + 2.2e-9, step + 24e-9, step + 26e-9)
     except measure.MeasureError as error:
         sys.exit(f"integrator_step: {error}")
     print(f"error_pct = {result['error_pct']:.6g}")

@@ -63,7 +63,7 @@ xw9 vbp 0 cparasitic c=10f
 set num_threads=1
 set wr_vecnames
 save v(out2) v(p1)
-tran 20p 1.048u 0 50p uic
+tran 20p 1.058u 0 50p uic
 let output = v(out2)
 let p1 = v(p1)
 wrdata steps.txt output p1

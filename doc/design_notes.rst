@@ -794,3 +794,21 @@ the extracted integrators as first drawn took 290 s for code_step (now a command
 the source fingers in the netlist), 319 s for leak, 961 s for settling, 510 s for calibration and
 649 s for power (commits e49e3f6 to d5442c6); a density run on the redrawn integrators takes
 about 25 minutes of CPU.
+
+Most of a run's CPU is spent evaluating the transistors. A density run at 150 mV, cut at 1.3 us
+(the power-up, the calibration and about ten cycles after it), took 220 s, of which 196 s loaded
+the matrix and 15 s factored and solved it, over 17,557 accepted and 6,325 rejected timepoints
+(design run of commit bd3724a at typical, ``rusage all``). The extracted integrators bring 86 and
+91 transistors, most of them the followers' fingers, and the whole modulator has 399 transistors
+and 511 capacitors.
+
+Every deck with the co-simulated logic also runs with a tighter time-step control: ngspice lowers
+trtol from 7 to 1 as soon as a circuit holds an XSPICE device. We tried keeping it at 7
+(``set xtrtol=7``). The same cut run then took 127 s, 1.7 times faster, but the calibration ended
+at code 13 instead of 12 (smallest passing code 11 instead of 10) and the density run at 150 mV
+gave 0.045 instead of 0.005 (design runs of commit bd3724a at typical). At a fixed code, both with
+trtol at 1, code 12 gives 0.005 and code 13 gives 0.04 (``density_fixed_code``, design runs of
+commit dfd659c), so the looser control only moved the replica's decision by one code, and the
+density row itself moves by 0.035 for one code at typical. A higher code raises the followers'
+current and cuts further into the second follower's headroom, which is already negative at
+typical (see Headroom). The option is not used, because a met row would then fail on one code.

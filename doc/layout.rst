@@ -163,13 +163,12 @@ Step benches
 as extracted, with the schematic bias blocks at the code that calibration ends at at that corner,
 the phase generator, the reference switch and the next stage as load. The second integrator is fed
 by a schematic first integrator. ``benches/integrator_step.py`` takes the code from
-``benches/calibrated_codes.csv`` (12, 18, 7 and 22, the final codes of the calibration bench
-with the repaired bias DAC: the CI run of commit de47da6 at typical, slow and fast, where the DAC's
-lower codes are unchanged, and a design run of commit 3fd7428 at cold), so that table must be
-renewed when the calibration moves. In the CI run of commit 3db6b41, with the redrawn integrators,
-the calibration ended at 24 at cold, so the cold entry is two codes low there. The clock stops after
-the step, which keeps the transfer phase open. The error is read 2.2 ns into the phase against
-the mean over 14 to 16 ns, where the outputs have stopped moving.
+``benches/calibrated_codes.csv`` (12, 18, 7 and 24, the final codes of the calibration bench in
+the CI run of commit 3db6b41 with the redrawn integrators), so that table must be renewed when the
+calibration moves. The clock stops after the step, which keeps the transfer phase open. The error
+is read 2.2 ns into the phase against the mean over 24 to 26 ns. With the mean over 14 to 16 ns
+the first follower at slow was still moving by 0.025 % of the step in that window (CI run of
+commit 3db6b41), which the measurement refuses.
 
 The rows on each integrator alone are unmet at every corner. Both followers ring, so the error at
 2.2 ns depends on where the ringing stands at that instant, and it does not follow the corners in
