@@ -229,3 +229,16 @@ charge. Fix: each branch capacitor is two half units with their own switches in 
 them (0.1 at 150 mV), the second integrator's C is 0.5 pF (0.075) and its Cu 0.375 pF (0.005 at
 150 mV and 0.025 at 75 mV, design runs of commits d106da4, 990e840 and 5f4720f). The row at
 75 mV is still open.
+
+Headroom of the second follower held against the plan's loop
+-------------------------------------------------------------
+
+The headroom row gave the second follower margins of -85 to -229 mV (CI run of commit 3db6b41),
+and its margin did not move when its state's swing was halved. Cause: the measurement took the
+second state's range from the plan's loop, with gains of 0.5 and the comparator threshold at
+vref / 2, so it held the second follower against a highest state of 0.431 V. The circuit's
+second integrator has gains of 0.125 and its threshold follower's gate on ground, and the same
+ideal loop then keeps the second state within -0.083 to 0.101 V over 25 to 275 mV and the tone.
+Fix: ``tools/measure.py headroom`` takes the second integrator's gain and the threshold from the
+configuration (``--second-gain 0.125 --threshold 0``), and its tests hold both the plan's and the
+circuit's loop to hand-worked states.

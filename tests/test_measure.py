@@ -634,7 +634,8 @@ class SweepCommand(unittest.TestCase):
 
 class HighestStates(unittest.TestCase):
     def test_headroom_against_ideal_states(self):
-        # ranges of the ideal loop over 25 to 275 mV: first -0.12 to 0.195, second 0 V cap -0.05625 to 0.43125
+        # ranges of the ideal loop over 25 to 275 mV with the plan's second integrator (gains 0.5,
+        # threshold vref / 2): first -0.12 to 0.195, second -0.05625 to 0.43125
         gate = np.linspace(-0.2, 0.7, 901)
         for knees, expected in (((0.30, 0.45), (114.8, 28.55)), ((0.45, 0.30), (264.8, -121.45))):
             path = Path(tempfile.mkdtemp()) / "ramp.txt"
@@ -646,21 +647,43 @@ class HighestStates(unittest.TestCase):
             output = io.StringIO()
             with redirect_stdout(output):
                 self.assertEqual(measure.main(["headroom", "--wave", str(path), "--gate", "g1", "g2",
-                                               "--column", "o1", "o2"]), 0)
+                                               "--column", "o1", "o2", "--second-gain", "0.5",
+                                               "--threshold", "0.15"]), 0)
             figures = {name: float(value) for name, value in (line.split(" = ") for line in output.getvalue().splitlines())}
             self.assertAlmostEqual(figures["margin_1_mv"], expected[0], delta=0.3)
             self.assertAlmostEqual(figures["margin_2_mv"], expected[1], delta=0.3)
             self.assertAlmostEqual(figures["margin_mv"], min(expected), delta=0.3)
 
     def test_single_input(self):
-        # u = 150 mV from the reset states (y1 = 0, y2 = -0.15): y1 0.075 then 0.15, y2 -0.0375 then 0.1125
-        first, second = measure.highest_states(0.3, 0.15, 0.15, cycles=2, tone=False)
+        # u = 150 mV from 0 V on both capacitors, gains 0.5 and threshold 0.15: y1 0.075 then 0.15,
+        # y2 0.1125 (below the threshold, bit 0) then 0.2625
+        first, second = measure.highest_states(0.3, 0.15, 0.15, 0.5, 0.15, cycles=2, tone=False)
         self.assertAlmostEqual(first, 0.15, places=12)
-        self.assertAlmostEqual(second, 0.1125 + 0.15, places=12)
+        self.assertAlmostEqual(second, 0.2625, places=12)
+
+    def test_single_input_design_loop(self):
+        # second gain 0.125 and threshold 0: y1 0.075, y2 0.028125 (bit 1); then y1 0 and
+        # y2 0.028125 + 0.125 (0 + 0.15 - 0.3) = 0.009375
+        first, second = measure.state_ranges(0.3, 0.15, 0.15, 0.125, 0.0, cycles=2, tone=False)
+        self.assertAlmostEqual(first[1], 0.075, places=12)
+        self.assertAlmostEqual(first[0], 0.0, places=12)
+        self.assertAlmostEqual(second[1], 0.028125, places=12)
+        self.assertAlmostEqual(second[0], 0.009375, places=12)
+
+    def test_headroom_needs_the_loop(self):
+        path = Path(tempfile.mkdtemp()) / "ramp.txt"
+        gate = np.linspace(-0.2, 0.7, 901)
+        with path.open("w") as stream:
+            stream.write("time g1 time o1 time g2 time o2\n")
+            for row in zip(gate, gate, gate, follower(gate, 0.3), gate, gate, gate, follower(gate, 0.3)):
+                stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        with redirect_stdout(io.StringIO()):
+            self.assertNotEqual(measure.main(["headroom", "--wave", str(path), "--gate", "g1", "g2",
+                                              "--column", "o1", "o2"]), 0)
 
     def test_wider_range_is_higher(self):
-        narrow = measure.highest_states(0.3, 0.1, 0.2, cycles=300, tone=False)
-        wide = measure.highest_states(0.3, 0.025, 0.275, cycles=300, tone=False)
+        narrow = measure.highest_states(0.3, 0.1, 0.2, 0.5, 0.15, cycles=300, tone=False)
+        wide = measure.highest_states(0.3, 0.025, 0.275, 0.5, 0.15, cycles=300, tone=False)
         self.assertGreaterEqual(wide[0] + 1e-12, narrow[0])
         self.assertAlmostEqual(narrow[1], 0.36, places=9)
         self.assertAlmostEqual(wide[1], 0.43125, places=9)

@@ -195,13 +195,13 @@ def density_error(bits, u, vref, skip=0):
     return density - ones_density(ideal)
 
 
-def state_ranges(vref, low, high, step=0.005, cycles=2000, tone=True):
+def state_ranges(vref, low, high, second_gain, threshold, step=0.005, cycles=2000, tone=True):
     """Lowest and highest first state and second state of the ideal loop over DC inputs from low to
     high, and over a -6 dBFS tone at a quarter of the 1 MHz band when tone is set.
 
-    The states start where the circuit leaves them after calibration: both integrating capacitors at
-    0 V, which puts the second state vref / 2 below the comparator threshold. The second state is
-    returned as a voltage on its capacitor, the threshold being at vref / 2.
+    Both states are voltages on their integrating capacitors, which calibration leaves at 0 V. The
+    first integrator's gains are 0.5; the second integrator takes the first state, the input and the
+    reference with second_gain each, and the bit is 1 when the second state is above threshold.
     """
     inputs = [np.full(cycles, u) for u in np.arange(low, high + step / 2, step)]
     if tone:
@@ -209,20 +209,20 @@ def state_ranges(vref, low, high, step=0.005, cycles=2000, tone=True):
         inputs.append(vref / 2 + vref / 4 * np.sin(2 * np.pi * 0.25e6 / 200e6 * n))
     first_range, second_range = [np.inf, -np.inf], [np.inf, -np.inf]
     for u in inputs:
-        first, second = 0.0, -vref / 2
+        first, second = 0.0, 0.0
         bit = 0
         for value in u:
             first += 0.5 * (value - vref * bit)
-            second += 0.5 * (first + value - vref * bit)
-            bit = 1 if second > 0 else 0
+            second += second_gain * (first + value - vref * bit)
+            bit = 1 if second > threshold else 0
             first_range = [min(first_range[0], first), max(first_range[1], first)]
             second_range = [min(second_range[0], second), max(second_range[1], second)]
-    return tuple(map(float, first_range)), tuple(float(value + vref / 2) for value in second_range)
+    return tuple(map(float, first_range)), tuple(map(float, second_range))
 
 
-def highest_states(vref, low, high, step=0.005, cycles=2000, tone=True):
+def highest_states(vref, low, high, second_gain, threshold, step=0.005, cycles=2000, tone=True):
     """Highest first state and highest second-state capacitor voltage, as state_ranges gives them."""
-    first, second = state_ranges(vref, low, high, step, cycles, tone)
+    first, second = state_ranges(vref, low, high, second_gain, threshold, step, cycles, tone)
     return first[1], second[1]
 
 
@@ -661,7 +661,9 @@ def run_headroom(args):
     # against the middle and the top of its own state range in the ideal loop
     if len(args.gate) != 2 or len(args.column or []) != 2:
         raise MeasureError("--gate and --column need the first follower's vector, then the second's")
-    ranges = state_ranges(args.vref, args.low, args.high)
+    if args.second_gain is None or args.threshold is None:
+        raise MeasureError("--gate needs the second integrator's --second-gain and the comparator's --threshold")
+    ranges = state_ranges(args.vref, args.low, args.high, args.second_gain, args.threshold)
     margins = []
     for gate, output, (lowest, highest) in zip(args.gate, args.column, ranges):
         vmid, state = (lowest + highest) / 2, highest
@@ -737,7 +739,7 @@ def run_codesweep(args):
 
 
 def run_states(args):
-    first, second = state_ranges(args.vref, args.low, args.high)
+    first, second = state_ranges(args.vref, args.low, args.high, args.second_gain, args.threshold)
     return [("first_state_min", first[0]), ("first_state_max", first[1]),
             ("second_state_min", second[0]), ("second_state_max", second[1])]
 
@@ -820,6 +822,8 @@ def parser():
     headroom.add_argument("--vref", type=float, default=0.3, help="with --gate: reference of the ideal loop")
     headroom.add_argument("--low", type=float, default=0.025, help="with --gate: lowest input of the range")
     headroom.add_argument("--high", type=float, default=0.275, help="with --gate: highest input of the range")
+    headroom.add_argument("--second-gain", type=float, help="with --gate: gain of each branch of the second integrator")
+    headroom.add_argument("--threshold", type=float, help="with --gate: loop comparator threshold on the second state (V)")
     headroom.set_defaults(run=run_headroom)
 
     sweep = commands.add_parser("sweep", help="final code of the search against a sweep on the same circuit")
@@ -864,6 +868,8 @@ def parser():
     states.add_argument("--vref", type=float, default=0.3)
     states.add_argument("--low", type=float, default=0.025)
     states.add_argument("--high", type=float, default=0.275)
+    states.add_argument("--second-gain", type=float, required=True, help="gain of each branch of the second integrator")
+    states.add_argument("--threshold", type=float, required=True, help="loop comparator threshold on the second state (V)")
     states.set_defaults(run=run_states)
     return main
 
