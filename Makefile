@@ -74,3 +74,11 @@ layout:
 	rm -rf build/layout
 	python3 layout/integrators.py --out build/layout
 	python3 layout/extract.py --out build/layout
+
+# MODEL RECORDS OUTSIDE CI
+# PARAMETERS is a model_parameters.json left by a run of the model bench.
+PARAMETERS ?= build/signoff/modulator.sim.model/spec/model/typical/model_parameters.json
+.PHONY: model_sweeps
+model_sweeps:
+	@mkdir -p build/runs
+	python3 tools/model_sweeps.py $(PARAMETERS) --plots doc --out build/runs/model_sweeps.txt

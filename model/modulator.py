@@ -193,18 +193,15 @@ def ntf_in_band_gain(first_pole, second_pole, band=BAND, fs=FS, gains=(0.5, 0.12
 
 
 def noise_estimate(parameters, band=BAND, fs=FS):
-    """In-band input-referred rms from the white per-cycle noise sources: the first integrator's
-    directly, the second one's through the first integrator's shaping (1 - p1 z^-1) over the band,
-    and the comparator's through the whole NTF. It is an estimate from .noise and kT/C."""
+    """In-band input-referred rms of the integrators' white per-cycle noise, an estimate from
+    .noise and kT/C: the first integrator's directly, the second one's through the first
+    integrator's shaping (1 - p1 z^-1) over the band. The comparator's noise is left to the loop
+    runs, because the loop shapes it with the quantisation error."""
     fraction = 2 * band / fs
-    first, second, comparator = parameters["first"], parameters["second"], parameters["comparator"]
+    first, second = parameters["first"], parameters["second"]
     first_sigma = np.hypot(first["ktc_input_v"], first["follower_noise_v"])
     second_sigma = np.hypot(second["ktc_input_v"], second["follower_noise_v"])
     f = (np.arange(1024) + 0.5) / 1024 * band
     delay = np.exp(-2j * np.pi * f / fs)
     second_shaping = np.sqrt(np.mean(np.abs(1 - first["pole"] * delay) ** 2))
-    comparator_shaping = ntf_in_band_gain(first["pole"], second["pole"], band, fs)
-    # the comparator's noise is on the second state, whose input gain is g2u
-    comparator_input = comparator["noise_v"] / max(second["gain_input"], 1e-12)
-    total = first_sigma ** 2 + (second_sigma * second_shaping) ** 2 + (comparator_input * comparator_shaping) ** 2
-    return float(np.sqrt(total * fraction))
+    return float(np.sqrt((first_sigma ** 2 + (second_sigma * second_shaping) ** 2) * fraction))
