@@ -693,3 +693,128 @@ the extracted integrators as first drawn took 290 s for code_step (now a command
 the source fingers in the netlist), 319 s for leak, 961 s for settling, 510 s for calibration and
 649 s for power (commits e49e3f6 to d5442c6); a density run on the redrawn integrators takes
 about 25 minutes of CPU.
+
+Model
+-----
+
+The loop model (``model/modulator.py``) runs the loop's equations cycle by cycle with each
+integrator described by its fitted gains, pole and offset, a bend of its transfer against its own
+state, and white noise per cycle::
+
+    y1[n+1] = p1 y1[n] + bend1(y1[n]) + g1u (u[n] + e1) - g1r vref b[n] + o1
+    y2[n+1] = p2 y2[n] + bend2(y2[n]) + g2t y1[n+1] + g2u (u[n] + e2) - g2r vref b[n] + o2
+    b[n+1]  = 1 if y2[n+1] + e3 > threshold + comparator offset else 0
+
+The model bench (``benches/model.py``) fits these at the corner it runs at. A transient of both
+extracted integrators alone, with the phase generator, the bias DAC at the corner's calibrated
+code and 40 cycles of random inputs and random bits, gives every gain, pole and offset and the
+cubic bend by least squares on the states sampled at the end of their transfer phases. A DC sweep
+of the followers at the bias of that run gives their static transfer, the tap gain and the
+threshold follower's offset, and ``.noise`` gives their output noise on the island's series
+capacitance. We split the bend into the followers' static part and a dynamic remainder, which is
+mostly incomplete settling. kT/C is counted twice for every branch (sampling and transfer) and
+once for C, referred to the input through the branch gains. The comparator's offset is zero in a
+run without mismatch, and its noise (0.6 mV) is an estimate, not a simulation. The noise figure is
+an estimate of the integrators' white noise in the band from ``.noise`` and kT/C, not a transient
+noise run. The density is checked against a transistor run of the whole modulator at 150 mV with
+the corner's code from ``benches/calibrated_codes.csv`` and no calibration.
+
+SNDR is taken over 2^16 cycles with a Hann window on a coherent -6 dBFS tone near 250 kHz,
+against every in-band bin from bin 2 to 1 MHz outside the tone's seven bins.
+
+Fitted parameters in the model bench's design run of commit 3f08296 at typical (code 12):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - first integrator
+     - second integrator
+   * - pole p
+     - 0.880 (leak 12.0 %)
+     - 0.889 (leak 11.1 %)
+   * - gain of the input
+     - 0.451
+     - 0.119
+   * - gain of the reference
+     - 0.406
+     - 0.102
+   * - gain of the first state (tap included)
+     -
+     - 0.130
+   * - offset a cycle
+     - -4.8 mV
+     - +4.3 mV
+   * - fit residual, rms
+     - 1.2 mV
+     - 1.1 mV
+   * - follower gain at mid-range, tap gain
+     - 0.996, 0.946
+     - 0.996
+   * - input-referred noise a cycle, kT/C and follower
+     - 0.20 mV and 0.36 mV
+     - 0.85 mV and 0.89 mV
+
+The reference gain is about 10 % below the input gain in both integrators, so the loop settles
+at a density above u / vref. The model gives 0.56 at 150 mV and the transistor run with the same
+fixed code 0.545.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - fast
+     - limit
+   * - SNDR, -6 dBFS, 1 MHz (dB)
+     - 49.0
+     - 48.7
+     - at least 60
+   * - in-band noise, estimate (uVrms)
+     - 43.6
+     - 39.5
+     - at most 25
+   * - model density at 150 mV
+     - 0.56
+     - 0.54
+     -
+   * - transistor density at 150 mV, fixed code
+     - 0.545
+     - 0.50
+     -
+   * - density difference
+     - 0.015
+     - 0.04
+     - at most 0.01
+
+These are design runs of commit 3f08296 (``signoff sim`` of the model bench, typical and fast). The
+noise column was recomputed from the same runs' parameter files with the estimate of commit
+36b2ba2, which leaves the comparator's noise out; the runs themselves printed 87.8 and 98.4 uVrms
+with it referred through the second integrator's input gain. Each run took about 470 s of CPU,
+about 80 s of it for the block runs and the rest for the transistor run of the modulator.
+
+The leak sets the SNDR. With the typical parameters the model gives 49.0 dB, 49.1 dB without
+noise and 48.7 dB without noise or bend, so distortion and noise are below the quantisation error
+at -6 dBFS. With both poles at 1 as well it gives 77.2 dB. Matching the reference gains to the
+input gains and removing the offsets moves it by less than 0.5 dB. Even leaks of 3.7 % and 10 %
+give only about 58.5 dB in the ideal loop, so the SNDR row cannot be met before the first
+integrator's leak is brought towards its 1 % budget.
+
+``make model_sweeps`` runs the model from a parameter file of the model bench and writes
+``doc/model_sndr_level.png``, ``doc/model_spectrum.png`` and ``build/runs/model_sweeps.txt``. From
+the typical parameters above:
+
+- The SNDR rises by about 6 dB for every 6 dB of level up to its peak of 49.0 dB at -6 dBFS, and
+  falls to 25.5 dB at 0 dBFS. It is 20.8 dB at -36 dBFS and below 0 dB under -48 dBFS, where the
+  offsets and the fixed tones of the leaky loop remain.
+- Over DC inputs in 5 mV steps, the 200-cycle density stays within 0.02 of the ideal loop's only
+  from 295 to 300 mV, because of the gain mismatch above.
+- The calibration is modelled as the logic's successive approximation for the smallest passing code
+  plus two, against a replica that passes at and above a code drawn from a normal spread of mean
+  9 and sigma 0.8 codes (the ten mismatch samples at typical passed from 8 to 10). Over 100 draws
+  the passing code is 8 to 11 and the final code 10 to 13, always two above. The search itself
+  has no error to find this way; it checks only that the margin stays inside the DAC.
+
+.. image:: model_sndr_level.png
+
+.. image:: model_spectrum.png
