@@ -24,6 +24,10 @@ vdone done 0 pwl(0 0 {tclock+50n} 0 {tclock+50.05n} {vdd})
 .include spice/modulator.sp
 xdut vin vref clk bit cal_pass code0 code1 code2 code3 code4 cal_en vdd 0 modulator
 
+* The co-simulated decks run with trtol at 1, which ngspice sets for XSPICE devices. This deck has
+* none, so it sets the same time-step control itself; at 7 the density at 150 mV moved by 0.04.
+.options trtol=1
+
 .control
 set num_threads=1
 set wr_vecnames
