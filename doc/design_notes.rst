@@ -21,8 +21,10 @@ The feedback paths, and so the noise transfer function (1 - z^-1)^2, are the pla
 feedforward changes only the signal transfer: the first state now carries quantisation error
 alone, so it averages zero instead of u. Two things follow. The first integrator's leak, which is
 a DC gain error when y1 averages u, no longer moves the ones-density to first order. And the first
-state stays within -0.12 to 0.195 V over inputs of 25 to 275 mV (ideal loop from the states that
-calibration leaves, ``tools/measure.py states``), against -0.025 to 0.35 V without it.
+state stays within -0.125 to 0.1375 V over inputs of 25 to 275 mV and a -6 dBFS tone (ideal loop
+from the states that calibration leaves, with the circuit's second integrator: gains of 0.125 and
+the threshold at 0 V, ``tools/measure.py states --second-gain 0.125 --threshold 0``), against
+-0.025 to 0.35 V without it. The second state stays within -0.089 to 0.108 V.
 
 The ones-density rows are taken against this ideal loop from zero states
 (``tools/measure.py density``).
@@ -413,11 +415,17 @@ and 6.55 % with the bit at 1 (design run of commit 151856a, extracted integrator
 Headroom
 --------
 
-At the cold corner (ss, 1.08 V, -40 C) the cascode sources sit about 0.15 V below vdd. The first
-follower at its highest state of 0.195 V needs about 0.76 V and keeps a margin of 28 mV (headroom
-bench at cold, design run of the merged repairs). The second follower is 189 mV out of saturation
-in the same run, although its state was scaled to stay within about 0.2 V: the loop comparator's
-offset (see the integrators) pushes the states beyond the ideal loop's range. The row is unmet.
+At the cold corner (ss, 1.08 V, -40 C) the cascode sources sit about 0.15 V below vdd. The
+headroom bench ramps the gates of a copy of each follower, biased at the calibrated code, and finds
+where its gain leaves a band of 1 % around its gain at the middle of its state range. The margin
+is that edge less the highest state of the ideal loop with the circuit's gains: 0.1375 V for the
+first state and 0.108 V for the second (see Loop). Until the commit that followed 3db6b41 the
+second follower was held against the plan's loop, whose second state reaches 0.431 V, which gave
+margins of -85 to -229 mV (see the design failures). With the circuit's loop the margins at
+typical are 202 mV for the first follower and 232 mV for the second (design run, headroom bench
+at typical). In the CI run of commit 3db6b41 the first follower had +144, -94, +191 and +18 mV
+at typical, slow, fast and cold against a highest state of 0.195 V, so at slow its edge lies below
+0.1375 V.
 
 Calibration
 -----------

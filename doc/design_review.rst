@@ -76,8 +76,8 @@ Findings of the plan review
    * - R9
      - DC inputs near the rails drive the states out of range.
      - serious
-     - With input feedforward the first state stays within -0.12 to 0.195 V over 25 to 275 mV
-       in the ideal loop.
+     - With input feedforward the first state stays within -0.125 to 0.1375 V over 25 to 275 mV
+       in the ideal loop with the circuit's gains.
      - ``headroom`` bench; the 15 and 285 mV runs and the overload step are pending.
    * - R10
      - The comparator input collapses before a small decision.
@@ -168,9 +168,9 @@ Findings of the first cut
      - With the second state's swing up to 0.43 V after calibration, the second follower's
        cascode leaves saturation at 1.08 V.
      - serious
-     - Not fixed in this cut. Halving the second integrator's gains leaves the bitstream of a
-       1-bit loop unchanged and halves its swing.
-     - ``headroom`` (pending).
+     - The second integrator's gains are 0.125, which leaves the bitstream of a 1-bit loop
+       unchanged; its state stays within -0.089 to 0.108 V in the ideal loop.
+     - ``headroom``, held against the circuit's loop (``--second-gain 0.125 --threshold 0``).
    * - A3
      - A fixed 0.9 vref trip point sits within a few percent of the replica's final value.
      - serious

@@ -238,7 +238,9 @@ and its margin did not move when its state's swing was halved. Cause: the measur
 second state's range from the plan's loop, with gains of 0.5 and the comparator threshold at
 vref / 2, so it held the second follower against a highest state of 0.431 V. The circuit's
 second integrator has gains of 0.125 and its threshold follower's gate on ground, and the same
-ideal loop then keeps the second state within -0.083 to 0.101 V over 25 to 275 mV and the tone.
+ideal loop then keeps the second state within -0.089 to 0.108 V over 25 to 275 mV and the tone.
+The plan's loop also started the second state vref / 2 below its threshold, which put the first
+state's highest value at 0.195 V instead of the circuit's 0.1375 V.
 Fix: ``tools/measure.py headroom`` takes the second integrator's gain and the threshold from the
 configuration (``--second-gain 0.125 --threshold 0``), and its tests hold both the plan's and the
 circuit's loop to hand-worked states.
