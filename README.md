@@ -57,7 +57,8 @@ Figures after the repairs of the first cut and the redrawn integrators. The run 
 each figure are named beside it: "CI run" is the sign-off run of commit 3db6b41 in CI on a clean
 clone, with both integrators extracted; "CI run, schematic" is the sign-off run of commit 886440c,
 before they were drawn. Corners are given as typical, slow, fast, cold. Rows not met are listed in
-`signoff/pending` with their reasons.
+`signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) gives every row at each
+corner with its margin.
 
 | row | limit | figure | run, view |
 |---|---|---|---|
@@ -80,6 +81,11 @@ before they were drawn. Corners are given as typical, slow, fast, cold. Rows not
 | second integrator alone, step error | at most 0.2 % | 0.91, 0.93, 1.20, 1.94 %; not met | CI run, extracted |
 | kit DRC, both integrators | no error | clean | CI run |
 | LVS, both integrators | match | the twin without the isolbox matches in `make layout`; signoff's own LVS stops on the isolbox | CI run |
+| model SNDR, 1 MHz band, -6 dBFS | at least 60 dB | 49.0 dB at typical, 48.7 dB at fast; not met, set by the integrators' leak | model, design runs of commits b630f40 and 3f08296 |
+| model in-band input-referred noise, an estimate | at most 25 uVrms | 43.6 uVrms at typical, 39.5 at fast; not met | model, design runs of commits b630f40 and 3f08296 |
+| model ones-density at 150 mV against the transistors | within 0.01 | 0.055 at typical, 0.04 at fast; not met | model and extracted integrators, design runs of commits b630f40 and 3f08296 |
+| calibration logic, self-checking bench and reset test | no failure, no unknown output | 0 failures in 169 cases, 0 unknown outputs in 14 cases | Icarus, design run of commit b018a16 |
+| calibration logic through the stock OpenROAD flow | no negative slack, no violation | setup 0.478 and 1.379 ns, hold 0.297 and 0.125 ns at slow and fast, 0 routing violations | design run of commit 39f535d |
 
 ## Tools
 
@@ -105,6 +111,8 @@ make it first). `make signoff` runs the whole sign-off, as CI does (`.ci/run`); 
 `make sim BENCH=settling CORNER=slow` runs one bench at one corner.
 `make flow` places and routes the calibration logic in `build/flow` and prints its worst slacks at
 slow and fast and its routing violations.
+`make model_sweeps` runs the loop model's longer records (SNDR against level, spectrum, clean
+input range, calibration over 100 draws) from a parameter file of the model bench.
 `make dc_sweep`, `make edges` and `make crossings` (all three: `make sweeps`) run the density over
 the input range, at the input edges with an overload step, and at the corner crossings; they are
 outside CI and their results go into the design notes.
