@@ -419,9 +419,9 @@ At the cold corner (ss, 1.08 V, -40 C) the cascode sources sit about 0.15 V belo
 headroom bench ramps the gates of a copy of each follower, biased at the calibrated code, and finds
 where its gain leaves a band of 1 % around its gain at the middle of its state range. The margin
 is that edge less the highest state of the ideal loop with the circuit's gains: 0.1375 V for the
-first state and 0.108 V for the second (see Loop). Until the commit that followed 3db6b41 the
-second follower was held against the plan's loop, whose second state reaches 0.431 V, which gave
-margins of -85 to -229 mV (see the design failures). With the circuit's loop the margins at
+first state and 0.108 V for the second (see Loop). In the CI run of commit 3db6b41 the
+measurement still held the second follower against the plan's loop, whose second state reaches
+0.431 V, and gave it margins of -85 to -229 mV (see the design failures). With the circuit's loop the margins at
 typical are 202 mV for the first follower and 232 mV for the second (design run, headroom bench
 at typical). In the CI run of commit 3db6b41 the first follower had +144, -94, +191 and +18 mV
 at typical, slow, fast and cold against a highest state of 0.195 V, so at slow its edge lies below
@@ -911,7 +911,10 @@ Fitted parameters in the model bench's design run of commit 3f08296 at typical (
 
 The reference gain is about 10 % below the input gain in both integrators, so the loop settles
 at a density above u / vref. The model gives 0.56 at 150 mV and the transistor run with the same
-fixed code 0.545.
+fixed code 0.545. That transistor run had ngspice's default trtol of 7. With trtol at 1, as in the
+co-simulated density decks and now in the fixed-code deck, the same code gives 0.505, so the
+density difference is 0.055 (design run of commit b630f40 at typical, 49.0 dB and 43.6 uVrms as
+before); see the CPU notes for the density's dependence on the code and the time-step control.
 
 .. list-table::
    :header-rows: 1

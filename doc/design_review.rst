@@ -255,8 +255,10 @@ Review of the first cut
      - CPU table per bench in the design notes. The density runs stop after their 200th cycle,
        the code sweep bisects, the power bench averages 40 cycles; about 410 CPU minutes on the
        schematic against 659 in the CI run of commit 886440c. Not met: the CI run of commit
-       de47da6, with the integrators extracted, took 93 minutes on 8 cores.
-     - CPU table in the design notes.
+       de47da6, with the integrators extracted, took 93 minutes on 8 cores. Keeping trtol at 7 in
+       the co-simulated decks was 1.7 times faster but moved the density at 150 mV by 0.04, so it
+       is not used. The drawn blocks' configurations run beside the modulator's.
+     - CPU table in the design notes; ``ci_time`` in the open items.
    * - F10
      - Smallest passing code 29 at cold, the end of the DAC.
      - serious
