@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import os
 import re
 import subprocess
@@ -23,14 +22,14 @@ def main():
     corner, folder = os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"])
 
     # CALIBRATED CODE OF THE CORNER
-    with open(ROOT / "benches/calibrated_codes.csv") as file:
-        codes = {row["corner"]: int(row["code"]) for row in csv.DictReader(file)}
-    if corner not in codes:
-        sys.exit(f"benches/calibrated_codes.csv has no code for the corner {corner}")
+    try:
+        code = measure.calibrated_code(ROOT / "benches/calibrated_codes.csv", corner)
+    except measure.MeasureError as error:
+        sys.exit(f"integrator_step: {error}")
 
     # DECK WITH THE CORNER'S MODELS AND THE CELL'S NETLIST
     title, body = (ROOT / args.deck).read_text().split("\n", 1)
-    body, count = re.subn(r"(?m)^\.param code=\d+$", f".param code={codes[corner]}", body)
+    body, count = re.subn(r"(?m)^\.param code=\d+$", f".param code={code}", body)
     if count != 1:
         sys.exit(f"{args.deck} has no line .param code=N")
     deck = folder / "step.sp"
@@ -54,7 +53,7 @@ def main():
         sys.exit(f"integrator_step: {error}")
     print(f"error_pct = {result['error_pct']:.6g}")
     print(f"overshoot_pct = {result['overshoot_pct']:.6g}")
-    print(f"code = {codes[corner]}")
+    print(f"code = {code}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ Figures, all from the model with the fitted parameters unless stated:
                  corner with the calibrated code of benches/calibrated_codes.csv
 """
 import argparse
-import csv
 import json
 import os
 import re
@@ -93,14 +92,6 @@ def write_deck(source, folder, name, header, netlist, parameters):
     deck = folder / name
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     return deck
-
-
-def calibrated_code(corner):
-    with open(ROOT / "benches/calibrated_codes.csv") as table:
-        codes = {row["corner"]: int(row["code"]) for row in csv.DictReader(table)}
-    if corner not in codes:
-        raise BenchError(f"benches/calibrated_codes.csv has no code for corner {corner!r}")
-    return codes[corner]
 
 
 # STIMULUS OF THE INTEGRATOR RUN
@@ -318,7 +309,7 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
     try:
-        code = calibrated_code(corner)
+        code = measure.calibrated_code(ROOT / "benches/calibrated_codes.csv", corner)
         deck = write_deck("benches/density_fixed_code.sp", folder, "model_density.sp", header, netlist,
                           {"u": DENSITY_INPUT, "code": code})
         modulator_run, modulator_log = start(deck, folder, "model_density.log")

@@ -632,6 +632,19 @@ class SweepCommand(unittest.TestCase):
         self.fails(["sweep", "--wave", str(path)])
 
 
+class CalibratedCode(unittest.TestCase):
+    def test_code_of_each_corner(self):
+        path = Path(tempfile.mkdtemp()) / "codes.csv"
+        path.write_text("corner,code\ntypical,12\ncold,24\n")
+        self.assertEqual(measure.calibrated_code(path, "typical"), 12)
+        self.assertEqual(measure.calibrated_code(path, "cold"), 24)
+        with self.assertRaises(measure.MeasureError):
+            measure.calibrated_code(path, "slow")
+        path.write_text("corner,code\ntypical,twelve\n")
+        with self.assertRaises(ValueError):
+            measure.calibrated_code(path, "typical")
+
+
 class HighestStates(unittest.TestCase):
     def test_headroom_against_ideal_states(self):
         # ranges of the ideal loop over 25 to 275 mV with the plan's second integrator (gains 0.5,

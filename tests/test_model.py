@@ -107,8 +107,8 @@ class BenchParsing(unittest.TestCase):
             self.bench.figure("vbp = nan\n", "vbp", "log")
 
     def test_missing_code(self):
-        with self.assertRaises(self.bench.BenchError):
-            self.bench.calibrated_code("nokit_corner")
+        with self.assertRaises(self.bench.measure.MeasureError):
+            self.bench.measure.calibrated_code(ROOT / "benches/calibrated_codes.csv", "hot")
 
     def test_threshold_state(self):
         gate = np.linspace(-0.2, 0.4, 121)

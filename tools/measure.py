@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import csv
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -438,6 +439,17 @@ def saturation_edge(vin, vout, vmid):
         x0, g0 = vmid, reference
     bound = reference * (1 + GAIN_BAND * np.sign(gain[last] - reference))
     return float(x0 + (bound - g0) / (gain[last] - g0) * (vin[last] - x0))
+
+
+# CALIBRATED CODES
+
+def calibrated_code(path, corner):
+    """Bias code that the calibration ends at at a corner, from a table of corner and code."""
+    with open(path) as table:
+        codes = {row["corner"]: int(row["code"]) for row in csv.DictReader(table)}
+    if corner not in codes:
+        raise MeasureError(f"{path} has no code for the corner {corner!r}")
+    return codes[corner]
 
 
 # NETLISTS
