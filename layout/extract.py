@@ -9,6 +9,53 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from integrators import ROOT, flatten, read_subcircuits  # noqa: E402
 
 CELLS = ("first_integrator", "second_integrator")
+SIZES = re.compile(r"(\w+)=(\S+)")
+SCALE = {"p": 1e-12, "u": 1e-6, "n": 1e-9, "f": 1e-15}
+
+
+def value(text):
+    return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text)
+
+
+def merge_fingers(text):
+    """Joins the fingers that Magic writes as separate transistors into one instance each, as LVS
+    does: the same model, length and width, gate and bulk, and the same pair of source and drain in
+    either order. The instance takes the fingers as its multiplier, with their mean junction areas
+    and perimeters, which the kit's model scales exactly as it would the separate fingers. A
+    finger count (ng) would not do, because the model then changes the gate's own capacitance."""
+    kept, groups = [], {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6 or not words[5].startswith("sg13_lv_"):
+            kept.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        sizes = dict(SIZES.findall(" ".join(words[6:])))
+        if set(sizes) != {"w", "l", "ad", "as", "pd", "ps", "pre_layout"} or sizes.get("ng", "1") != "1":
+            raise SystemExit(f"extract: can't merge the transistor '{line}'")
+        key = (model, sizes["l"], sizes["w"], gate, bulk, frozenset((drain, source)))
+        if key not in groups:
+            groups[key] = {"name": words[0], "drain": drain, "source": source, "count": 0,
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "pre_layout": sizes["pre_layout"]}
+            kept.append(key)
+        group = groups[key]
+        turned = drain != group["drain"]
+        group["count"] += 1
+        for side, other in (("d", "s"), ("s", "d")):
+            group["a" + side] += value(sizes["a" + (other if turned else side)])
+            group["p" + side] += value(sizes["p" + (other if turned else side)])
+    lines = []
+    for entry in kept:
+        if isinstance(entry, str):
+            lines.append(entry)
+            continue
+        model, length, width, gate, bulk, _ = entry
+        group = groups[entry]
+        count = group["count"]
+        lines.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
+                     + " ".join(f"{key}={group[key] / count:.6g}" for key in ("ad", "pd", "as", "ps"))
+                     + f" w={width} l={length} m={count} pre_layout={group['pre_layout']}")
+    return "\n".join(lines) + "\n", sum(group["count"] for group in groups.values()), len(groups)
 
 
 def main():
@@ -40,10 +87,10 @@ def main():
         boxes = [device for device in flatten(parts, cell) if device["model"] == "isolbox"]
         lines = [f"X{device['name']} {' '.join(device['nets'])} isolbox w={device['sizes']['w']:.6g} l={device['sizes']['l']:.6g}"
                  for device in boxes]
-        text = (twin / f"{cell}.spice").read_text()
+        text, fingers, devices = merge_fingers((twin / f"{cell}.spice").read_text())
         end = text.rindex(f".ends {cell}")
         (out / f"{cell}.extracted.spice").write_text(text[:end] + "\n".join(lines) + "\n" + text[end:])
-        print(f"wrote {args.out}/{cell}.extracted.spice with {len(lines)} isolbox")
+        print(f"wrote {args.out}/{cell}.extracted.spice with {len(lines)} isolbox and {fingers} fingers in {devices} transistors")
 
 
 if __name__ == "__main__":
