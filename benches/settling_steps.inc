@@ -114,16 +114,23 @@ ainput [drive] [input_level] level_driver
 binput insource 0 v=v(input_level)
 amarkout [first_steps second_steps finish] [first_mark second_mark finished] clock_driver
 
-* The settling error is judged to 0.02 % of the step, so this deck keeps the tighter tolerance.
-.options reltol=1e-4
+* The settling error is judged to 0.02 % of the step, so the run tightens the tolerance to 1e-4
+* once calibration is done. The power-up and the search run at the common tolerance, as in the
+* calibration bench. The analysis is a .tran line because ngspice applies an option changed
+* during a pause only to a run started by run, and ignores it in one started by tran.
+.tran 20p 1.7u 0 50p uic
 
 .control
 set num_threads=1
 set wr_vecnames
 save v(done) v(first_mark) v(second_mark) v(finished) v(xdut.out1) v(xdut.out2) v(xdut.p1) v(xdut.p2)
 + v(xdut.ra) v(xdut.rb) v(xdut.x1) v(xdut.x2)
+stop when v(done) > 0.6
+run
+option reltol=1e-4
+delete all
 stop when v(finished) > 0.6
-tran 20p 1.7u 0 50p uic
+resume
 let first_mark = v(first_mark)
 let second_mark = v(second_mark)
 let first = v(xdut.out1)
