@@ -731,91 +731,310 @@ time with at most two threads, and gave the same figures as an earlier run of th
 CPU time
 --------
 
-Each run is one single-threaded ngspice process, so its wall time on a loaded machine is close to
-its CPU time. The first column is read from the process table during the CI run of commit 886440c
-on 8 cores, the second is the CPU time of one design run at typical after the benches were cut
-(commits 012e381 to 3339f16, schematic):
+Each run is one single-threaded ngspice process, and most of its CPU is spent evaluating the
+transistors. A density run at 150 mV, cut at 1.3 us (the power-up, the calibration and about ten
+cycles after it), took 220 s, of which 196 s loaded the matrix and 15 s factored and solved it,
+over 17,557 accepted and 6,325 rejected timepoints (design run of commit bd3724a at typical,
+``rusage all``). In the whole run at 150 mV a clock cycle takes about 250 timepoints: 89 in the
+nanosecond after the rising clock edge, 134 in the 1.5 ns after the falling edge and about 28 in
+the rest, with a median step of 11.7 ps (design run of commit 9c6a6f9 at typical). Those are the
+times at which the switches move and the followers ring near 1 GHz (F14), so damping the followers
+is likely to cut the CPU as well.
+
+The table gives the CPU time of every run of the CI run of commit d645003 on a clean clone with 8
+cores. It was read from the process table once a second while CI ran, by ``tools/cpu_table.py``
+(outside CI; a process that lives less than a second is missed), and summed over the processes
+of each run folder: the bench and corner, ``sample_N`` for a mismatch sample, and the copy that a
+planted fault runs in.
+
+The whole CI took 72.0 minutes and 318 minutes of CPU (316.5 user and 1.7 system, by ``time``),
+against 95 minutes and 484 minutes of CPU in the CI run of commit 813273b and 108.5 minutes and 533
+in a repeat of the CI of commit fbfb203. The modulator's spec group took 31.5 minutes (1890 s) and
+232 minutes of CPU, so about 7.4 cores were busy. Its faults took 40.1 minutes (2408 s) and 74
+minutes of CPU: the sign-off reruns a fault's row at one corner after another, and the fault aimed
+at model_sndr reruns the model bench, 9.1 to 12.5 minutes a corner and 43.5 minutes in all. The
+other faults took at most 15 minutes of CPU each, so for more than 20 minutes that one run was the
+only one and seven of the eight cores were idle. On a machine
+with 2 cores the same CI would take about 116 minutes for the spec group and about 44 for the
+faults, about 160 minutes against CI's limit of 120, so it would still land nothing there. The two
+drawn integrators' configurations took 8.1 minutes of CPU beside the modulator's.
+
+The table (written by ``python3 tools/cpu_table.py table cpu.csv --under CLONE`` from that run's
+samples) gives the CPU minutes of every run folder, longest first. Rows that are not sign-off runs:
+``.`` is the clone itself (the build, the gm/ID tables and the unit tests), ``/opt/orfs/flow`` the
+calibration logic's flow, ``/tmp/calibration_rtl_*`` the unit tests of the calibration logic,
+``/var/tmp/signoff-*`` the copies of the project that the sign-off makes for a planted fault, and
+``cells/*`` the sign-off's own netlist reads. A run that ended within a second, like most start-up
+runs and the logic benches, shows as 0.0 or not at all.
 
 .. list-table::
    :header-rows: 1
 
-   * - bench
-     - runs in CI
-     - minutes a run, CI run of 886440c
-     - seconds a run, after the cuts
-   * - density_75mv, density_150mv
-     - 8
-     - 17 to 20
-     - 955 (density_150mv)
-   * - code_sweep
-     - 4
-     - 19 to 23
-     - 193 (149 at slow)
-   * - settling_300mhz
-     - 4
-     - more than 22
-     - 725
-   * - settling
-     - 4
-     - about 14
-     - 603 to 677
-   * - power
-     - 1
-     - about 14
-     - 481
-   * - calibration
-     - 4, 10 mismatch samples, 8 for the planted faults
-     - 6 to 8
-     - 378
-   * - headroom
-     - 4
-     - about 7 (design run at cold)
-     - 324
-   * - code_step
-     - 4
-     - 2.5 to 5
-     - not rerun
-   * - leak
-     - 4
-     - about 3
-     - 144 to 228 (slow, extracted and schematic)
-   * - comparator
-     - 4, and 4 for the planted fault
-     - under 1
-     - not rerun
-   * - first_integrator_step, second_integrator_step
-     - 4 each
-     - not in that run
-     - 98 and 118
+   * - run
+     - CPU minutes
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/fast
+     - 12.5
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/cold
+     - 11.9
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/typical
+     - 10.0
+   * - modulator/spec/density_150mv/cold
+     - 10.0
+   * - modulator/spec/density_75mv/cold
+     - 10.0
+   * - modulator/spec/model/cold
+     - 9.9
+   * - modulator/spec/density_150mv/fast
+     - 9.9
+   * - modulator/spec/density_150mv/typical
+     - 9.8
+   * - modulator/spec/density_75mv/fast
+     - 9.7
+   * - modulator/spec/model/fast
+     - 9.7
+   * - modulator/spec/density_75mv/typical
+     - 9.5
+   * - modulator/spec/model/typical
+     - 9.4
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/slow
+     - 9.1
+   * - modulator/spec/density_150mv/slow
+     - 9.0
+   * - modulator/spec/density_75mv/slow
+     - 8.8
+   * - modulator/spec/model/slow
+     - 8.7
+   * - modulator/spec/settling_300mhz/fast
+     - 5.3
+   * - modulator/spec/settling_300mhz/typical
+     - 5.2
+   * - modulator/spec/power/typical
+     - 4.8
+   * - modulator/spec/settling_300mhz/slow
+     - 4.7
+   * - modulator/spec/settling_300mhz/cold
+     - 4.6
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/typical
+     - 4.4
+   * - modulator/spec/settling/fast
+     - 4.2
+   * - modulator/spec/settling/typical
+     - 4.2
+   * - modulator/spec/settling/cold
+     - 4.1
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/fast
+     - 4.1
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/fast
+     - 4.1
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/slow
+     - 4.0
+   * - modulator/spec/settling/slow
+     - 3.9
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/typical
+     - 3.4
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/cold
+     - 3.2
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/slow
+     - 3.2
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/cold
+     - 3.2
+   * - modulator/spec/calibration/cold
+     - 3.1
+   * - modulator/spec/calibration/fast
+     - 3.0
+   * - modulator/spec/calibration/typical_sample_10
+     - 3.0
+   * - modulator/spec/calibration/typical_sample_2
+     - 3.0
+   * - modulator/spec/calibration/typical_sample_6
+     - 3.0
+   * - modulator/spec/calibration/typical
+     - 3.0
+   * - modulator/spec/calibration/typical_sample_3
+     - 3.0
+   * - modulator/spec/calibration/typical_sample_7
+     - 3.0
+   * - modulator/spec/calibration/typical_sample_9
+     - 2.9
+   * - modulator/spec/calibration/typical_sample_1
+     - 2.9
+   * - modulator/spec/calibration/typical_sample_5
+     - 2.9
+   * - modulator/spec/calibration/typical_sample_8
+     - 2.9
+   * - modulator/spec/calibration/typical_sample_4
+     - 2.9
+   * - modulator/spec/headroom/typical
+     - 2.8
+   * - modulator/spec/headroom/fast
+     - 2.8
+   * - modulator/spec/headroom/cold
+     - 2.7
+   * - modulator/spec/calibration/slow
+     - 2.7
+   * - modulator/spec/headroom/slow
+     - 2.5
+   * - modulator/spec/code_sweep/fast
+     - 2.2
+   * - modulator/spec/code_sweep/cold
+     - 2.2
+   * - modulator/spec/code_step/fast
+     - 2.1
+   * - modulator/spec/code_step/cold
+     - 2.0
+   * - modulator/spec/code_sweep/typical
+     - 1.9
+   * - modulator/spec/code_step/slow
+     - 1.9
+   * - modulator/spec/code_step/typical
+     - 1.9
+   * - modulator/spec/leak/typical
+     - 1.8
+   * - modulator/spec/code_sweep/slow
+     - 1.8
+   * - modulator/spec/leak/fast
+     - 1.7
+   * - modulator/spec/leak/slow
+     - 1.7
+   * - modulator/spec/leak/cold
+     - 1.6
+   * - second_integrator/spec/second_integrator_step/cold
+     - 1.1
+   * - second_integrator/spec/second_integrator_step/fast
+     - 1.1
+   * - second_integrator/spec/second_integrator_step/slow
+     - 1.0
+   * - second_integrator/spec/second_integrator_step/typical
+     - 1.0
+   * - first_integrator/spec/first_integrator_step/slow
+     - 0.9
+   * - /opt/orfs/flow
+     - 0.8
+   * - first_integrator/spec/first_integrator_step/typical
+     - 0.8
+   * - first_integrator/spec/first_integrator_step/cold
+     - 0.8
+   * - first_integrator/spec/first_integrator_step/fast
+     - 0.8
+   * - .
+     - 0.7
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/typical
+     - 0.4
+   * - modulator/spec/comparator/typical
+     - 0.4
+   * - modulator/spec/comparator/cold
+     - 0.4
+   * - modulator/spec/comparator/slow
+     - 0.4
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/slow
+     - 0.3
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/cold
+     - 0.3
+   * - modulator/spec/comparator/fast
+     - 0.3
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/fast
+     - 0.3
+   * - first_integrator/drc
+     - 0.2
+   * - second_integrator/drc
+     - 0.2
+   * - first_integrator/faults/isolated_well_margin/run/drc
+     - 0.2
+   * - /var/tmp/signoff-d0dqfkxp/main
+     - 0.2
+   * - /var/tmp/signoff-ckq10shm/main
+     - 0.1
+   * - /var/tmp/signoff-pmffz1bi/main
+     - 0.0
+   * - /var/tmp/signoff-ew_ff9kk/main
+     - 0.0
+   * - /tmp/calibration_rtl_b4bj6pt8/run_cosim_no_pass
+     - 0.0
+   * - /tmp/calibration_rtl_b4bj6pt8/run_cosim_zero_pass
+     - 0.0
+   * - /var/tmp/signoff-1i2lz_3y/main
+     - 0.0
+   * - modulator/faults/calibration_inputs_swapped/run/cells/first_integrator
+     - 0.0
+   * - /var/tmp/signoff-ckq10shm/main/build/layout/twin/logs/cells/second_integrator
+     - 0.0
+   * - modulator/faults/second_state_capacitor_quarter/run/cells/second_integrator
+     - 0.0
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/first_integrator
+     - 0.0
+   * - /var/tmp/signoff-ckq10shm/main/build/layout/twin/logs/cells/first_integrator
+     - 0.0
+   * - modulator/spec/startup/typical
+     - 0.0
+   * - modulator/cells/second_integrator
+     - 0.0
+   * - /var/tmp/signoff-xkd9kdsv/main
+     - 0.0
+   * - modulator/spec/startup/slow
+     - 0.0
+   * - modulator/faults/second_state_capacitor_quarter/run/cells/first_integrator
+     - 0.0
+   * - modulator/cells/first_integrator
+     - 0.0
+   * - /var/tmp/signoff-d0dqfkxp/main/build/layout/twin/logs/cells/first_integrator
+     - 0.0
+   * - /var/tmp/signoff-d0dqfkxp/main/build/layout/twin/logs/cells/second_integrator
+     - 0.0
+   * - second_integrator/cells/second_integrator
+     - 0.0
 
-The density runs now stop 3 ns after their 200th cycle, the code sweep bisects for the smallest
-passing code in five or six short trials, the power bench averages 40 cycles and the settling
-benches hold each phase under test for 30 ns. The sparse solver stays: KLU gave the same figures
-and was 1 to 3 % faster (a 20-cycle density cut and the calibration bench at typical). The 1 us
-power-up costs 16 s of CPU, about 1 % of a density run. The whole CI came to about 410 minutes of
-CPU on the schematic by this table, against 659 in the CI run of commit 886440c, still well over
-the aim of 30 minutes on 8 cores. The density benches and the calibration with its mismatch
-samples and planted faults are the largest parts left. The CI run of commit de47da6, with both
-integrators extracted and their own configurations added, took 93 minutes on 8 cores and 620
-minutes of CPU (the CI run of commit 3db6b41: 91 minutes and 625 minutes of CPU): the extracted netlists cost back most of what the cuts saved. Design runs at typical on
-the extracted integrators as first drawn took 290 s for code_step (now a command bench that finds
-the source fingers in the netlist), 319 s for leak, 961 s for settling, 510 s for calibration and
-649 s for power (commits e49e3f6 to d5442c6); a density run on the redrawn integrators takes
-about 25 minutes of CPU.
+Total, as the script prints it: total 315.8 CPU minutes in 105 runs; longest modulator/faults/second_state_capacitor_quarter/run/spec/model/fast, 12.5 minutes.
 
-Most of a run's CPU is spent evaluating the transistors. A density run at 150 mV, cut at 1.3 us
-(the power-up, the calibration and about ten cycles after it), took 220 s, of which 196 s loaded
-the matrix and 15 s factored and solved it, over 17,557 accepted and 6,325 rejected timepoints
-(design run of commit bd3724a at typical, ``rusage all``). The extracted integrators bring 86 and
-91 transistors, most of them the followers' fingers, and the whole modulator has 399 transistors
-and 511 capacitors.
+What was cut, each measured before and after on one bench at one corner:
+
+- The extracted integrators' fingers are joined into one kit instance each with ``m`` (see the
+  layout notes): 86 and 91 fingers become 33 and 47 instances, and the modulator has about 300
+  transistors instead of 399. The 1.3 us density cut took 222 s against 280 s with the same
+  timepoints and code, and the first integrator's step bench 61.8 s against 80.5 s (design runs of
+  commit fbfb203 and its join, on a machine running about 17 other processes). Whole runs at
+  typical after the join: density_150mv 781 s and density_75mv 771 s, with the CI run's figures
+  (0.505 and 0.275, code 12), the model bench 687 s of CPU and 10.4 minutes of wall time (its
+  block runs beside its transistor run), calibration 260 s, leak 146 s (design runs of commit
+  9c6a6f9).
+- The settling benches ran their power-up and calibration at reltol 1e-4 and a 50 ps maximum
+  step. They now run them at the common reltol of 1e-3, as the calibration bench does, and tighten
+  it to 1e-4 at done, before any step that is judged. settling went from 529 to 371 s and
+  settling_300mhz from 504 to 348 s at typical. The first follower's error moved from 0.86714 to
+  0.8671 % and the second's from 2.6763 to 2.6771 %, and at 300 MHz from 4.8786 to 4.8916 % and
+  from 1.764 to 1.7627 %, with the states at the first step within 0.3 mV (design runs of commits
+  9c6a6f9 and 8c61ac3). ngspice ignores an option changed during a pause in a run started by the
+  ``tran`` command (a 1 us RC test: the same 37 timepoints after the change), and applies it in
+  one started by ``run`` from a ``.tran`` line (461), so these decks carry a ``.tran`` line.
+
+Measured and not used:
+
+- A shorter power-up. With a 50 ps maximum step the 1 us wait for the bias costs 20,000 timepoints,
+  78 s of the leak bench's 146 s at typical. A 0.5 us wait took the leak bench at slow from 150 to
+  101 s, but moved the first leak from 13.007 to 12.968 %, because vbp is within 0.1 mV of its
+  final value only 673 ns into the power-up at slow (357 ns at typical, 319 ns at cold, 234 ns at
+  fast; design runs of commit 9c6a6f9). The maximum step can't be changed in a paused run.
+- trtol kept at 7 in the co-simulated decks (below).
+- The KLU solver: the same figures and 1 to 3 % faster (a 20-cycle density cut and the calibration
+  bench at typical, on the schematic).
+
+The model bench holds two jobs: block runs with the model (about 1.5 minutes) and a transistor run of
+the whole modulator for its density comparison (about 10 minutes at typical). Its planted fault is
+aimed at model_sndr and reruns the whole bench at every corner one after another, so the
+transistor run sets about 40 minutes of the CI's wall time while that fault stays a listed miss.
+All three of the model's rows name figures of the model bench in the locked limits, so the
+transistor run can't move to a bench of its own without a locked figure there.
+
+Earlier cuts, on the schematic: the density runs stop 3 ns after their 200th cycle, the code sweep
+bisects for the smallest passing code in five or six short trials, the power bench averages 40
+cycles and the settling benches hold each phase under test for 30 ns (commits 012e381 to 3339f16).
 
 Every deck with the co-simulated logic also runs with a tighter time-step control: ngspice lowers
 trtol from 7 to 1 as soon as a circuit holds an XSPICE device. We tried keeping it at 7
 (``set xtrtol=7``). The same cut run then took 127 s, 1.7 times faster, but the calibration ended
 at code 13 instead of 12 (smallest passing code 11 instead of 10) and the density run at 150 mV
 gave 0.545 instead of 0.505 (design runs of commit bd3724a at typical). The density at 150 mV and
-typical is 0.54 to 0.545 in three of four runs and 0.505 in one:
+typical is 0.54 to 0.545 in three of five runs, 0.505 in the sign-off's run and 0.5 with a tighter
+time-step control:
 
 .. list-table::
    :header-rows: 1
@@ -840,13 +1059,19 @@ typical is 0.54 to 0.545 in three of four runs and 0.505 in one:
      - 7
      - 12
      - 0.545
+   * - density_150mv, calibrated, reltol 1e-4 and a 100 ps maximum step (commit 9c6a6f9)
+     - 1
+     - 12
+     - 0.5
 
 The model's fit of the same corner puts the first integrator's reference gain about 10 % below its
 input gain (see Model), which alone gives about 0.545. So the met density_150mv_typical row rests
 on one code and one time-step control, and the loop sits close to a state where the input and
 reference paths' imbalance shows in the density. The option is not used. The fixed-code deck holds
 trtol at 1 too, so that the model bench's transistor run is judged with the same time-step control
-as the density rows.
+as the density rows. The run with the tighter control took 1805 s of CPU against 781 s. At code 12
+it agrees with trtol 1 (0.5 against 0.505) and not with trtol 7 (0.545), so trtol 7 is not
+accurate enough for this loop, while the density's dependence on the code stays (F15).
 
 Model
 -----

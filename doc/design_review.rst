@@ -285,3 +285,60 @@ Review of the first cut
        brought 150 mV back within the limit at typical.
      - ``make dc_sweep``, ``make crossings`` and ``make edges`` with the overload step (outside
        CI, run once, results in the design notes, misses in the open list).
+
+Findings of the review of the second landing
+--------------------------------------------
+
+This review worked its cases from the extracted netlists. F13 to F17 ask for a change of circuit
+in both integrators, which has not been made yet; their rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F13
+     - The first integrator leaks 11 to 13 % a cycle on its extracted netlist, so the model's SNDR
+       is 45 to 49 dB.
+     - serious
+     - Not fixed yet. Pending.
+     - ``leak_first``, ``leak_second`` and the model bench's poles, every corner.
+   * - F14
+     - The followers' gates are fed through 1 um switches (gm Rs of 5 to 8), so they ring near
+       1 GHz with 16 to 43 % overshoot.
+     - serious
+     - Not fixed yet. Pending.
+     - Both step benches, ``settling`` and the stability rows, every corner.
+   * - F15
+     - The input and reference paths differ in gain by 11 % and 17 %, so the met density at
+       150 mV and typical rests on one code and one time-step control.
+     - serious
+     - Not fixed yet. Pending.
+     - The model bench's gains, the density rows, ``make dc_sweep``.
+   * - F16
+     - The headroom row is judged over 25 to 275 mV, and the replica is not in it.
+     - serious
+     - Not fixed yet. Pending.
+     - ``headroom``, every corner.
+   * - F17
+     - The follower noise alone is over the noise row, inside the power row.
+     - serious
+     - Not fixed yet. Pending.
+     - The model bench's noise estimate and ``power``.
+   * - F18
+     - The whole CI took 95 minutes on 8 cores and 484 minutes of CPU, more than 240 minutes on a
+       machine with 2 cores.
+     - serious
+     - Cut, not met. The extracted integrators' fingers are joined into one instance each
+       with ``m``, and the settling benches run their power-up and calibration at the common
+       tolerance and tighten it before the judged steps. The CI run of commit d645003 took 72
+       minutes and 318 minutes of CPU on 8 cores, an estimated 160 minutes on 2. The fault aimed at
+       model_sndr reruns the model bench's transistor run at four corners one after another
+       (43.5 minutes), and a cycle takes about 250 timepoints where the followers ring (F14).
+       CI ends with the worst verdict of all configurations.
+     - The CPU table in the design notes, from the process table of a CI run. Pending
+       (``ci_time``).

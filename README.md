@@ -94,8 +94,9 @@ at the corners of `signoff/modulator.limits.toml` and holds each figure to the s
 Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the list of open items, `signoff/pending`. CI (`.ci/run`) runs every configuration in
 `signoff/` (the modulator and the two drawn integrators), prints each one's report and verdict, and
-ends with one line that is the worst of those verdicts, ranked PASS, OPEN, PARTIAL, FAIL, ERROR. Its
-last line reads `SIGNOFF PASS` only when every configuration passed.
+ends with the last line of the configuration whose verdict is worst, ranked PASS, OPEN, PARTIAL,
+FAIL, ERROR, for example `SIGNOFF OPEN modulator (not signed off): ...`. Its last line starts with
+`SIGNOFF PASS` only when every configuration passed.
 
 It also needs ngspice 45 with its Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog,
 KLayout, Python 3 with NumPy and gdstk, and the IHP SG13G2 kit under `$PDK_ROOT`. The calibration
