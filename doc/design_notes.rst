@@ -759,6 +759,13 @@ with 2 cores the same CI would take about 116 minutes for the spec group and abo
 faults, about 160 minutes against CI's limit of 120, so it would still land nothing there. The two
 drawn integrators' configurations took 8.1 minutes of CPU beside the modulator's.
 
+A second CI run on the same machine, of commit cfbb8ef (the same benches, with only CI's reading of
+the verdict lines and the documents changed), gave the same figures in every row and took 93.1
+minutes and 422 minutes of CPU (420.2 user and 2.3 system): 41.7 minutes for the spec group and
+50.9 for the faults. Every run took 25 to 45 % longer than in the first (density_150mv at typical
+812 s against 650 s, the calibration's fifth mismatch sample 297 s against 180 s), with nothing
+else of ours running, so this machine's speed varies by about that much, and CI's wall time with it.
+
 The table (written by ``python3 tools/cpu_table.py table cpu.csv --under CLONE`` from that run's
 samples) gives the CPU minutes of every run folder, longest first. Rows that are not sign-off runs:
 ``.`` is the clone itself (the build, the gm/ID tables and the unit tests), ``/opt/orfs/flow`` the

@@ -336,7 +336,9 @@ in both integrators, which has not been made yet; their rows stand in ``signoff/
      - Cut, not met. The extracted integrators' fingers are joined into one instance each
        with ``m``, and the settling benches run their power-up and calibration at the common
        tolerance and tighten it before the judged steps. The CI run of commit d645003 took 72
-       minutes and 318 minutes of CPU on 8 cores, an estimated 160 minutes on 2. The fault aimed at
+       minutes and 318 minutes of CPU on 8 cores, an estimated 160 minutes on 2; the CI run of
+       commit cfbb8ef, the same benches on the same machine running slower, 93 minutes and 422
+       minutes of CPU. The fault aimed at
        model_sndr reruns the model bench's transistor run at four corners one after another
        (43.5 minutes), and a cycle takes about 250 timepoints where the followers ring (F14).
        CI ends with the worst verdict of all configurations.
