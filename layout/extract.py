@@ -6,15 +6,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from integrators import ROOT, flatten, read_subcircuits  # noqa: E402
+from integrators import ROOT, flatten, number, read_subcircuits  # noqa: E402
 
 CELLS = ("first_integrator", "second_integrator")
 SIZES = re.compile(r"(\w+)=(\S+)")
-SCALE = {"p": 1e-12, "u": 1e-6, "n": 1e-9, "f": 1e-15}
-
-
-def value(text):
-    return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text)
 
 
 def merge_fingers(text):
@@ -31,7 +26,7 @@ def merge_fingers(text):
             continue
         drain, gate, source, bulk, model = words[1:6]
         sizes = dict(SIZES.findall(" ".join(words[6:])))
-        if set(sizes) != {"w", "l", "ad", "as", "pd", "ps", "pre_layout"} or sizes.get("ng", "1") != "1":
+        if set(sizes) != {"w", "l", "ad", "as", "pd", "ps", "pre_layout"}:
             raise SystemExit(f"extract: can't merge the transistor '{line}'")
         key = (model, sizes["l"], sizes["w"], gate, bulk, frozenset((drain, source)))
         if key not in groups:
@@ -42,8 +37,8 @@ def merge_fingers(text):
         turned = drain != group["drain"]
         group["count"] += 1
         for side, other in (("d", "s"), ("s", "d")):
-            group["a" + side] += value(sizes["a" + (other if turned else side)])
-            group["p" + side] += value(sizes["p" + (other if turned else side)])
+            group["a" + side] += number(sizes["a" + (other if turned else side)], {})
+            group["p" + side] += number(sizes["p" + (other if turned else side)], {})
     lines = []
     for entry in kept:
         if isinstance(entry, str):
