@@ -244,3 +244,13 @@ state's highest value at 0.195 V instead of the circuit's 0.1375 V.
 Fix: ``tools/measure.py headroom`` takes the second integrator's gain and the threshold from the
 configuration (``--second-gain 0.125 --threshold 0``), and its tests hold both the plan's and the
 circuit's loop to hand-worked states.
+
+CI's last line read as the bare verdict
+---------------------------------------
+
+The CI run of commit d645003 ended with exit 1 after all three sign-offs had ended OPEN:
+``.ci/run`` took a sign-off's last line to be ``SIGNOFF OPEN`` alone, but the line carries the
+configuration's name and a summary after the verdict (``SIGNOFF OPEN modulator (not signed off):
+...``), so no verdict was recognised. Cause: the section that picks the worst verdict was tried by
+hand only on made-up lines. Fix: it matches the verdict as the line's first two words, and was
+tried on the three logs of that run (commit cfbb8ef, whose CI run ended OPEN with exit 0).

@@ -138,9 +138,9 @@ Magic writes every finger of a transistor as a transistor of its own. ``layout/e
 the fingers that share model, width, length, gate, bulk and the pair of source and drain into one
 kit instance with ``m`` set to their count and their mean junction areas and perimeters, so the 86
 and 91 fingers of the two integrators are simulated as 33 and 47 instances. The kit's model scales
-``m`` exactly: in a design run of merged against separate fingers the waveforms agreed within
-3e-12 V, and the first integrator's step bench at typical gave 0.622 % error and 11.95 % overshoot
-against 0.624 % and 11.99 %. A finger count (``ng``) is not used, because the model then changes
+``m`` exactly: in design runs of merged against separate fingers (commit 9c6a6f9 against
+fbfb203) the waveforms agreed within 3e-12 V, and the first integrator's step bench at typical
+gave 0.622 % error and 11.95 % overshoot against 0.624 % and 11.99 %. A finger count (``ng``) is not used, because the model then changes
 the gate's own capacitance, which moved the step's edge by about 1 mV in 110 mV. The join saves
 about a fifth of every run's CPU (see the CPU notes in the design notes).
 
