@@ -2,7 +2,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= typical
 comma := ,
 
-.PHONY: all cosim tables test density signoff sim sweeps dc_sweep edges crossings clean flow
+.PHONY: all cosim tables calibrated_codes test density signoff sim sweeps dc_sweep edges crossings clean flow
 
 all: cosim tables
 
@@ -12,6 +12,11 @@ cosim:
 
 tables:
 	python3 tools/gmid.py --out tables/gmid
+
+# Rewrite the codes that the benches without the calibration take, after a change that moves it.
+# CI fails when the calibration bench of its sign-off ends at another code.
+calibrated_codes: cosim layout
+	python3 tools/calibrated_codes.py write
 
 # DIGITAL FLOW
 flow:

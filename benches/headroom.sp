@@ -1,7 +1,8 @@
 follower saturation edge at the calibrated code
 * After calibration the clock stops, so the modulator stands still. Copies of the first and the
 * second follower, biased by their own reference and DAC at the code that the logic chose, take a
-* slow gate ramp; 1 mV/ns is quasi-static against their 0.3 ns settling.
+* slow gate ramp; 1 mV/ns is quasi-static against their 0.3 ns settling. The replica's own gate is
+* kept from the calibration, as its comparator strobes it, and held against the first follower's copy.
 .param u=0.15 tclock=1.0u
 .include benches/modulator_tb.inc
 vinsource insource 0 {u}
@@ -29,15 +30,20 @@ xsecond ramp second_out second_drain probe_vbp probe_vbc vdd 0 follower size=0.5
 set num_threads=1
 set wr_vecnames
 save v(done) v(ramp) v(first_out) v(second_out) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 100p 2.11u 1.361u 500p uic
-let code = 16*(v(code4)[0] gt 0.6) + 8*(v(code3)[0] gt 0.6) + 4*(v(code2)[0] gt 0.6) + 2*(v(code1)[0] gt 0.6) + (v(code0)[0] gt 0.6)
-let finished = v(done)[0] gt 0.6
++ v(xdut.xrep.gate) v(cal_en) v(xdut.pc)
+tran 100p 2.11u 1.0u 500p uic
+let last = length(v(done)) - 1
+let code = 16*(v(code4)[last] gt 0.6) + 8*(v(code3)[last] gt 0.6) + 4*(v(code2)[last] gt 0.6) + 2*(v(code1)[last] gt 0.6) + (v(code0)[last] gt 0.6)
+let finished = v(done)[last] gt 0.6
 echo "calibrated_code = $&code"
 echo "calibration_done = $&finished"
 let first_gate = v(ramp)
 let second_gate = v(ramp)
 let first_output = v(first_out)
 let second_output = v(second_out)
-wrdata ramp.txt first_gate first_output second_gate second_output
+let replica_gate = v(xdut.xrep.gate)
+let calibrating = v(cal_en)
+let strobe = v(xdut.pc)
+wrdata ramp.txt first_gate first_output second_gate second_output replica_gate calibrating strobe
 .endc
 .end

@@ -2,8 +2,9 @@ laobuffermodulator datasheet
 ============================
 
 laobuffermodulator is a second-order, 1-bit switched-capacitor delta-sigma modulator for IHP SG13G2
-at 1.2 V. It converts 0 to 300 mV against a 300 mV reference at a 200 MHz clock, for a 1 MHz band
-after decimation. Both integrators are pMOS source followers with correlated double sampling, so
+at 1.2 V. It converts inputs of 15 to 285 mV against a 300 mV reference at a 200 MHz clock, for a
+1 MHz band after decimation. Nearer full scale the loop's second state grows without bound, so the
+modulator overloads there. Both integrators are pMOS source followers with correlated double sampling, so
 every switch works between ground and a few hundred millivolts. A replica of the first follower
 and a 5-bit current DAC set the follower bias at start-up, under the calibration logic.
 
@@ -27,7 +28,7 @@ Pins
      - 200 MHz, 50 % duty, CMOS levels
    * - vin
      - input
-     - 0 to 300 mV, sampled at the end of each clock phase
+     - 15 to 285 mV, sampled at the end of each clock phase
    * - vref
      - input
      - 300 mV
@@ -73,9 +74,9 @@ Operating conditions
      - 300
      -
    * - input vin (mV)
-     - 0
+     - 15
      -
-     - 300
+     - 285
 
 The figures below were taken with source impedances of 200 ohm on vin, 50 ohm on vref and 50 ohm on
 clk, and 50 ps clock edges. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 125 C),

@@ -427,6 +427,15 @@ at typical). In the CI run of commit 3db6b41 the first follower had +144, -94, +
 at typical, slow, fast and cold against a highest state of 0.195 V, so at slow its edge lies below
 0.1375 V.
 
+The row is now judged over inputs of 15 to 285 mV, the input range that the datasheet states,
+where the ideal loop with the circuit's gains takes the first state up to 0.1375 V and the second
+up to 0.181 V. The replica has its own column. The bench keeps the replica's gate through the
+calibration and reads it just before each strobe of its comparator, and the post holds the highest
+of those values against the first follower's copy, which has the replica's size and bias. At cold
+the margins are 69, 32 and 15 mV for the first follower, the second follower and the replica, whose
+gate reaches 0.227 V at the strobe (design run of the headroom bench, extracted integrators, on top
+of commit 382dd27).
+
 Calibration
 -----------
 
@@ -738,8 +747,13 @@ over 17,557 accepted and 6,325 rejected timepoints (design run of commit bd3724a
 ``rusage all``). In the whole run at 150 mV a clock cycle takes about 250 timepoints: 89 in the
 nanosecond after the rising clock edge, 134 in the 1.5 ns after the falling edge and about 28 in
 the rest, with a median step of 11.7 ps (design run of commit 9c6a6f9 at typical). Those are the
-times at which the switches move and the followers ring near 1 GHz (F14), so damping the followers
-is likely to cut the CPU as well.
+times at which the switches move and the followers ring near 1 GHz (F14). Damping the followers
+does not cut them, though. The same 60-cycle cut at the fixed code 12 (``density_fixed_code.sp``
+stopped at 1.35 us, extracted integrators) took 26,998 timepoints and 227 s as drawn, and 27,172
+timepoints and 248 s with both gate switches four times as wide (1 to 4 um and 0.5 to 2 um; design
+runs of commit 382dd27 at typical, ``rusage all``). On the step bench that width takes the first
+follower's overshoot from 14.6 % to 2.1 % (F14 of the design review of the second landing). A quarter of the timepoints are rejected, and the steps are set by the
+edges of the phases and the comparators' regeneration rather than by the followers' ringing.
 
 The table gives the CPU time of every run of the CI run of commit d645003 on a clean clone with 8
 cores. It was read from the process table once a second while CI ran, by ``tools/cpu_table.py``

@@ -683,6 +683,60 @@ class HighestStates(unittest.TestCase):
         self.assertAlmostEqual(second[1], 0.028125, places=12)
         self.assertAlmostEqual(second[0], 0.009375, places=12)
 
+    def replica_ramp(self, replica_high, knee):
+        # calibration for the first microsecond (the replica's gate from -0.1 V to replica_high while
+        # calibrating is high), then the gate ramp of the follower copies
+        calibration = np.linspace(0, 0.99e-6, 100)
+        ramp_time = np.linspace(1e-6, 2e-6, 901)
+        gate = np.concatenate([np.full(100, -0.2), np.linspace(-0.2, 0.7, 901)])
+        replica = np.concatenate([-0.1 + (replica_high + 0.1) * (0.5 + 0.5 * np.sin(calibration * 4e7)),
+                                  np.zeros(901)])
+        calibrating = np.concatenate([np.where((calibration > 0.1e-6) & (calibration < 0.9e-6), 1.2, 0.0),
+                                      np.zeros(901)])
+        # strobes every tenth point; between them the replica's gate overshoots by 50 mV
+        strobe = np.concatenate([np.where(np.arange(100) % 10 == 5, 1.2, 0.0), np.zeros(901)])
+        overshoot = replica + np.concatenate([np.where(np.arange(100) % 10 == 7, 0.05, 0.0), np.zeros(901)])
+        time = np.concatenate([calibration, ramp_time])
+        path = Path(tempfile.mkdtemp()) / "ramp.txt"
+        write_wrdata(path, time, [gate, follower(gate, knee), gate, follower(gate, 0.6), overshoot, calibrating,
+                                  strobe], ["g1", "o1", "g2", "o2", "rg", "cal", "strobe"])
+        read = (np.roll(strobe, -1) > 0.6) & (strobe < 0.6) & (calibrating > 0.6)
+        return path, replica[read].max()
+
+    def headroom_figures(self, path, *extra):
+        output = io.StringIO()
+        with redirect_stdout(output):
+            status = measure.main(["headroom", "--wave", str(path), "--gate", "g1", "g2", "--column", "o1", "o2",
+                                   "--second-gain", "0.5", "--threshold", "0.15", *extra])
+        if status:
+            return None
+        return {name: float(value) for name, value in (line.split(" = ") for line in output.getvalue().splitlines())}
+
+    def test_replica_column_worst_either_way(self):
+        # first follower's edge at the knee plus 9.8 mV; ideal first state up to 0.195 V
+        for replica_high, worst in ((0.22, "replica"), (0.15, "first")):
+            path, highest = self.replica_ramp(replica_high, 0.30)
+            figures = self.headroom_figures(path, "--from", "1e-6", "--replica", "rg", "--calibrating", "cal",
+                                            "--strobe", "strobe")
+            self.assertAlmostEqual(figures["replica_highest_mv"], 1000 * highest, delta=0.01)
+            self.assertAlmostEqual(figures["margin_replica_mv"], 309.8 - 1000 * highest, delta=0.3)
+            self.assertAlmostEqual(figures["margin_1_mv"], 114.8, delta=0.3)
+            expected = figures["margin_replica_mv"] if worst == "replica" else figures["margin_1_mv"]
+            self.assertEqual(figures["margin_mv"], expected)
+
+    def test_replica_column_bad_inputs(self):
+        path, _ = self.replica_ramp(0.2, 0.30)
+        replica = ["--replica", "rg", "--calibrating", "cal", "--strobe", "strobe"]
+        self.assertIsNotNone(self.headroom_figures(path, "--from", "1e-6", *replica))
+        self.assertIsNone(self.headroom_figures(path, *replica))
+        self.assertIsNone(self.headroom_figures(path, "--from", "1e-6", "--replica", "rg", "--calibrating", "cal"))
+        self.assertIsNone(self.headroom_figures(path, "--from", "1e-6", "--replica", "rg", "--strobe", "strobe"))
+        self.assertIsNone(self.headroom_figures(path, "--from", "1e-6", "--replica", "rg", "--calibrating", "g2",
+                                                "--strobe", "strobe"))
+        self.assertIsNone(self.headroom_figures(path, "--from", "3e-6", *replica))
+        self.assertIsNone(self.headroom_figures(path, "--from", "1e-6", "--replica", "none", "--calibrating", "cal",
+                                                "--strobe", "strobe"))
+
     def test_headroom_needs_the_loop(self):
         path = Path(tempfile.mkdtemp()) / "ramp.txt"
         gate = np.linspace(-0.2, 0.7, 901)

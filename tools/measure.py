@@ -446,7 +446,7 @@ def saturation_edge(vin, vout, vmid):
 def calibrated_code(path, corner):
     """Bias code that the calibration ends at at a corner, from a table of corner and code."""
     with open(path) as table:
-        codes = {row["corner"]: int(row["code"]) for row in csv.DictReader(table)}
+        codes = {row["corner"]: int(row["code"]) for row in csv.DictReader(line for line in table if not line.startswith("#"))}
     if corner not in codes:
         raise MeasureError(f"{path} has no code for the corner {corner!r}")
     return codes[corner]
@@ -675,13 +675,35 @@ def run_headroom(args):
         raise MeasureError("--gate and --column need the first follower's vector, then the second's")
     if args.second_gain is None or args.threshold is None:
         raise MeasureError("--gate needs the second integrator's --second-gain and the comparator's --threshold")
-    ranges = state_ranges(args.vref, args.low, args.high, args.second_gain, args.threshold)
+    ranges = list(state_ranges(args.vref, args.low, args.high, args.second_gain, args.threshold))
+    ramp = scale >= args.ramp_from
+    if np.count_nonzero(ramp) < 5:
+        raise MeasureError(f"{args.wave}: fewer than five points after {args.ramp_from:g} s")
+    pairs = [(select(args.wave, names, vectors, gate)[ramp], select(args.wave, names, vectors, output)[ramp])
+             for gate, output in zip(args.gate, args.column)]
+
+    # the replica's state while calibrating, against the first follower's copy
+    # the replica's state as its comparator strobes it while calibrating, against the first follower's copy
+    if len({args.replica is None, args.calibrating is None, args.strobe is None}) != 1:
+        raise MeasureError("--replica, --calibrating and --strobe go together")
+    if args.replica is not None:
+        before = np.searchsorted(scale, rising_edges(scale, select(args.wave, names, vectors, args.strobe),
+                                                     args.logic_threshold), side="right") - 1
+        calibrating = select(args.wave, names, vectors, args.calibrating)[before] > args.logic_threshold
+        before = before[calibrating & (before >= 0) & ~ramp[before]]
+        if before.size < 5:
+            raise MeasureError(f"{args.wave}: fewer than five strobes while {args.calibrating} is high before the ramp")
+        replica = select(args.wave, names, vectors, args.replica)[before]
+        ranges.append((float(replica.min()), float(replica.max())))
+        pairs.append(pairs[0])
+
     margins = []
-    for gate, output, (lowest, highest) in zip(args.gate, args.column, ranges):
-        vmid, state = (lowest + highest) / 2, highest
-        edge = saturation_edge(select(args.wave, names, vectors, gate), select(args.wave, names, vectors, output), vmid)
-        margins.append(1000 * (edge - state))
-    figures = [(f"margin_{index}_mv", margin) for index, margin in enumerate(margins, start=1)]
+    for (gate, output), (lowest, highest) in zip(pairs, ranges):
+        margins.append(1000 * (saturation_edge(gate, output, (lowest + highest) / 2) - highest))
+    figures = [(f"margin_{index}_mv", margin) for index, margin in enumerate(margins[:2], start=1)]
+    if args.replica is not None:
+        figures.append(("margin_replica_mv", margins[2]))
+        figures.append(("replica_highest_mv", 1000 * ranges[2][1]))
     return figures + [("margin_mv", worst(margins, "min"))]
 
 
@@ -836,6 +858,12 @@ def parser():
     headroom.add_argument("--high", type=float, default=0.275, help="with --gate: highest input of the range")
     headroom.add_argument("--second-gain", type=float, help="with --gate: gain of each branch of the second integrator")
     headroom.add_argument("--threshold", type=float, help="with --gate: loop comparator threshold on the second state (V)")
+    headroom.add_argument("--from", dest="ramp_from", type=float, default=-np.inf,
+                          help="with --gate: the ramp starts at this time in s; earlier points are left out of it")
+    headroom.add_argument("--replica", help="with --gate: the replica's gate vector, judged against the first follower's copy")
+    headroom.add_argument("--calibrating", help="with --replica: vector that is high while the replica runs")
+    headroom.add_argument("--strobe", help="with --replica: the replica's comparator clock, read just before each rise")
+    headroom.add_argument("--logic-threshold", type=float, default=0.6, help="of --calibrating, in V")
     headroom.set_defaults(run=run_headroom)
 
     sweep = commands.add_parser("sweep", help="final code of the search against a sweep on the same circuit")

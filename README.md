@@ -5,8 +5,8 @@ SG13G2 at 1.2 V. Its two integrators use pMOS source followers with correlated d
 instead of op-amps: each follower's gate is grounded while it resets, so every switch works
 between ground and a few hundred millivolts and plain NMOS switches suffice. A replica of the
 first follower and a 5-bit current DAC set the follower bias at start-up, under a
-successive-approximation search in SystemVerilog. The input range is 0 to 300 mV against a
-300 mV reference, at a 200 MHz clock.
+successive-approximation search in SystemVerilog. The input range is 15 to 285 mV against a
+300 mV reference, at a 200 MHz clock; nearer full scale the loop overloads.
 
 Every block is hand-written SPICE on the kit's devices; the repairs that followed the review of
 the first cut are in. The two integrators, followers and capacitor arrays included, are drawn by
@@ -40,7 +40,7 @@ blocks are simulated as schematics with estimated wire loads.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
 | clk | input | 200 MHz, 50 % duty, CMOS levels; p1 follows clk high |
-| vin | input | 0 to 300 mV, sampled at the end of p1 and of p2 |
+| vin | input | 15 to 285 mV, sampled at the end of p1 and of p2 |
 | vref | input | 300 mV |
 | bit | output | ones-density u / vref; changes 2.5 to 3 ns after a rising clk edge, read on the next rising edge |
 | cal_pass | output | replica test result, timed like bit |
@@ -113,6 +113,9 @@ After cloning, with the tools above on the path:
 `make layout` draws the integrators and extracts them (the density, sim and signoff targets
 make it first). `make signoff` runs the whole sign-off, as CI does (`.ci/run`); it takes tens of minutes.
 `make sim BENCH=settling CORNER=slow` runs one bench at one corner.
+`make calibrated_codes` rewrites `benches/calibrated_codes.csv`, the bias codes that the benches
+without the calibration take, from the calibration bench at every corner; CI fails when its
+sign-off's calibration ends at another code.
 `make flow` places and routes the calibration logic in `build/flow` and prints its worst slacks at
 slow and fast and its routing violations.
 `make model_sweeps` runs the loop model's longer records (SNDR against level, spectrum, clean
