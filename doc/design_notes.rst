@@ -448,6 +448,17 @@ delays after p2, until the comparator has decided (reset 560 ps after pc at typi
 cold, against decisions of 170 and 256 ps), and the comparator equalizes its pair's drains in
 reset.
 
+Outside calibration the replica is off. Its bias gates go to vdd, the first stage of its delay
+chain and its kick driver are NAND gates with cal_en, so that neither switches while the loop
+runs, and both inputs of its comparator are pulled to ground. Before, the delay chain, the plate
+and reset drivers and the 3 pF branches kept switching every cycle. The power at typical fell from
+1.626 mW (CI run of commit d645003) to 1.541 mW with the gated chain and kick, and to 1.530 mW with
+the inputs grounded as well, with the calibration still ending at codes 12 and 24 at typical and
+cold (design runs of the power and calibration benches on top of commit a74b088, extracted
+integrators). Gating the comparator's strobe as well, through a NAND gate and an inverter, moved
+the typical code from 12 to 8, because the later strobe gives the ringing replica more time, so
+the strobe is left as it was.
+
 After the search the calibration bench holds cal_en and sweeps the same replica, comparator, DAC
 and lines, each code for one search trial (four cycles to settle and four samples), from four codes
 below the result upwards. Figures of the CI run of commit 886440c:

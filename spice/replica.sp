@@ -1,11 +1,15 @@
 .subckt replica out outt p1 p2 p2a cal_en vref vthr vbp vbc vdd vss
 * ENABLE
-* Off outside calibration: the source gates are pulled to vdd, which also stops the level shifter.
+* Off outside calibration: the source gates are pulled to vdd, which also stops the level shifter,
+* the delay chain and the kick stop switching, and both comparator inputs sit at ground, so that
+* neither the replica nor its comparator draws charge while the loop runs.
 xen_p cal_enb cal_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xen_n cal_enb cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtgn vbp cal_en vbpr vss sg13_lv_nmos w=2u l=0.13u
 xtgp vbp cal_enb vbpr vdd sg13_lv_pmos w=4u l=0.13u
 xoff vbpr cal_en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xoffo out cal_enb vss vss sg13_lv_nmos w=0.5u l=0.13u      ; alike on both inputs
+xofft outt cal_enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * FOLLOWERS
 * The trip follower is a full copy, so that both comparator inputs are follower outputs of the
@@ -21,7 +25,9 @@ xwellt outt vss cparasitic c=40f
 * cold, and the reset then follows pc by 560 and 915 ps. The island and state open on p2a and the
 * plates on p2. The kick node falls right after p2, before p1 starts the transfer.
 xd1p d1 p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd1n d1 p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd1q d1 cal_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd1n d1 p2 d1m vss sg13_lv_nmos w=1u l=0.13u               ; first stage gated, twice the width for its stack
+xd1m d1m cal_en vss vss sg13_lv_nmos w=1u l=0.13u
 xd2p d2 d1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd2n d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd3p d3 d2 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -48,7 +54,9 @@ xap2 apn d6 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xaip plates apn vdd vdd sg13_lv_pmos w=6u l=0.13u          ; two 24 um switch gates
 xain plates apn vss vss sg13_lv_nmos w=3u l=0.13u
 xkp kg p2 vdd vdd sg13_lv_pmos w=8u l=0.13u                ; fast, the kick has only the p2 to p1 gap
-xkn kg p2 vss vss sg13_lv_nmos w=4u l=0.13u
+xkq kg cal_en vdd vdd sg13_lv_pmos w=8u l=0.13u
+xkn kg p2 kgm vss sg13_lv_nmos w=8u l=0.13u                ; gated, twice the width for its stack
+xkm kgm cal_en vss vss sg13_lv_nmos w=8u l=0.13u
 
 * GATE NODE
 * The gate stays joined to the state, so it follows the kick below before the transfer starts.
