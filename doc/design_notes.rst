@@ -386,6 +386,638 @@ falls. Before that change the second state was still approaching that balance in
 window, which read 30.9 % at typical instead of 25.0 % (extracted integrators as first drawn), and
 at fast neither state moved enough for a fit. The extracted figures are in the layout notes.
 
+Integrator budget
+-----------------
+
+This is the budget that the rebuilt integrators must meet. Every term is written against the
+netlists of commit 382dd27 (``make layout``, both integrators extracted) and given at its worst
+corner. ``tools/budget.py`` computes the leak, gain, transfer and noise terms from the extracted
+netlists, the gm/ID tables and the kit's junction parameters, with the follower currents of the
+block runs below as its input::
+
+    python3 tools/budget.py \
+        --current first typical 360.9e-6 --current first slow 556.3e-6 --current first cold 331e-6 \
+        --current second typical 180.7e-6 --current second slow 278.3e-6 --current second cold 165.6e-6 \
+        --switch first typical 1213 863 --switch first slow 1853 1080 --switch first cold 1813 863 \
+        --switch second typical 1700 863 --switch second slow 2720 1080 --switch second cold 2362 863
+
+The currents are those of xm1 alone, 20/21 of each follower's supply current, because the level
+shifter's source is a twentieth of xm5. The switch resistances are those of the switch table. Figures from the script are estimates. The
+runs made for this budget are listed at its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - budget
+     - first integrator today
+     - second integrator today
+     - in this architecture
+   * - leak 1 - p, extracted
+     - 1 % and 5 %
+     - 11.4 to 13.0 % (CI run of commit 813273b)
+     - 8.3 to 10.1 %
+     - out of reach together with the noise row
+   * - gate switch gm Rs at slow and cold
+     - 2 at most, 1 aimed
+     - 9.4 and 8.9
+     - 6.9 and 5.8
+     - closes, at 0.8 % and 0.3 % of leak
+   * - overshoot, error at 2.2 ns
+     - 5 %, 0.2 %
+     - 16 to 43 %, 0.9 to 7.9 %
+     - 33 to 41 %, 2.2 to 5.2 %
+     - open, the drain loop and the bias kick are not yet sized
+   * - input gain against reference gain
+     - within 1 %
+     - 1.11 fitted, 1.13 from the strays
+     - 1.17 fitted
+     - closes with a trim of the reference units
+   * - highest state against the edge at cold, 15 to 285 mV
+     - at least 0 mV
+     - +70 mV (replica +23 mV)
+     - +53 mV
+     - closes at cold, not at slow (first -50 mV, replica -98 mV)
+   * - in-band noise at slow, input-referred
+     - 25 uVrms
+     - 47.5 uVrms, 40.1 with damped gate switches
+     - 5.1 uVrms through the first integrator
+     - out of reach inside the power row
+   * - power at typical
+     - 1.5 mW
+     - 1.628 mW in all
+     -
+     - closes only with the savings listed below
+
+Leak terms
+~~~~~~~~~~
+
+A capacitance on a node that is reset each cycle takes a charge in proportion to the state. It
+counts in full on the gate node and the state-side plates. On the island and the island-side plates
+it counts with the branches' share of the island, (C1 + C2) / Ctot = 2/3 in the first integrator and
+3 x 0.125 / 0.75 = 1/2 in the second. The x-to-island coupling counts with the same share, because
+the charge that it takes from x in the reset phase comes back in part through the island in the
+transfer. Capacitance to the output and to the plates that join the same node cancels, and
+capacitance to the drain tap counts with 1 - 0.93. Terms at cold, in fF and in per cent of C (0.667
+pF and 0.5 pF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - weight
+     - first (fF)
+     - first (%)
+     - second (fF)
+     - second (%)
+   * - state-side plates and their wires to fixed nets
+     - 1
+     - 23.7
+     - 3.55
+     - 15.5
+     - 3.10
+   * - state-side switches, junction and overlap
+     - 1
+     - 18.2
+     - 2.73
+     - 12.2
+     - 2.45
+   * - island and island-side plates, wires
+     - share
+     - 46.8
+     - 4.68
+     - 34.2
+     - 3.42
+   * - island switches, junction and overlap
+     - share
+     - 23.2
+     - 2.32
+     - 17.3
+     - 1.73
+   * - gate node wires to fixed nets
+     - 1
+     - 6.0
+     - 0.90
+     - 5.4
+     - 1.09
+   * - gate switches
+     - 1
+     - 2.0
+     - 0.31
+     - 1.5
+     - 0.31
+   * - x to gate wire
+     - 1
+     - 1.2
+     - 0.18
+     - 1.2
+     - 0.24
+   * - x to island wire
+     - share
+     - 12.9
+     - 1.29
+     - 9.3
+     - 0.93
+   * - gate to drain tap, wire and Cgd of xm1
+     - 0.07
+     - 61.2
+     - 0.64
+     - 30.7
+     - 0.43
+   * - (Cs + Cgs)(1 - A), A = 0.994
+     - 1
+     - 5.0
+     - 0.75
+     - 1.6
+     - 0.32
+   * - sum
+     -
+     -
+     - 17.35
+     -
+     - 14.02
+   * - leak bench at cold (CI run of commit 813273b)
+     -
+     -
+     - 11.4
+     -
+     - 8.4
+
+Wires and plates are read from the extracted netlists. Junctions use the kit's zero-bias values and
+grading at 0.1 V with the corner's factor (1.08 at ss), and overlaps the operating point of a 1/0.13
+um sg13_lv_nmos held off (cgdol 0.60 fF at typical, 0.59 fF at cold), so every micrometre of switch
+on a reset node costs about 1.0 fF. Cgd of the 120 um follower is 58 fF at both corners. Only the
+larger of the first integrator's two reference pairs is counted, because one pair joins in a cycle.
+The sums are 17.2, 17.3, 17.0 and 17.4 % for the first integrator at typical, slow, fast and cold
+and 13.8 to 14.0 % for the second, against 12.1 to 13.0 % and 8.3 to 10.1 % in the leak bench. The
+terms therefore overstate the leak by about 5 points of C in both. Without the switch overlaps the
+first sum at typical is 13.4 %, so the overlap, or a charge the switches return as they open, is the
+term that this count does not yet get right. The ratios between the rows are used below, not the
+sum.
+
+The MIM units' own strays (0.8 % of a unit on the top plate and 1.16 % on the bottom plate) make up
+most of the plate rows, and they scale with the branches. The plates alone give 5.5 % in the first
+integrator as drawn, at any scale, because every stray is a fixed share of its capacitor. Only a
+lower first gain (C larger against the branches) moves them, and that raises the state's kT/C in the
+input by the same factor (see Noise terms). The 1 % row and the 25 uVrms row cannot both be met with
+island integrators.
+
+Transfer terms
+~~~~~~~~~~~~~~
+
+The gate network is modelled as three nodes: the state x on C, the gate on Cgs through the gate
+switch Rs, and the output on Cp with the island's series capacitance Cs between x and the output. Cp
+is 0.12 pF in both integrators (the first follower's own output node, and half of it for the second
+follower with the loop comparator's input), an estimate. The switch joins a grounded gate to a
+charged x, as at the start of the transfer. gm and Cgg come from the gm/ID tables (L = 0.2 um, Vsd =
+0.3 V) at the block runs' currents, and Cgs is Cgg less Cgd. Ron is the switch table's value at the
+state's highest voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - gm (mS)
+     - gm Rs
+     - damping
+     - overshoot (%)
+     - error at 2.2 ns (%)
+   * - first, slow, 556 uA, 1 um gate switch
+     - 5.06
+     - 9.4
+     - 0.47 at 0.69 GHz
+     - 19.0
+     - 0.15
+   * - first, cold, 331 uA, 1 um
+     - 4.90
+     - 8.9
+     - 0.48 at 0.68 GHz
+     - 18.0
+     - 0.05
+   * - first, cold, gm Rs = 2
+     - 4.90
+     - 2
+     - 1.0
+     - 0
+     - 0
+   * - second, slow, 278 uA, 0.5 um
+     - 2.53
+     - 6.9
+     - 0.51 at 0.91 GHz
+     - 15.6
+     - 0.10
+   * - second, cold, 166 uA, 0.5 um
+     - 2.45
+     - 5.8
+     - 0.56 at 0.96 GHz
+     - 12.4
+     - 0.03
+   * - second, cold, gm Rs = 2
+     - 2.45
+     - 2
+     - 0.95 at 1.63 GHz
+     - 0
+     - 0
+
+The gate network alone rings with 12 to 19 % of overshoot, against 16.4 and 32.5 % measured at slow
+and cold for the first follower and 32.5 and 41.4 % for the second (CI run of commit d645003). It
+leaves almost none of the measured error at 2.2 ns (7.90 and 6.03 %, and 2.40 and 5.21 %). The rest
+of the budget goes to parts that this model does not hold:
+
+- gate switches: gm Rs at most 2 at slow and cold, which gives 4.7 um for the first follower's
+  switch into x (1853 ohm um at 125 C) and 1.7 um for the second's (1360 ohm um at 0.1 V, 125 C).
+  The reset switches get the same for the noise's sake (see Noise terms), 2.7 um and 1.4 um at
+  1080 ohm um. The added junction and overlap cost about 5.4 fF and 1.6 fF on the gates, 0.8 %
+  and 0.3 % of leak.
+- drain bootstrap loop: the tap overshoots 22 % with the level shifter at 17 uA against the shunt
+  (design review of the second landing, F14). The budget gives it an overshoot of at most 5 % and a
+  residue of 0.05 % at 2.2 ns.
+- bias kick: the step kicks the local cascode gate by 7.4 mV and vbc by 3.8 mV, which leaves a
+  tail of 0.47 % of the step with a time constant of about 10 ns (F14). The budget gives it 0.1 %
+  at 2.2 ns, so the kick must come down about five times, for example with the local cascode-gate
+  capacitor at about 2.4 pF instead of 0.48 pF (an estimate that scales the kick with the
+  capacitor).
+- reference selection: the selection on p2d joins the charged capacitor about 0.25 ns before p2
+  while the gate floats (open items). The budget gives it nothing, so the selected pair must join
+  with p2.
+
+That leaves 0.04 % of the 0.2 % for margin. The gate-switch budget of gm Rs = 2 instead of 1 keeps
+the first integrator's leak cost at half, and the model shows no overshoot at either value.
+
+Input and reference gains
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input is sampled on the state-side plate of C1. Its stray adds its charge to x whole, while C1's
+own charge reaches x with the island's factor Cu / Ctot, so the input gain rises by Ctot Cp / (Cu
+C1). The reference is sampled on the island-side plate of C2a, and its stray's charge reaches x with
+(C1 + C2) / Ctot, which lowers the reference gain by (C1 + C2) Cp / (Cu C2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - path, typical
+     - stray, both halves (fF)
+     - factor
+     - gain change
+   * - first, input (state side of C1)
+     - 22.2
+     - 3 / pF
+     - +6.7 %
+   * - first, reference (island side of C2a)
+     - 28.5
+     - 2 / pF
+     - -5.7 %
+   * - second, input (state side of C3)
+     - 8.3
+     - 16 / pF
+     - +13.3 %
+   * - second, reference (island side of C2)
+     - 15.5
+     - 8 / pF
+     - -12.4 %
+
+The first integrator's ratio is then 1.13, against 1.11 in the model bench's fit, and the second's
+1.29, against 1.17. The strays change with the corner only through the junctions (22.6 and 28.8 fF
+at cold), so a reference trimmed by the typical ratio stays within 0.3 % in the first integrator
+over the corners, inside the 1 % budget. The second integrator's ratio is not explained to better
+than 0.1 by this count, so its trim must come from the model bench's fit at each corner.
+
+State ranges
+~~~~~~~~~~~~
+
+The ideal loop with the circuit's gains (``tools/measure.py`` state ranges, 2000 cycles, DC in steps
+of 2.5 mV) keeps the first state within -0.135 to 0.1425 V over 15 to 285 mV. The second state
+reaches 0.181 V there, 0.218 V at 12.5 to 287.5 mV and 0.274 V at 10 to 290 mV, and half of that
+with a second gain of 0.0625. Saturation edges of the CI runs of commits 813273b (first follower)
+and 3db6b41 (second follower), in V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - follower
+     - edge at cold
+     - edge at slow
+     - highest state, 15 to 285 mV
+     - margin at cold
+     - margin at slow
+   * - first
+     - 0.213
+     - 0.092
+     - 0.1425
+     - +70 mV
+     - -50 mV
+   * - replica, end of its full-reference step
+     - 0.213
+     - 0.092
+     - 0.19
+     - +23 mV
+     - -98 mV
+   * - second, gain 0.125
+     - 0.234
+     - 0.202
+     - 0.181
+     - +53 mV
+     - +21 mV
+
+At 1.08 V and -40 C both followers hold 15 to 285 mV, and the second holds 12.5 to 287.5 mV. That is
+the widest range to state with a second gain of 0.125. At slow the first follower and the replica
+are out by 50 and 98 mV, so the rebuilt follower needs about 0.1 V more headroom at 125 C. Most of
+it must come from the current source and cascode, because the slow edge is the lower one although
+Vsg is 33 mV smaller there (gm/ID tables), and the follower carries 556 uA at slow against 331 uA at
+cold. Halving the second gain widens the range to 7.5 to 292.5 mV, but with half-size branches it
+raises the second integrator's noise in band about twice (an estimate), so the gain is kept at
+0.125. Recovery beyond the range has not been run for this budget.
+
+Noise terms
+~~~~~~~~~~~
+
+Each sampling adds the kT/C of the node that it leaves floating, and each term is referred to the
+input through its charge's weight on x over the branch gain. The island is reset first, on p1a, and
+the input plate leaves vin on p1 with the island floating. That plate's charge, kT C1 Cu / (C1 + Cu),
+therefore enters x whole, while the input's own charge enters at a third. The follower's noise is
+sampled twice, on Cu at the end of the reset and on x at the end of the transfer. Its output noise
+is that of the follower and its current source together (the source's gm is 0.85 to 0.88 of the
+follower's at the same current density, gm/ID tables) with gamma = 1. Both samples come from the
+three-node model above, the reset one with the gate grounded through the reset switch and the
+output on Cu. The reset sample reaches the input through (C1 + C2) / C1 = 2. First integrator, per
+cycle, input-referred, in uV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - typical
+     - slow (125 C)
+     - cold
+   * - island reset, p1a, kT (Cu + C1)
+     - 45
+     - 52
+     - 40
+   * - input plate, p1
+     - 136
+     - 157
+     - 120
+   * - reference branch, p1, kT / C2
+     - 64
+     - 74
+     - 57
+   * - state at the end of p2, kT / (C + Cs)
+     - 111
+     - 128
+     - 98
+   * - all kT/C
+     - 193
+     - 222
+     - 170
+   * - follower, transfer sample, 1 um gate switch
+     - 268
+     - 345
+     - 263
+   * - follower, reset sample, 1 um reset switch
+     - 195
+     - 238
+     - 174
+   * - follower, both switches at gm Rs = 2
+     - 291
+     - 334
+     - 257
+   * - all, both switches at gm Rs = 2
+     - 349
+     - 401
+     - 308
+   * - in band (divided by the square root of the OSR)
+     - 34.9 uVrms
+     - 40.1 uVrms
+     - 30.8 uVrms
+
+As drawn the first integrator gives 47.5 uVrms in band at slow. The reset switch rings with the
+follower as the gate switch does (gm Rs of 5.5 at slow), so it gets the same budget of gm Rs = 2
+for the noise's sake.
+
+The second integrator's terms, referred to its own input, come to 881 uV of kT/C and 982 uV of
+follower noise a cycle at slow. They reach the modulator's input through the first integrator, by an
+rms factor of 0.039 over the band with a first pole of 1, 0.043 at 0.99 and 0.071 at 0.97 (first
+gain 0.5, tap 0.93), so 5.1 uVrms in band at slow with the first pole at 1 and 9.3 uVrms with it at
+0.97. The loop comparator's 0.6 mV is shaped by the full noise transfer and is below 0.1 uVrms. The
+model bench's figure of 0.36 mV for the first follower at typical is of the same order as the 331 uV
+here. Note that the model's noise estimate shapes the second integrator's noise by 1 - p1 z^-1
+alone, without the first path's gain of 0.5 x 0.93 beside it, which understates that term about
+twice with the first pole near 1.
+
+The budget at slow, per cycle, is 150 uV of kT/C and 170 uV of follower noise in the first
+integrator, and 6 uVrms in band from the second, which is 23.5 uVrms in all. Every term of the first
+integrator scales with one over the square root of its capacitors, and the follower's with its load
+and its current together at a fixed time constant. Meeting the budget with today's network needs
+every first-integrator capacitor and the first follower's current about 3.1 times larger (401 uV to
+227 uV), so the first follower alone would take about 1.1 mA and 1.4 mW at typical, and the
+modulator about 2.6 mW. Noise and power cannot both close in this architecture.
+
+Current of every block
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each block ran on its own supply branch (scratch run of commit 382dd27, fixed code 12, 150 mV,
+typical, averaged over 40 cycles after the hold, 1.628 mW in all against 1.626 mW in the power bench
+of the same commit with the calibrated code 12):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - from vdd (uA)
+     - from vref (uA)
+     - power (uW)
+     - budget (uW)
+   * - first follower, with its level shifter
+     - 378.9
+     -
+     - 454.7
+     - 505
+   * - first integrator, switch drivers and vref
+     - 4.1
+     - 29.1
+     - 13.6
+     - 15
+   * - second follower
+     - 189.7
+     -
+     - 227.6
+     - 230
+   * - zero follower
+     - 95.0
+     -
+     - 114.0
+     - 114
+   * - threshold follower
+     - 95.0
+     -
+     - 114.0
+     - 57
+   * - second integrator, switch drivers and vref
+     - 3.6
+     - 5.8
+     - 6.0
+     - 6
+   * - bias reference
+     - 29.6
+     -
+     - 35.5
+     - 36
+   * - bias DAC and lines
+     - 187.3
+     -
+     - 224.8
+     - 200
+   * - phase generator
+     - 241.4
+     -
+     - 289.6
+     - 270
+   * - loop comparator and reference switch
+     - 37.1
+     -
+     - 44.5
+     - 45
+   * - replica with its followers off
+     - 58.4
+     - 63.5
+     - 89.1
+     - 0
+   * - calibration comparator, output and hold buffers
+     - 10.8
+     -
+     - 13.0
+     - 13
+   * - reference ladder
+     -
+     - 6.0
+     - 1.8
+     - 2
+   * - all
+     -
+     -
+     - 1628
+     - 1493
+
+At cold (code 24) the same blocks take 1.323 mW and at slow (code 18) 1.946 mW, with the first
+follower at 348 and 584 uA. After calibration the replica's followers are off, but its delay line,
+plate drivers and vref switches still run every cycle and take 89 uW, so they must stop with cal_en.
+The threshold follower only sets the comparator's reference and is budgeted at an eighth of the
+second follower. The DAC and the phase generator must give up 25 and 20 uW. That leaves 50 uW for
+the first follower to grow, about 10 %.
+
+For the rebuild
+~~~~~~~~~~~~~~~
+
+With two branches on the island, the follower's and the island's noise reach the input doubled, and
+no sizing inside 1.5 mW meets the noise row. The nearest change of architecture is a first integrator
+with one branch on its island: C1 samples vin on its state-side plate and vref b on its island-side
+plate in the reset phase, so the input and the reference share one capacitor. The follower's reset
+sample and the island's charge then reach the input with a factor of 1 instead of 2, and both plates
+of C1 are driven when it is sampled. The bit must then be ready before the first integrator's reset
+phase ends, and because the second state is valid only at the end of p1, the loop gains a cycle of
+delay. The loop with that delay has not been run. Estimates at slow for that network with Cu = C1 =
+C = 1.1 pF (gain 0.5) and the first follower at 1.1 times today's current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - today
+     - one branch, estimate
+   * - kT/C a cycle, input-referred
+     - 222 uV
+     - 153 uV
+   * - follower noise a cycle, both switches at gm Rs = 2
+     - 334 uV
+     - 182 uV
+   * - in band with 6 uVrms from the second integrator
+     - 40.5 uVrms
+     - 24.5 uVrms
+   * - first-integrator plates and switches, share of the island
+     - 2/3
+     - 1/2
+   * - first leak, the plate terms scaled from the table above
+     - 12.1 % measured
+     - about 5 %
+
+Sizes that the budget points to:
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - today
+     - rebuild
+   * - first integrator Cu, C1, C
+     - 1, 1 and 1 pF (C2 pair), 0.667 pF
+     - 1.1, 1.1 and 1.1 pF, no C2
+   * - first follower current at typical, xm1 and xm5
+     - 361 uA, 120 um
+     - 400 uA, 132 um, same density
+   * - first gate switch into x, reset switch
+     - 1 um, 1 um
+     - 5.2 um, 3.0 um (gm Rs = 2 at slow)
+   * - second gate switch into x, reset switch
+     - 0.5 um, 1 um
+     - 1.7 um, 1.4 um
+   * - second integrator gain, C
+     - 0.125, 0.5 pF
+     - 0.125, 0.5 pF
+   * - threshold follower
+     - size 0.25
+     - size 0.125
+   * - replica
+     - clocked after calibration
+     - stopped with cal_en
+   * - local cascode-gate capacitor
+     - 0.48 pF
+     - about 2.4 pF
+   * - trim of the reference path
+     - none
+     - by the fitted ratio, both integrators
+
+Even then the first leak stays near 5 % (the plate and switch rows of the leak table scaled to one
+branch with a share of 1/2, and to the ratio of the leak bench to the sum), against the 1 % row,
+because the plate strays are a fixed share of the units. The noise and power rows close on these
+estimates with under 2 % and 1 % of margin, so both need the rebuilt network's own runs. That row is out of reach with island integrators. The loop model tolerates about
+3 % in the first integrator and 5 % in the second for 60 dB with the noise row met (design review of
+the second landing, F13), and the direction left is a compensation that returns the lost charge with
+the right sign in both phases, which has not been tried.
+
+Runs made for this budget, all on commit 382dd27 with the extracted integrators:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - figure
+     - CPU (s)
+   * - power bench (``signoff sim``), calibrated code 12
+     - typical
+     - 1.626 mW
+     - 354
+   * - each block on its own supply branch, code 12, scratch deck
+     - typical
+     - 1.628 mW, table above
+     - 203
+   * - the same, code 18
+     - slow
+     - 1.946 mW
+     - 191
+   * - the same, code 24
+     - cold
+     - 1.323 mW
+     - 222
+   * - leak bench (``signoff sim``)
+     - cold
+     - 11.40 % and 8.38 %, as in CI
+     - 119
+   * - operating points of a switch and of xm1
+     - typical and cold
+     - overlaps above
+     - under 1
+
 Settling
 --------
 
