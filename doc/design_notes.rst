@@ -644,6 +644,35 @@ of the budget goes to parts that this model does not hold:
 That leaves 0.04 % of the 0.2 % for margin. The gate-switch budget of gm Rs = 2 instead of 1 keeps
 the first integrator's leak cost at half, and the model shows no overshoot at either value.
 
+The first integrator's step bench checks the gate-switch row on the extracted netlist at cold (code
+24), with the switches widened in a scratch copy of the netlist and every other device as drawn.
+The overshoot falls from 7.0 % to 0.2 %, and what is left at 3 ns is the slow tail that the bias
+kick leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - first integrator alone, cold
+     - overshoot (%)
+     - error at 2.2 ns (%)
+     - at 3 ns (%)
+     - at 5 ns (%)
+   * - as drawn, 1 um and 1 um
+     - 7.01
+     - 0.119
+     - 0.018
+     - 0.035
+   * - switch into x at 4.7 um
+     - 0.18
+     - 0.069
+     - 0.158
+     - 0.061
+   * - and the reset switch at 2.7 um
+     - 0.15
+     - 0.031
+     - 0.185
+     - 0.065
+
 Input and reference gains
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1013,6 +1042,14 @@ Runs made for this budget, all on commit 382dd27 with the extracted integrators:
      - cold
      - 11.40 % and 8.38 %, as in CI
      - 119
+   * - first integrator's step bench (``signoff sim``), code 24
+     - cold
+     - 0.119 %, 7.01 % overshoot
+     - 77
+   * - the same deck, gate switches widened in a copy of the netlist
+     - cold
+     - step table above
+     - 61 and 81
    * - operating points of a switch and of xm1
      - typical and cold
      - overlaps above
