@@ -412,41 +412,49 @@ runs made for this budget are listed at its end.
      - budget
      - first integrator today
      - second integrator today
+     - source
      - in this architecture
    * - leak 1 - p, extracted
      - 1 % and 5 %
-     - 11.4 to 13.0 % (CI run of commit 813273b)
+     - 11.4 to 13.0 %
      - 8.3 to 10.1 %
+     - CI run of commit 813273b
      - out of reach together with the noise row
    * - gate switch gm Rs at slow and cold
      - 2 at most, 1 aimed
      - 9.4 and 8.9
      - 6.9 and 5.8
+     - switch table, gm/ID tables
      - closes, at 0.8 % and 0.3 % of leak
    * - overshoot, error at 2.2 ns
      - 5 %, 0.2 %
      - 16 to 43 %, 0.9 to 7.9 %
      - 33 to 41 %, 2.2 to 5.2 %
-     - open, the drain loop and the bias kick are not yet sized
+     - CI run of commit d645003
+     - open until the drain loop and the bias kick are sized
    * - input gain against reference gain
      - within 1 %
-     - 1.11 fitted, 1.13 from the strays
-     - 1.17 fitted
+     - 1.11 (1.13 from the strays)
+     - 1.17
+     - model bench, design run of commit 3f08296
      - closes with a trim of the reference units
    * - highest state against the edge at cold, 15 to 285 mV
      - at least 0 mV
      - +70 mV (replica +23 mV)
      - +53 mV
+     - ideal loop, edges of the CI runs of commits 813273b and 3db6b41
      - closes at cold, not at slow (first -50 mV, replica -98 mV)
    * - in-band noise at slow, input-referred
      - 25 uVrms
-     - 47.5 uVrms, 40.1 with damped gate switches
+     - 47.5 uVrms (40.1 with damped switches)
      - 5.1 uVrms through the first integrator
+     - estimate below
      - out of reach inside the power row
    * - power at typical
      - 1.5 mW
-     - 1.628 mW in all
+     - 1.628 mW for the whole modulator
      -
+     - scratch run of commit 382dd27
      - closes only with the savings listed below
 
 Leak terms
@@ -457,8 +465,8 @@ counts in full on the gate node and the state-side plates. On the island and the
 it counts with the branches' share of the island, (C1 + C2) / Ctot = 2/3 in the first integrator and
 3 x 0.125 / 0.75 = 1/2 in the second. The x-to-island coupling counts with the same share, because
 the charge that it takes from x in the reset phase comes back in part through the island in the
-transfer. Capacitance to the output and to the plates that join the same node cancels, and
-capacitance to the drain tap counts with 1 - 0.93. Terms at cold, in fF and in per cent of C (0.667
+transfer. Capacitance to the output, and between plates that join the same node, takes no charge,
+and capacitance to the drain tap counts with 1 - 0.93. Terms at cold, in fF and in per cent of C (0.667
 pF and 0.5 pF):
 
 .. list-table::
@@ -549,7 +557,7 @@ um sg13_lv_nmos held off (cgdol 0.60 fF at typical, 0.59 fF at cold), so every m
 on a reset node costs about 1.0 fF. Cgd of the 120 um follower is 58 fF at both corners. Only the
 larger of the first integrator's two reference pairs is counted, because one pair joins in a cycle.
 The sums are 17.2, 17.3, 17.0 and 17.4 % for the first integrator at typical, slow, fast and cold
-and 13.8 to 14.0 % for the second, against 12.1 to 13.0 % and 8.3 to 10.1 % in the leak bench. The
+and 13.8 to 14.0 % for the second, against 11.4 to 13.0 % and 8.3 to 10.1 % in the leak bench. The
 terms therefore overstate the leak by about 5 points of C in both. Without the switch overlaps the
 first sum at typical is 13.4 %, so the overlap, or a charge the switches return as they open, is the
 term that this count does not yet get right. The ratios between the rows are used below, not the
@@ -558,9 +566,11 @@ sum.
 The MIM units' own strays (0.8 % of a unit on the top plate and 1.16 % on the bottom plate) make up
 most of the plate rows, and they scale with the branches. The plates alone give 5.5 % in the first
 integrator as drawn, at any scale, because every stray is a fixed share of its capacitor. Only a
-lower first gain (C larger against the branches) moves them, and that raises the state's kT/C in the
-input by the same factor (see Noise terms). The 1 % row and the 25 uVrms row cannot both be met with
-island integrators.
+lower first gain (C larger against the branches) moves them. A first gain lower by a factor k raises
+the state's kT/C, referred to the input, by the square root of k (see Noise terms). In the
+one-branch network proposed below, a fifth of the first gain would bring the leak near 1 % and the
+state's kT/C alone to about 260 uV a cycle, over the 227 uV that the whole first integrator may
+have. The 1 % row and the 25 uVrms row therefore cannot both be met with island integrators.
 
 Transfer terms
 ~~~~~~~~~~~~~~
@@ -621,33 +631,31 @@ state's highest voltage.
 
 The gate network alone rings with 12 to 19 % of overshoot, against 16.4 and 32.5 % measured at slow
 and cold for the first follower and 32.5 and 41.4 % for the second (CI run of commit d645003). It
-leaves almost none of the measured error at 2.2 ns (7.90 and 6.03 %, and 2.40 and 5.21 %). The rest
-of the budget goes to parts that this model does not hold:
+leaves almost none of the measured error at 2.2 ns (7.90 and 6.03 %, and 2.40 and 5.21 %). The
+0.2 % at 2.2 ns is split over four parts, of which only the first is in this model:
 
-- gate switches: gm Rs at most 2 at slow and cold, which gives 4.7 um for the first follower's
+- gate switches, 0.01 %: gm Rs at most 2 at slow and cold, which gives 4.7 um for the first follower's
   switch into x (1853 ohm um at 125 C) and 1.7 um for the second's (1360 ohm um at 0.1 V, 125 C).
   The reset switches get the same for the noise's sake (see Noise terms), 2.7 um and 1.4 um at
   1080 ohm um. The added junction and overlap cost about 5.4 fF and 1.6 fF on the gates, 0.8 %
   and 0.3 % of leak.
-- drain bootstrap loop: the tap overshoots 22 % with the level shifter at 17 uA against the shunt
-  (design review of the second landing, F14). The budget gives it an overshoot of at most 5 % and a
-  residue of 0.05 % at 2.2 ns.
-- bias kick: the step kicks the local cascode gate by 7.4 mV and vbc by 3.8 mV, which leaves a
-  tail of 0.47 % of the step with a time constant of about 10 ns (F14). The budget gives it 0.1 %
-  at 2.2 ns, so the kick must come down about five times, for example with the local cascode-gate
+- drain bootstrap loop, 0.05 %: the tap overshoots 22 % with the level shifter at 17 uA against the shunt
+  (design review of the second landing, F14). The budget gives the tap an overshoot of at most 5 %.
+- bias kick, 0.1 %: the step kicks the local cascode gate by 7.4 mV and vbc by 3.8 mV, which
+  leaves a tail of 0.47 % of the step with a time constant of about 10 ns (F14). The kick must
+  therefore come down about five times, for example with the local cascode-gate
   capacitor at about 2.4 pF instead of 0.48 pF (an estimate that scales the kick with the
   capacitor).
-- reference selection: the selection on p2d joins the charged capacitor about 0.25 ns before p2
-  while the gate floats (open items). The budget gives it nothing, so the selected pair must join
-  with p2.
+- reference selection, nothing: the selection on p2d joins the charged capacitor about 0.25 ns
+  before p2 while the gate floats (open items), so the selected pair must join with p2.
 
 That leaves 0.04 % of the 0.2 % for margin. The gate-switch budget of gm Rs = 2 instead of 1 keeps
 the first integrator's leak cost at half, and the model shows no overshoot at either value.
 
 The first integrator's step bench checks the gate-switch row on the extracted netlist at cold (code
 24), with the switches widened in a scratch copy of the netlist and every other device as drawn.
-The overshoot falls from 7.0 % to 0.2 %, and what is left at 3 ns is the slow tail that the bias
-kick leaves:
+The overshoot falls from 7.0 % to 0.2 %. What is left at 3 ns has the size of the slow tail that
+the review puts down to the bias kick (0.15 % at 3 ns with a 4 um switch on the schematic, F14):
 
 .. list-table::
    :header-rows: 1
@@ -748,8 +756,9 @@ and 3db6b41 (second follower), in V:
      - +53 mV
      - +21 mV
 
-At 1.08 V and -40 C both followers hold 15 to 285 mV, and the second holds 12.5 to 287.5 mV. That is
-the widest range to state with a second gain of 0.125. At slow the first follower and the replica
+At 1.08 V and -40 C both followers hold 15 to 285 mV, and the second holds 12.5 to 287.5 mV. At
+slow the second holds 15 to 285 mV (0.181 V against 0.202 V) and not 12.5 to 287.5 mV, so 15 to
+285 mV is the widest range to state with a second gain of 0.125. At slow the first follower and the replica
 are out by 50 and 98 mV, so the rebuilt follower needs about 0.1 V more headroom at 125 C. Most of
 it must come from the current source and cascode, because the slow edge is the lower one although
 Vsg is 33 mV smaller there (gm/ID tables), and the follower carries 556 uA at slow against 331 uA at
@@ -1005,13 +1014,17 @@ Sizes that the budget points to:
      - none
      - by the fitted ratio, both integrators
 
+The noise and power rows close on these estimates with under 2 % and 1 % of margin, so both need
+the rebuilt network's own runs. The input and the reference still see different plate strays, so
+the trim of the reference path stays.
+
 Even then the first leak stays near 5 % (the plate and switch rows of the leak table scaled to one
 branch with a share of 1/2, and to the ratio of the leak bench to the sum), against the 1 % row,
-because the plate strays are a fixed share of the units. The noise and power rows close on these
-estimates with under 2 % and 1 % of margin, so both need the rebuilt network's own runs. That row is out of reach with island integrators. The loop model tolerates about
-3 % in the first integrator and 5 % in the second for 60 dB with the noise row met (design review of
-the second landing, F13), and the direction left is a compensation that returns the lost charge with
-the right sign in both phases, which has not been tried.
+because the plate strays are a fixed share of the units. That row is out of reach with island
+integrators. The loop model tolerates about 3 % in the first integrator and 5 % in the second for
+60 dB with the noise row met (design review of the second landing, F13). The direction left is a
+compensation that returns the lost charge with the right sign in both phases, which has not been
+tried.
 
 Runs made for this budget, all on commit 382dd27 with the extracted integrators:
 
