@@ -558,10 +558,16 @@ on a reset node costs about 1.0 fF. Cgd of the 120 um follower is 58 fF at both 
 larger of the first integrator's two reference pairs is counted, because one pair joins in a cycle.
 The sums are 17.2, 17.3, 17.0 and 17.4 % for the first integrator at typical, slow, fast and cold
 and 13.8 to 14.0 % for the second, against 11.4 to 13.0 % and 8.3 to 10.1 % in the leak bench. The
-terms therefore overstate the leak by about 5 points of C in both. Without the switch overlaps the
-first sum at typical is 13.4 %, so the overlap, or a charge the switches return as they open, is the
-term that this count does not yet get right. The ratios between the rows are used below, not the
-sum.
+terms therefore overstate the leak by about a third in both.
+
+Two leak runs at cold with a capacitor added in a scratch copy of the extracted netlist measure the
+weights directly. 10 fF from the input plates to ground (5 fF on each half) raised the first leak
+from 11.40 to 12.40 %, and 10 fF from the island to ground raised it to 12.05 %. A femtofarad
+therefore costs 0.100 % on a state-side plate and 0.065 % on the island, against 0.150 % and
+0.100 % from the weights above. The ratio of the two is the island's share of 2/3, as expected,
+but the state behaves as if it sat on about 1.0 pF rather than on C. The cause has not been found.
+With the weights scaled by the same 0.67 the sum at cold is 11.6 %, against 11.4 % in the leak
+bench, so the table's rows are used below in that proportion.
 
 The MIM units' own strays (0.8 % of a unit on the top plate and 1.16 % on the bottom plate) make up
 most of the plate rows, and they scale with the branches. The plates alone give 5.5 % in the first
@@ -1018,8 +1024,8 @@ The noise and power rows close on these estimates with under 2 % and 1 % of marg
 the rebuilt network's own runs. The input and the reference still see different plate strays, so
 the trim of the reference path stays.
 
-Even then the first leak stays near 5 % (the plate and switch rows of the leak table scaled to one
-branch with a share of 1/2, and to the ratio of the leak bench to the sum), against the 1 % row,
+Even then the first leak stays near 5 % (the rows of the leak table for one branch of 1.1 pF, a
+share of 1/2, the wider gate switches and the measured cost of a femtofarad), against the 1 % row,
 because the plate strays are a fixed share of the units. That row is out of reach with island
 integrators. The loop model tolerates about 3 % in the first integrator and 5 % in the second for
 60 dB with the noise row met (design review of the second landing, F13). The direction left is a
@@ -1063,6 +1069,10 @@ Runs made for this budget, all on commit 382dd27 with the extracted integrators:
      - cold
      - step table above
      - 61 and 81
+   * - leak bench deck, 10 fF added on the input plates, and on the island
+     - cold
+     - 12.40 % and 12.05 %, against 11.40 %
+     - 149 and 155
    * - operating points of a switch and of xm1
      - typical and cold
      - overlaps above
