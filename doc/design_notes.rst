@@ -560,12 +560,14 @@ The sums are 17.2, 17.3, 17.0 and 17.4 % for the first integrator at typical, sl
 and 13.8 to 14.0 % for the second, against 11.4 to 13.0 % and 8.3 to 10.1 % in the leak bench. The
 terms therefore overstate the leak by about a third in both.
 
-Two leak runs at cold with a capacitor added in a scratch copy of the extracted netlist measure the
+Four leak runs at cold with a capacitor added in a scratch copy of the extracted netlist measure the
 weights directly. 10 fF from the input plates to ground (5 fF on each half) raised the first leak
-from 11.40 to 12.40 %, and 10 fF from the island to ground raised it to 12.05 %. A femtofarad
-therefore costs 0.100 % on a state-side plate and 0.065 % on the island, against 0.150 % and
-0.100 % from the weights above. The ratio of the two is the island's share of 2/3, as expected,
-but the state behaves as if it sat on about 1.0 pF rather than on C. The cause has not been found.
+from 11.40 to 12.40 %, 10 fF from the island to ground raised it to 12.05 % and 10 fF from the gate
+node to 12.51 %. A femtofarad therefore costs 0.100 % on a state-side plate, 0.065 % on the island
+and 0.111 % on the gate, against 0.150 %, 0.100 % and 0.150 % from the weights above. The ratio of
+island to plate is the island's share of 2/3, as expected, but the state behaves as if it sat on
+0.9 to 1.0 pF rather than on C, and 10 fF more on x itself lowered the leak to 11.26 %. The cause
+has not been found.
 With the weights scaled by the same 0.67 the sum at cold is 11.6 %, against 11.4 % in the leak
 bench, so the table's rows are used below in that proportion.
 
@@ -1069,10 +1071,10 @@ Runs made for this budget, all on commit 382dd27 with the extracted integrators:
      - cold
      - step table above
      - 61 and 81
-   * - leak bench deck, 10 fF added on the input plates, and on the island
+   * - leak bench deck, 10 fF added on the input plates, the island, the gate, x
      - cold
-     - 12.40 % and 12.05 %, against 11.40 %
-     - 149 and 155
+     - 12.40, 12.05, 12.51 and 11.26 %, against 11.40 %
+     - 149, 155, 132 and 130
    * - operating points of a switch and of xm1
      - typical and cold
      - overlaps above
