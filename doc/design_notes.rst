@@ -466,8 +466,8 @@ it counts with the branches' share of the island, (C1 + C2) / Ctot = 2/3 in the 
 3 x 0.125 / 0.75 = 1/2 in the second. The x-to-island coupling counts with the same share, because
 the charge that it takes from x in the reset phase comes back in part through the island in the
 transfer. Capacitance to the output, and between plates that join the same node, takes no charge,
-and capacitance to the drain tap counts with 1 - 0.93. Terms at cold, in fF and in per cent of C (0.667
-pF and 0.5 pF):
+and capacitance to the drain tap counts with 1 - 0.93. Terms at cold, in fF and in per cent of C
+(0.667 pF and 0.5 pF):
 
 .. list-table::
    :header-rows: 1
@@ -552,9 +552,9 @@ pF and 0.5 pF):
      - 8.4
 
 Wires and plates are read from the extracted netlists. Junctions use the kit's zero-bias values and
-grading at 0.1 V with the corner's factor (1.08 at ss), and overlaps the operating point of a 1/0.13
-um sg13_lv_nmos held off (cgdol 0.60 fF at typical, 0.59 fF at cold), so every micrometre of switch
-on a reset node costs about 1.0 fF. Cgd of the 120 um follower is 58 fF at both corners. Only the
+grading at 0.1 V with the corner's factor (1.08 at ss), and overlaps the operating point of a
+1/0.13 um sg13_lv_nmos held off (cgdol 0.60 fF at typical, 0.59 fF at cold), so every micrometre
+of switch on a reset node adds about 1.0 fF. Cgd of the 120 um follower is 58 fF at both corners. Only the
 larger of the first integrator's two reference pairs is counted, because one pair joins in a cycle.
 The sums are 17.2, 17.3, 17.0 and 17.4 % for the first integrator at typical, slow, fast and cold
 and 13.8 to 14.0 % for the second, against 11.4 to 13.0 % and 8.3 to 10.1 % in the leak bench. The
@@ -587,8 +587,8 @@ The gate network is modelled as three nodes: the state x on C, the gate on Cgs t
 switch Rs, and the output on Cp with the island's series capacitance Cs between x and the output. Cp
 is 0.12 pF in both integrators (the first follower's own output node, and half of it for the second
 follower with the loop comparator's input), an estimate. The switch joins a grounded gate to a
-charged x, as at the start of the transfer. gm and Cgg come from the gm/ID tables (L = 0.2 um, Vsd =
-0.3 V) at the block runs' currents, and Cgs is Cgg less Cgd. Ron is the switch table's value at the
+charged x, as at the start of the transfer. gm and Cgg come from the gm/ID tables (L = 0.2 um,
+Vsd = 0.3 V) at the block runs' currents, and Cgs is Cgg less Cgd. Ron is the switch table's value at the
 state's highest voltage.
 
 .. list-table::
@@ -693,8 +693,8 @@ Input and reference gains
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The input is sampled on the state-side plate of C1. Its stray adds its charge to x whole, while C1's
-own charge reaches x with the island's factor Cu / Ctot, so the input gain rises by Ctot Cp / (Cu
-C1). The reference is sampled on the island-side plate of C2a, and its stray's charge reaches x with
+own charge reaches x with the island's factor Cu / Ctot, so the input gain rises by
+Ctot Cp / (Cu C1). The reference is sampled on the island-side plate of C2a, and its stray's charge reaches x with
 (C1 + C2) / Ctot, which lowers the reference gain by (C1 + C2) Cp / (Cu C2).
 
 .. list-table::
@@ -722,7 +722,8 @@ C1). The reference is sampled on the island-side plate of C2a, and its stray's c
      - -12.4 %
 
 The first integrator's ratio is then 1.13, against 1.11 in the model bench's fit, and the second's
-1.29, against 1.17. The strays change with the corner only through the junctions (22.6 and 28.8 fF
+1.29, against 1.17. With the factor of 0.67 that the leak runs found for a stray's charge, the first
+ratio is 1.09, so the fit lies between the two counts. The strays change with the corner only through the junctions (22.6 and 28.8 fF
 at cold), so a reference trimmed by the typical ratio stays within 0.3 % in the first integrator
 over the corners, inside the 1 % budget. The second integrator's ratio is not explained to better
 than 0.1 by this count, so its trim must come from the model bench's fit at each corner.
