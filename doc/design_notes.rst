@@ -983,8 +983,8 @@ C = 1.1 pF (gain 0.5) and the first follower at 1.1 times today's current:
    * - first-integrator plates and switches, share of the island
      - 2/3
      - 1/2
-   * - first leak, the plate terms scaled from the table above
-     - 12.1 % measured
+   * - first leak
+     - 11.4 to 13.0 % measured
      - about 5 %
 
 Sizes that the budget points to:
@@ -995,9 +995,9 @@ Sizes that the budget points to:
    * - item
      - today
      - rebuild
-   * - first integrator Cu, C1, C
-     - 1, 1 and 1 pF (C2 pair), 0.667 pF
-     - 1.1, 1.1 and 1.1 pF, no C2
+   * - first integrator capacitors
+     - Cu, C1 and each C2 1 pF, C 0.667 pF
+     - Cu, C1 and C 1.1 pF, no C2
    * - first follower current at typical, xm1 and xm5
      - 361 uA, 120 um
      - 400 uA, 132 um, same density
