@@ -309,7 +309,7 @@ Follower
      - role
    * - xm1
      - 120 um / 0.2 um, own n-well on its source
-     - follower, about 380 uA at typical code 18
+     - follower, about 380 uA at the typical code 12
    * - xm5, xm6
      - 120 um / 0.3 um, 120 um / 0.5 um
      - current source and cascode from vbp and vbc through local decoupling (0.8 kohm with
@@ -321,9 +321,9 @@ Follower
      - 10 um / 0.13 um
      - shunt of the drain bootstrap
 
-From the gm/ID tables (``tables/gmid``, L = 0.2 um, |Vds| = 0.3 V), xm1 at 3.2 uA/um runs at
-gm/ID of about 12 at typical: gm 4.7 mS, |Vgs| 0.52 V, gm/gds 22, fT 3.5 GHz, so Cgg is about
-0.21 pF. At the cold corner the same gm/ID needs |Vgs| of 0.62 V.
+From the gm/ID tables (``tables/gmid``, L = 0.2 um, Vsd = 0.3 V), xm1 at 3.2 uA/um runs at
+gm/ID of about 12 at typical: gm 4.7 mS, Vsg 0.52 V, gm/gds 22, fT 3.5 GHz, so Cgg is about
+0.21 pF. At the cold corner the same gm/ID needs Vsg of 0.62 V.
 
 The drain is held one Vgs below the output by a flipped follower, so Cgd of xm1 is bootstrapped
 and its gds sees little signal. The level shifter must sit in an isolated p-well: with its body on

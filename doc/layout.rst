@@ -240,7 +240,7 @@ are driven to the input, a reference or ground. Their capacitance to any net tha
 the state therefore takes away a charge in proportion to the state every cycle. The island is
 reset in the sampling phase and ends the transfer close to the state, so its capacitance to
 ground leaks too, scaled by the branches' share of the island (two thirds in the first
-integrator, three quarters in the second).
+integrator, one half in the second, whose Cu of 0.375 pF equals its three branches).
 
 Most of what remains on a plate is the capacitor's own. Magic gives each unit's top plate 3.4 to
 4.5 fF to ground in the first integrator and about 2 fF in the second, in proportion to the
