@@ -748,6 +748,24 @@ class HighestStates(unittest.TestCase):
             self.assertNotEqual(measure.main(["headroom", "--wave", str(path), "--gate", "g1", "g2",
                                               "--column", "o1", "o2"]), 0)
 
+    def test_first_gain_and_first_state_gain(self):
+        # u = 150 mV, first gain 0.25, second gains 0.0625 with 0.125 from the first state, threshold
+        # 0: y1 0.0375, y2 0.125 x 0.0375 + 0.0625 x 0.15 = 0.0140625 (bit 1); then y1 0.0375 - 0.0375 = 0
+        # and y2 0.0140625 + 0.0625 (0.15 - 0.3) = 0.0046875
+        first, second = measure.state_ranges(0.3, 0.15, 0.15, 0.0625, 0.0, cycles=2, tone=False,
+                                             first_gain=0.25, first_state_gain=0.125)
+        self.assertAlmostEqual(first[1], 0.0375, places=12)
+        self.assertAlmostEqual(first[0], 0.0, places=12)
+        self.assertAlmostEqual(second[1], 0.0140625, places=12)
+        self.assertAlmostEqual(second[0], 0.0046875, places=12)
+        # halving the first gain and doubling its weight in the second integrator leaves the bits
+        # and the second state as they were, and halves the first state
+        plain = measure.state_ranges(0.3, 0.05, 0.25, 0.125, 0.0, cycles=300, tone=True)
+        scaled = measure.state_ranges(0.3, 0.05, 0.25, 0.125, 0.0, cycles=300, tone=True, first_gain=0.25,
+                                      first_state_gain=0.25)
+        self.assertAlmostEqual(scaled[0][1], plain[0][1] / 2, places=9)
+        self.assertAlmostEqual(scaled[1][1], plain[1][1], places=9)
+
     def test_wider_range_is_higher(self):
         narrow = measure.highest_states(0.3, 0.1, 0.2, 0.5, 0.15, cycles=300, tone=False)
         wide = measure.highest_states(0.3, 0.025, 0.275, 0.5, 0.15, cycles=300, tone=False)

@@ -196,14 +196,18 @@ def density_error(bits, u, vref, skip=0):
     return density - ones_density(ideal)
 
 
-def state_ranges(vref, low, high, second_gain, threshold, step=0.005, cycles=2000, tone=True):
+def state_ranges(vref, low, high, second_gain, threshold, step=0.005, cycles=2000, tone=True, first_gain=0.5,
+                 first_state_gain=None):
     """Lowest and highest first state and second state of the ideal loop over DC inputs from low to
     high, and over a -6 dBFS tone at a quarter of the 1 MHz band when tone is set.
 
     Both states are voltages on their integrating capacitors, which calibration leaves at 0 V. The
-    first integrator's gains are 0.5; the second integrator takes the first state, the input and the
-    reference with second_gain each, and the bit is 1 when the second state is above threshold.
+    first integrator takes the input and the reference with first_gain; the second takes the input
+    and the reference with second_gain and the first state with first_state_gain (second_gain when
+    not given), and the bit is 1 when the second state is above threshold.
     """
+    if first_state_gain is None:
+        first_state_gain = second_gain
     inputs = [np.full(cycles, u) for u in np.arange(low, high + step / 2, step)]
     if tone:
         n = np.arange(cycles)
@@ -213,8 +217,8 @@ def state_ranges(vref, low, high, second_gain, threshold, step=0.005, cycles=200
         first, second = 0.0, 0.0
         bit = 0
         for value in u:
-            first += 0.5 * (value - vref * bit)
-            second += second_gain * (first + value - vref * bit)
+            first += first_gain * (value - vref * bit)
+            second += first_state_gain * first + second_gain * (value - vref * bit)
             bit = 1 if second > threshold else 0
             first_range = [min(first_range[0], first), max(first_range[1], first)]
             second_range = [min(second_range[0], second), max(second_range[1], second)]
@@ -675,7 +679,8 @@ def run_headroom(args):
         raise MeasureError("--gate and --column need the first follower's vector, then the second's")
     if args.second_gain is None or args.threshold is None:
         raise MeasureError("--gate needs the second integrator's --second-gain and the comparator's --threshold")
-    ranges = list(state_ranges(args.vref, args.low, args.high, args.second_gain, args.threshold))
+    ranges = list(state_ranges(args.vref, args.low, args.high, args.second_gain, args.threshold,
+                               first_gain=args.first_gain, first_state_gain=args.first_state_gain))
     ramp = scale >= args.ramp_from
     if np.count_nonzero(ramp) < 5:
         raise MeasureError(f"{args.wave}: fewer than five points after {args.ramp_from:g} s")
@@ -773,7 +778,8 @@ def run_codesweep(args):
 
 
 def run_states(args):
-    first, second = state_ranges(args.vref, args.low, args.high, args.second_gain, args.threshold)
+    first, second = state_ranges(args.vref, args.low, args.high, args.second_gain, args.threshold,
+                                 first_gain=args.first_gain, first_state_gain=args.first_state_gain)
     return [("first_state_min", first[0]), ("first_state_max", first[1]),
             ("second_state_min", second[0]), ("second_state_max", second[1])]
 
@@ -858,6 +864,9 @@ def parser():
     headroom.add_argument("--high", type=float, default=0.275, help="with --gate: highest input of the range")
     headroom.add_argument("--second-gain", type=float, help="with --gate: gain of each branch of the second integrator")
     headroom.add_argument("--threshold", type=float, help="with --gate: loop comparator threshold on the second state (V)")
+    headroom.add_argument("--first-gain", type=float, default=0.5, help="with --gate: first integrator's input and reference gain")
+    headroom.add_argument("--first-state-gain", type=float,
+                          help="with --gate: second integrator's gain from the first state, --second-gain if omitted")
     headroom.add_argument("--from", dest="ramp_from", type=float, default=-np.inf,
                           help="with --gate: the ramp starts at this time in s; earlier points are left out of it")
     headroom.add_argument("--replica", help="with --gate: the replica's gate vector, judged against the first follower's copy")
@@ -910,6 +919,8 @@ def parser():
     states.add_argument("--high", type=float, default=0.275)
     states.add_argument("--second-gain", type=float, required=True, help="gain of each branch of the second integrator")
     states.add_argument("--threshold", type=float, required=True, help="loop comparator threshold on the second state (V)")
+    states.add_argument("--first-gain", type=float, default=0.5, help="first integrator's input and reference gain")
+    states.add_argument("--first-state-gain", type=float, help="second integrator's gain from the first state")
     states.set_defaults(run=run_states)
     return main
 
