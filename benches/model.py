@@ -38,9 +38,13 @@ DENSITY_INPUT = 0.15
 DENSITY_CYCLES = 200
 SNDR_CYCLES = 2 ** 16
 
-# DRAWN CAPACITORS (pF)
-FIRST = {"C": 0.667, "Cu": 1.0, "C1": 1.0, "C2": 1.0}
-SECOND = {"C": 0.5, "Cu": 0.375, "Cb": 0.125}
+# DRAWN CAPACITORS
+# Each role is the sum of the cap_cmim units of the schematic that join its two nodes; the input
+# branch comes first among the branches.
+CMIM_PF_PER_UM2 = 1.5e-3
+FIRST_ROLES = {"C": ("x", "vss"), "Cu": ("y", "out"), "input": ("a1[lr]", "y"), "reference": ("a2a[lr]", "b2a[lr]")}
+SECOND_ROLES = {"C": ("x", "vss"), "Cu": ("y", "out"), "input": ("a3[lr]", "y"), "first_state": ("a1[lr]", "b1[lr]"),
+                "reference": ("a2[lr]", "b2[lr]")}
 
 # COMPARATOR ESTIMATES
 # The nominal run has no mismatch, so the loop comparator's offset is zero; its noise is an
@@ -51,6 +55,34 @@ COMPARATOR_NOISE = 0.6e-3
 
 class BenchError(Exception):
     pass
+
+
+def micrometres(text):
+    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)(u?)", text)
+    if not match:
+        raise BenchError(f"cap_cmim size {text!r} is not a plain number of micrometres")
+    return float(match[1]) * (1 if match[2] else 1e6)
+
+
+def drawn_capacitors(path, cell, roles):
+    """Capacitance in pF of each role in a cell of a schematic, from its cap_cmim units."""
+    inside, found = False, {role: 0.0 for role in roles}
+    for line in Path(path).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) >= 4 and words[0].lower().startswith("x") and words[3] == "cap_cmim":
+            sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            nodes = words[1:3]
+            for role, pattern in roles.items():
+                if any(re.fullmatch(pattern[0], a) and re.fullmatch(pattern[1], b) for a, b in (nodes, nodes[::-1])):
+                    found[role] += micrometres(sizes["w"]) * micrometres(sizes["l"]) * CMIM_PF_PER_UM2
+    missing = [role for role, value in found.items() if value == 0]
+    if not inside or missing:
+        raise BenchError(f"{path}: no cap_cmim of {', '.join(missing) or 'any role'} in {cell}")
+    return found
 
 
 # NGSPICE
@@ -216,9 +248,15 @@ def threshold_state(gate, second, threshold_output):
 def parameters_from(runs, temperature):
     kt = BOLTZMANN * (273.15 + temperature)
     first_fit, second_fit = runs["fit"]
-    first_share = 1.0                                          # Cs / C of the first island
-    cs2 = SECOND["Cu"] * 3 * SECOND["Cb"] / (SECOND["Cu"] + 3 * SECOND["Cb"])
-    second_share = cs2 / SECOND["C"]
+    first_caps = drawn_capacitors(ROOT / "spice/first_integrator.sp", "first_integrator", FIRST_ROLES)
+    second_caps = drawn_capacitors(ROOT / "spice/second_integrator.sp", "second_integrator", SECOND_ROLES)
+
+    # Cs / C of each island: the island's series capacitance against the state
+    def share(caps):
+        branches = sum(value for role, value in caps.items() if role not in ("C", "Cu"))
+        return caps["Cu"] * branches / (caps["Cu"] + branches) / caps["C"]
+
+    first_share, second_share = share(first_caps), share(second_caps)
 
     # Static bend from the DC sweep, scaled by the island's share; the rest of the fitted bend is
     # the transfer's dynamic part, mostly incomplete settling.
@@ -229,15 +267,20 @@ def parameters_from(runs, temperature):
     first_static = static(runs["first_cubic"], first_share)
     second_static = static(runs["second_cubic"], second_share)
 
-    # kT/C, twice for each branch (its sampling and its transfer), referred to the branch's input
-    pf = 1e-12
-    first_ktc = np.sqrt(2 * kt / (FIRST["C1"] * pf) + 2 * kt / (FIRST["C2"] * pf)
-                        + kt / (FIRST["C"] * pf) / 0.5 ** 2)
-    second_ktc = np.sqrt(3 * 2 * kt / (SECOND["Cb"] * pf) + kt / (SECOND["C"] * pf) / 0.125 ** 2)
+    # kT/C, twice for each branch (its sampling and its transfer), referred to the input branch
+    # through the ratio of the branch to it, and once for C through the fitted input gain
+    def ktc(caps, gain):
+        pf = 1e-12
+        branches = [value for role, value in caps.items() if role not in ("C", "Cu")]
+        return np.sqrt(sum(2 * kt * value * pf / (caps["input"] * pf) ** 2 for value in branches)
+                       + kt / (caps["C"] * pf) / gain ** 2)
+
+    first_ktc = ktc(first_caps, first_fit["gain_input"])
+    second_ktc = ktc(second_caps, second_fit["gain_input"])
     # The follower's noise is sampled at the end of reset and of transfer and reaches the state
     # through the island's share.
-    first_follower = np.sqrt(2) * runs["first_noise"] * first_share / 0.5
-    second_follower = np.sqrt(2) * runs["second_noise"] * second_share / 0.125
+    first_follower = np.sqrt(2) * runs["first_noise"] * first_share / first_fit["gain_input"]
+    second_follower = np.sqrt(2) * runs["second_noise"] * second_share / second_fit["gain_input"]
 
     def integrator(fit, bend_static, ktc, follower):
         record = {key: fit[key] for key in ("gain_input", "gain_reference", "pole", "offset")}

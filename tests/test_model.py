@@ -136,5 +136,49 @@ class BenchParsing(unittest.TestCase):
             self.bench.fit_integrators(u, bits, x1, x2, u + 0.1, second_u)
 
 
+class DrawnCapacitors(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.bench = load_bench()
+
+    def write(self, text):
+        path = Path(tempfile.mkdtemp()) / "cell.sp"
+        path.write_text(text)
+        return path
+
+    def test_roles_summed_in_either_node_order(self):
+        path = self.write(".subckt cell x y out vss\n"
+                          "xc x vss cap_cmim w=20u l=10u        ; 0.3 pF\n"
+                          "xcu out y cap_cmim w=10u l=10u\n"
+                          "xal a1l y cap_cmim w=10u l=5u\n"
+                          "xar y a1r cap_cmim w=10u l=5u\n"
+                          "xr a2al b2al cap_cmim w=10u l=10u\n"
+                          "xs a1l p1 vin vss sg13_lv_nmos w=1u l=0.13u\n"
+                          ".ends\n")
+        caps = self.bench.drawn_capacitors(path, "cell", self.bench.FIRST_ROLES)
+        self.assertAlmostEqual(caps["C"], 0.3, places=9)
+        self.assertAlmostEqual(caps["Cu"], 0.15, places=9)
+        self.assertAlmostEqual(caps["input"], 0.15, places=9)
+        self.assertAlmostEqual(caps["reference"], 0.15, places=9)
+
+    def test_missing_role_or_cell_or_size_fails(self):
+        without_reference = self.write(".subckt cell x y out vss\nxc x vss cap_cmim w=20u l=10u\n"
+                                       "xcu out y cap_cmim w=10u l=10u\nxal a1l y cap_cmim w=10u l=5u\n.ends\n")
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.drawn_capacitors(without_reference, "cell", self.bench.FIRST_ROLES)
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.drawn_capacitors(without_reference, "other", {"C": ("x", "vss")})
+        expression = self.write(".subckt cell x vss\nxc x vss cap_cmim w={2*10u} l=10u\n.ends\n")
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.drawn_capacitors(expression, "cell", {"C": ("x", "vss")})
+
+    def test_schematics_have_every_role(self):
+        first = self.bench.drawn_capacitors(ROOT / "spice/first_integrator.sp", "first_integrator",
+                                            self.bench.FIRST_ROLES)
+        second = self.bench.drawn_capacitors(ROOT / "spice/second_integrator.sp", "second_integrator",
+                                             self.bench.SECOND_ROLES)
+        self.assertTrue(all(value > 0.01 for value in [*first.values(), *second.values()]))
+
+
 if __name__ == "__main__":
     unittest.main()
