@@ -386,6 +386,138 @@ falls. Before that change the second state was still approaching that balance in
 window, which read 30.9 % at typical instead of 25.0 % (extracted integrators as first drawn), and
 at fast neither state moved enough for a fit. The extracted figures are in the layout notes.
 
+A rebuild against the strays, not adopted yet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We tried these steps against the strays in a candidate on top of commit 382dd27, each checked in a
+design run of the leak bench on the extracted integrators at typical:
+
+- x and y no longer lie on neighbouring tracks of the main channel, because x floats in the reset
+  phase while y is grounded, so their coupling (12.9 fF) took about two thirds of itself from the
+  state every cycle. The follower output now runs between them, and x to y is 2.4 fF;
+- every switch of 1 um or wider on a plate node or on y has two fingers with its drain on that
+  node, which halves the drain junction there;
+- the first integrator's gain is lowered, with C raised to match, and the second integrator's
+  first-state branch raised so that the noise transfer stays
+  (y1 += 0.125 (u - vref b), y2 += g2 (4 y1 + u - vref b));
+- in the first integrator, Cu and C1, whose bottom plates are y, sit over a Metal4 shield on the
+  follower output. The bottom plates' stray then joins Cu. Cu is turned for this, with its bottom
+  plate on y;
+- the second integrator's C is raised.
+
+.. list-table::
+   :header-rows: 1
+
+   * - integrators
+     - first leak (%)
+     - second leak (%)
+   * - before the steps
+     - 12.1
+     - 9.5
+   * - x and y apart in the channel
+     - 11.5
+     - 9.1
+   * - and the first gain at 0.25 (C = 1.333 pF, first-state branch twice the input branch)
+     - 6.3
+     - 8.3
+   * - and two-finger plate switches
+     - 5.9
+     - 7.9
+   * - and the second C at 1 pF, reference units trimmed
+     - 6.0
+     - 5.9
+   * - and the first gain at 0.125 (C = 2.667 pF, first-state branch four times the input branch)
+     - 3.1
+     - 5.6
+   * - and the shields under the island's plates
+     - 2.9
+     - 5.6
+   * - and the second C at 1.5 pF
+     - 3.0
+     - 3.8
+
+The first-state branch of 0.25 pF keeps the switch widths sized for 0.125 pF, and it does not
+settle at cold. There the block run's fit gives the first state a gain of 0.095 and the reference
+0.019, against 0.107 and 0.025 at typical. We tried two wider sets, and neither is kept:
+
+- the tap and zero switches at twice their width (5 um and 2 um a half). The fit at cold gives
+  0.112 and 0.026, but at typical the reference gain rises to 0.031 with a residual of 1.2 mV a
+  cycle against 0.7 mV, so the wider switch passes more of the tap's ringing. The leak bench
+  could not read the second leak at typical or cold, because the second state moved by less than
+  1 mV in its window (first leak 2.94 and 2.69 %);
+- all four of the branch's switches at twice their width, with the second C at 1 pF. The second
+  leak rose from 5.6 % to 6.6 % and the fit's residual to 1.8 mV.
+
+The candidate at every corner, with the pole and gains fitted in the model bench's block run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first leak (%)
+     - second leak (%)
+     - first: pole, input, reference
+     - second: pole, input, reference, first state
+   * - typical
+     - 2.94
+     - 3.74
+     - 0.969, 0.136, 0.136
+     - 0.960, 0.0252, 0.0253, 0.107
+   * - slow
+     - 2.99
+     - 3.74
+     -
+     -
+   * - fast
+     - 3.10
+     - 3.68
+     -
+     -
+   * - cold
+     - 2.70
+     - 2.78
+     - 0.965, 0.134, 0.128
+     - 0.971, 0.0245, 0.0194, 0.095
+
+Before the steps the fitted ratio of input to reference gain was 1.112 (first) and 1.165 (second)
+at typical, and 1.126 and 1.126 at cold. In the candidate it is 1.000 and 0.997 at typical and 1.049
+and 1.263 at cold. The trims were set at typical. The second integrator's figure at cold is the
+unsettled first-state branch above. For the first integrator the fit at cold leaves a residual of
+1.1 mV a cycle against 0.15 mV at typical (with gains of 0.25 the same trim gave 1.001 and 1.039),
+so part of that spread may be the fit's.
+
+In the candidate the second leak meets its row at every corner, and the first leak is about three
+times its row. The strays that remain on its first integrator are mostly the capacitor plates' own (3.3 to 4.2 fF on each top plate and 5.8 to 6.1 fF on each reference
+bottom plate, from Magic), their wiring, the plate switches' junctions and the gate node. At C =
+2.667 pF they add up to about 80 fF. The leak bench's second figure also depends on the first
+state's slow decay, which reaches the second state through the first-state branch while the
+bench reads it.
+
+A design run of the model bench at typical on these integrators gives 60.9 dB of SNDR, a model
+density of 0.49 and a transistor density of 0.445 at 150 mV (density_delta 0.045). The first
+integrator's fitted offset of -1.52 mV a cycle alone moves the density by about
+-1.52 mV / (0.136 x 0.3 V) = -0.037. That offset was -4.77 mV a cycle at C = 0.667 pF, an error of
+the same size, which the input's 11 % excess of gain hid at 150 mV. With the gains balanced the
+offset must be repaired before the density rows can be met. The noise figure of that run
+(41 uVrms) still uses the noise estimate's gains of 0.5 and 0.125.
+
+The candidate is not adopted yet, for these reasons:
+
+- the replica is a three-times copy of the first integrator's transfer network, and the candidate
+  raises the first follower's transfer load from about 0.33 pF to about 0.57 pF (Cu in series with
+  the branches and C). The replica must be rebuilt with it, or the calibration would choose a code
+  for the lighter load;
+- the first integrator's offset above must be repaired first, or the density rows move away from
+  the ideal loop at every corner;
+- the second state is about a fifth as wide, so the second follower's steps in the settling bench
+  and the second integrator's step bench shrink to about 8 to 12 mV, and the locked step rows,
+  which describe 150 mV steps, must be checked against steps that the loop can still make;
+- the second integrator's first-state branch must be made to settle at cold.
+
+The headroom post and the model bench's noise estimate already take the loop's gains as inputs
+(``--first-gain`` and ``--first-state-gain`` of ``tools/measure.py``, and the drawn capacitors read
+from the schematics).
+
 Integrator budget
 -----------------
 
