@@ -290,7 +290,9 @@ Findings of the review of the second landing
 --------------------------------------------
 
 This review worked its cases from the extracted netlists. F13 to F17 ask for a change of circuit
-in both integrators, which has not been made yet; their rows stand in ``signoff/pending``.
+in both integrators. The budget that the change must meet is written in the design notes
+(Integrator budget), and its review is below. The circuit change itself is tried in part, and the
+rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +307,12 @@ in both integrators, which has not been made yet; their rows stand in ``signoff/
      - The first integrator leaks 11 to 13 % a cycle on its extracted netlist, so the model's SNDR
        is 45 to 49 dB.
      - serious
-     - Not fixed yet. Pending.
+     - Not fixed yet. The budget puts the floor of this topology near 5 % and finds 1 % out of reach
+       together with the noise row. A candidate rebuild (first gain 0.125 with C = 2.667 pF, shields
+       under the island's plates, x and y apart, two-finger plate switches, second C at 1.5 pF) gave
+       2.7 to 3.1 % and 2.8 to 3.7 % in design runs at every corner, and is not adopted until the
+       replica, the first integrator's offset and the step rows follow it (design notes, Leak).
+       Pending.
      - ``leak_first``, ``leak_second`` and the model bench's poles, every corner.
    * - F14
      - The followers' gates are fed through 1 um switches (gm Rs of 5 to 8), so they ring near
@@ -317,17 +324,28 @@ in both integrators, which has not been made yet; their rows stand in ``signoff/
      - The input and reference paths differ in gain by 11 % and 17 %, so the met density at
        150 mV and typical rests on one code and one time-step control.
      - serious
-     - Not fixed yet. Pending.
+     - Not fixed yet. In the candidate rebuild the reference units trimmed to 1.1 times the input's
+       gave fitted ratios of 1.000 and 0.997 at typical, and 1.049 and 1.263 at cold, where the
+       second integrator's first-state branch does not settle (design runs). Pending.
      - The model bench's gains, the density rows, ``make dc_sweep``.
    * - F16
      - The headroom row is judged over 25 to 275 mV, and the replica is not in it.
      - serious
-     - Not fixed yet. Pending.
-     - ``headroom``, every corner.
+     - The row is judged over 15 to 285 mV, the input range that the datasheet now states, and the
+       replica has its own column: its gate as its comparator strobes it during the calibration,
+       against the first follower's copy. At cold the margins are 69, 32 and 15 mV (design run).
+       The budget finds the first follower and the replica below their edges at slow. Pending.
+     - ``headroom``, every corner, with ``margin_replica_mv``.
    * - F17
      - The follower noise alone is over the noise row, inside the power row.
      - serious
-     - Not fixed yet. Pending.
+     - The budget (design notes) counts every block's current and every noise term. Meeting 25 uVrms
+       needs every first-integrator capacitor and the first follower's current about 3.1 times as
+       large, near 2.6 mW, so the two rows do not close together in this architecture; a first
+       integrator with one branch on its island is the nearest change. The replica and its
+       comparator no longer switch outside calibration, which took the power at typical from 1.626
+       to 1.530 mW with the same codes (design run). The model bench reads its capacitors from the
+       schematics. Pending.
      - The model bench's noise estimate and ``power``.
    * - F18
      - The whole CI took 95 minutes on 8 cores and 484 minutes of CPU, more than 240 minutes on a
@@ -340,7 +358,8 @@ in both integrators, which has not been made yet; their rows stand in ``signoff/
        commit cfbb8ef, the same benches on the same machine running slower, 93 minutes and 422
        minutes of CPU. The fault aimed at
        model_sndr reruns the model bench's transistor run at four corners one after another
-       (43.5 minutes), and a cycle takes about 250 timepoints where the followers ring (F14).
-       CI ends with the worst verdict of all configurations.
+       (43.5 minutes), and a cycle takes about 250 timepoints. Damping the followers does not cut
+       them: with both gate switches four times as wide a 60-cycle cut took 27,172 timepoints
+       against 26,998 (design runs). CI ends with the worst verdict of all configurations.
      - The CPU table in the design notes, from the process table of a CI run. Pending
        (``ci_time``).
