@@ -41,18 +41,21 @@ def main():
     if done.returncode or FAILED.search(done.stdout + done.stderr) or not (folder / "steps.txt").exists():
         sys.exit(f"ngspice failed on {deck}; see step.log")
 
-    # ERROR 2.2 NS INTO THE PHASE
+    # ERRORS 2.2, 3 AND 5 NS INTO THE PHASE
     # The final value is the mean from 24 to 26 ns into the phase, which the deck holds longer.
     try:
         names, time, vectors = measure.read_wrdata(folder / "steps.txt")
         phase = measure.select(folder / "steps.txt", names, vectors, args.phase)
         step = measure.rising_crossing(time, phase, 0.6, args.after)
         output = measure.select(folder / "steps.txt", names, vectors, "output")
-        result = measure.settling(time, output, step, step + 2.2e-9, step + 24e-9, step + 26e-9)
+        results = {at: measure.settling(time, output, step, step + at * 1e-9, step + 24e-9, step + 26e-9)
+                   for at in (2.2, 3, 5)}
     except measure.MeasureError as error:
         sys.exit(f"integrator_step: {error}")
-    print(f"error_pct = {result['error_pct']:.6g}")
-    print(f"overshoot_pct = {result['overshoot_pct']:.6g}")
+    print(f"error_pct = {results[2.2]['error_pct']:.6g}")
+    print(f"error_3ns_pct = {results[3]['error_pct']:.6g}")
+    print(f"error_5ns_pct = {results[5]['error_pct']:.6g}")
+    print(f"overshoot_pct = {results[2.2]['overshoot_pct']:.6g}")
     print(f"code = {code}")
 
 

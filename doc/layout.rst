@@ -78,7 +78,8 @@ Wire loads
 ----------
 
 The schematics no longer carry wire estimates (xwg, xwx, xwy, the follower's xwell). The
-follower's compensation capacitor xcf is now a cap_cmim of 20 fF at size 1. The replica stays
+follower no longer has a compensation capacitor on ``shift``, because capacitance there made the
+drain loop ring (20 fF gave 6 % overshoot on the tap). The replica stays
 schematic and keeps the n-well estimate of its two followers (40 fF each) beside them.
 
 Magic finds these loads on the main nodes (total capacitance to every other net, from
@@ -108,8 +109,8 @@ Magic finds these loads on the main nodes (total capacitance to every other net,
      - 41.2
      - 40 and 20 (well)
    * - xfol_shift
-     - 17.3
-     - 14.5
+     - 13.0
+     - 10.7
      - 20 and 10 (xcf)
 
 The gate node is far above its estimate, although only 4.4 fF (first) and 3.6 fF (second) of it

@@ -3,13 +3,15 @@
 xfol gate out tap vbp vbc vdd vss follower size=1
 
 * GATE NODE
+* The join switch has two fingers, so the gate node is their shared middle diffusion and carries
+* half of the switch's junction, which leaks as the reset does.
 xsgr gate p1 vss vss sg13_lv_nmos w=1u l=0.13u           ; reset to ground, minimum size because its drain is leak
-xsgx gate p2 x vss sg13_lv_nmos w=1u l=0.13u               ; joins the state, carries only gate charge
+xsgx gate p2 x vss sg13_lv_nmos w=8u l=0.13u ng=2          ; 0.23 kohm at slow and cold, gm Rs about 1 with the follower's 4.5 mS
 
 * STATE
 * The dummy takes back the channel charge that the four switches on x release when p2 falls.
-* Only one of the two reference branches is on in a cycle, so it is sized for 1 + 3 + 3 um.
-xsxd x p2b x vss sg13_lv_nmos w=3.5u l=0.13u               ; half of the 7 um that opens onto x
+* Only one of the two reference branches is on in a cycle, so it is sized for 8 + 3 + 3 um.
+xsxd x p2b x vss sg13_lv_nmos w=7u l=0.13u                 ; half of the 14 um that opens onto x
 xip p2b p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xin p2b p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xc x vss cap_cmim w=21.05u l=21.05u                        ; C = 0.667 pF, so Cu C1 / (C (Cu + C1 + C2)) = 0.5

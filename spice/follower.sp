@@ -16,7 +16,9 @@ xm3 shift out drain drain sg13_lv_nmos w={40u*size} l=0.3u ng={8*size}   ; level
 xiso drain drain vss isolbox w=9.5u l={6.5u+5u*size}                      ; isolated p-well of xm3, as drawn around it
 xm4 drain shift vss vss sg13_lv_nmos w={10u*size} l=0.13u ng={max(1,2*size)} ; shunt, sinks the follower current and its transients
 xm7 shift vbpl vdd vdd sg13_lv_pmos w={6u*size} l=0.3u ng=1              ; 17 uA into the shifter, one twentieth of xm5
-xcf shift vss cap_cmim w={3.65u*sqrt(size)} l={3.65u*sqrt(size)}          ; 20 fF a unit, loop compensation
+* No capacitor is placed on shift. The drain node with the tap's load is the loop's dominant pole, so
+* capacitance on shift only lowers the second pole. With 20 fF there the tap overshot by 6 % at cold,
+* without it by 0.5 % (first integrator step, schematic).
 
 * LOCAL DECOUPLING
 xrp vbp vbpl vss rppd w=0.5u l=1.6u                                     ; about 0.8 kohm

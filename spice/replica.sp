@@ -53,7 +53,7 @@ xkn kg p2 vss vss sg13_lv_nmos w=4u l=0.13u
 * GATE NODE
 * The gate stays joined to the state, so it follows the kick below before the transfer starts.
 xsgr gate rst vss vss sg13_lv_nmos w=1u l=0.13u
-xsgx gate vdd x vss sg13_lv_nmos w=1u l=0.13u              ; always on, kept for the same series resistance as in the integrator
+xsgx gate vdd x vss sg13_lv_nmos w=8u l=0.13u ng=2         ; always on, kept for the same series resistance as in the integrator
 xwg gate vss cparasitic c=1f
 
 * STATE, THREE TIMES C

@@ -13,12 +13,12 @@ xthr vss outt tdrain vbp vbc vdd vss follower size=0.25
 * Both resets are on p2a, which rises with p2, because p2d rises before the loop comparator has
 * decided a small input.
 xsgr gate p2a vss vss sg13_lv_nmos w=1u l=0.13u            ; minimum that settles the gate within p2
-xsgx gate p1 x vss sg13_lv_nmos w=0.5u l=0.13u
+xsgx gate p1 x vss sg13_lv_nmos w=4u l=0.13u ng=2        ; 0.45 kohm at slow and cold, gm Rs about 1 at half the first follower's gm
 
 * STATE
 * The dummy takes back the channel charge of the switches that open onto x when p1 falls.
 xc x vss cap_cmim w=18.25u l=18.25u                        ; C = 0.5 pF, four times each branch, against the strays of the plates
-xsxd x p1b x vss sg13_lv_nmos w=1.75u l=0.13u              ; half of the 3.5 um that opens onto x
+xsxd x p1b x vss sg13_lv_nmos w=3.5u l=0.13u               ; half of the 7 um that opens onto x
 xip p1b p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xin p1b p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xshold x hold vss vss sg13_lv_nmos w=2u l=0.13u           ; parks the state on the threshold while calibrating
