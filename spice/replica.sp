@@ -53,7 +53,9 @@ xkn kg p2 vss vss sg13_lv_nmos w=4u l=0.13u
 * GATE NODE
 * The gate stays joined to the state, so it follows the kick below before the transfer starts.
 xsgr gate rst vss vss sg13_lv_nmos w=1u l=0.13u
-xsgx gate vdd x vss sg13_lv_nmos w=8u l=0.13u ng=2         ; always on, kept for the same series resistance as in the integrator
+* The join switch stays at 1 um, not the 8 um of the first integrator, because xck is trimmed
+* against this series resistance. With 8 um no code passed at cold (calibration, schematic replica).
+xsgx gate vdd x vss sg13_lv_nmos w=1u l=0.13u              ; always on
 xwg gate vss cparasitic c=1f
 
 * STATE, THREE TIMES C
