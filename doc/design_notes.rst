@@ -332,6 +332,68 @@ With the isolated well the DC gain is 0.993 to 0.996 at mid-range over the four 
 of one follower with ideal bias stand-ins). The deep n-well of that isolated well is tied to the
 p-well, so its diode carries no bias at power-up.
 
+Each follower's gate is joined to its state through a switch sized for gm Rs of about 1 at slow
+and cold: 8 um in two fingers for the first follower (about 0.23 kohm against 4.5 mS) and 4 um in
+two fingers for the second (0.45 kohm at half that gm). With the 1 um and 0.5 um switches of before,
+gm Rs was 5 to 9, the followers' outputs were inductive and rang near 1 GHz (F14). The two fingers
+put the gate node on their shared middle diffusion, which halves the junction that leaks with the
+reset, and the state dummies grow with the switches. The drain bootstrap has no capacitor on
+``shift`` any more, because the drain node with the tap's load is that loop's dominant pole. With
+20 fF on ``shift`` the tap overshot by 6 % at cold, without it by 0.5 % (first integrator step,
+schematic). The gate resets stay at 1 um. At 3 and 6 um their overlap kicked the floating gate by
+about -75 mV as p1 fell, and the error at slow rose to 0.32 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step bench, extracted
+     - corner
+     - error at 2.2, 3 and 5 ns (%), before
+     - overshoot (%), before
+     - error at 2.2, 3 and 5 ns (%), after
+     - overshoot (%), after
+   * - first integrator
+     - slow
+     - 0.337, 0.037, 0.076
+     - 5.75
+     - 0.147, 0.305, 0.166
+     - 0.14
+   * - first integrator
+     - cold
+     - 0.119, 0.018, 0.034
+     - 7.01
+     - 0.003, 0.173, 0.069
+     - 0.09
+   * - second integrator
+     - slow
+     - 0.936, 0.195, 0.161
+     - 13.9
+     - 0.264, 0.304, 0.166
+     - 0.31
+   * - second integrator
+     - cold
+     - 1.645, 0.151, 0.088
+     - 17.0
+     - 0.164, 0.187, 0.096
+     - 0.24
+
+These are design runs on top of commit 382dd27 at the codes of ``benches/calibrated_codes.csv``
+then (18 and 24). The ringing is gone, and what is left at 2.2 to 5 ns is the bias kick. The
+output step kicks the local cascode gate vbcl by 6 to 10 mV through Cgd of xm6, and the shared vbc
+line by 3 to 5 mV, which the DAC's vbc diode takes back in about 3 ns at cold and 4 ns at slow. A
+larger or smaller xcc, and a smaller xrc, each made it worse, so a stiffer vbc from the DAC or
+more Vsd on xm5 is the direction left. In the settling bench at cold the second follower now
+settles to 0.86 % with 1.3 % overshoot, against 5.21 % and 41.4 %. The first follower's step with
+the bit at 1 still shows 34 % overshoot, because the state itself dips by 37 mV and then
+overshoots by 11 mV as the charged reference branch joins it through the sel_a switches; the
+follower follows its gate there. The first leak rose from 11.40 to 11.68 % and the second fell
+from 8.38 to 7.91 % at cold (leak bench).
+
+The replica keeps its 1 um join switch. With 8 um, as in the first integrator, no code passed at
+cold (code 31 and cal_fail), because its kick capacitor xck is trimmed against the 1 um switch's
+resistance, so the replica's follower still rings while the first follower no longer does. With
+the 1 um replica switch the calibration at cold ends at 22 instead of 24.
+
 The bias lines are driven at low impedance: the DAC's line diode carries a fifth of the first
 follower's current, and each follower decouples its gates locally with a small RC instead of the
 first cut's 10 kohm and 1 pF. After code steps of one and sixteen codes the first follower's

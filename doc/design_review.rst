@@ -318,8 +318,14 @@ rows stand in ``signoff/pending``.
      - The followers' gates are fed through 1 um switches (gm Rs of 5 to 8), so they ring near
        1 GHz with 16 to 43 % overshoot.
      - serious
-     - Not fixed yet. Pending.
-     - Both step benches, ``settling`` and the stability rows, every corner.
+     - The gate switches are 8 um and 4 um in two fingers, gm Rs about 1 at slow and cold, and the
+       drain bootstrap has no capacitor on ``shift``. Step overshoot fell to 0.1 to 0.3 % and the
+       second follower's settling at cold from 5.21 to 0.86 % (design runs). Not met yet: the bias
+       kick on the cascode gate, the first follower's step with the bit at 1 (the state itself
+       overshoots as the reference branch joins), and the replica, which keeps its 1 um switch
+       (``replica_join_switch``). Pending.
+     - Both step benches (error at 2.2, 3 and 5 ns and overshoot), ``settling`` and the stability
+       rows, every corner.
    * - F15
      - The input and reference paths differ in gain by 11 % and 17 %, so the met density at
        150 mV and typical rests on one code and one time-step control.

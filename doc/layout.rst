@@ -174,8 +174,8 @@ Step benches
 as extracted, with the schematic bias blocks at the code that calibration ends at at that corner,
 the phase generator, the reference switch and the next stage as load. The second integrator is fed
 by a schematic first integrator. ``benches/integrator_step.py`` takes the code from
-``benches/calibrated_codes.csv`` (12, 18, 7 and 24, the final codes of the calibration bench in
-the CI run of commit 3db6b41 with the redrawn integrators). ``make calibrated_codes`` rewrites that
+``benches/calibrated_codes.csv`` (11, 18, 6 and 22 at typical, slow, fast and cold, written by
+``make calibrated_codes`` from the calibration bench with the wider gate switches). That target rewrites that
 table from the calibration bench at the four corners, and CI fails when the calibration bench of
 its sign-off ends at a code that the table does not hold. The clock stops after the step, which keeps the transfer phase open. The error
 is read 2.2 ns into the phase against the mean over 24 to 26 ns. With the mean over 14 to 16 ns
