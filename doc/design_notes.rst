@@ -651,6 +651,16 @@ runs made for this budget are listed at its end.
      - scratch run of commit 382dd27
      - closes only with the savings listed below
 
+The budget was reviewed by a reviewer who had no part in it (design review, Review of the
+integrator budget). Its five findings stand against the rows below until the rebuild answers
+them: the one-branch first integrator adds a cycle of delay to its reference path, which takes
+both states past their edges from the release (B1); the rebuild leaves the second integrator's
+leak at 8 to 10 %, which keeps the loop near 60 dB (B2); the noise total counts the second
+integrator at a first pole of 1 (B3); the input-to-reference ratio moves by about 11 % over the
+corners, so a trim at typical does not close the gain row, and at cold the leak depends on the
+input level (B4); and the weight of 0.67 on each stray is the charge-sharing denominator of
+p = C / (C + S), with the strays of the leak table about 35 % too high (B5).
+
 Leak terms
 ~~~~~~~~~~
 

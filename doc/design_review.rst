@@ -369,3 +369,82 @@ rows stand in ``signoff/pending``.
        against 26,998 (design runs). CI ends with the worst verdict of all configurations.
      - The CPU table in the design notes, from the process table of a CI run. Pending
        (``ci_time``).
+
+Review of the integrator budget
+-------------------------------
+
+The budget for the rebuilt integrators (design notes, Integrator budget) had a review of its own.
+The reviewer had no part in the budget or the circuit and worked from the specification, the
+budget and the netlists of this tree, with leak runs and copies of the leak deck on the extracted
+integrators and the ideal loop of ``tools/measure.py``. It looked for at most five faults, each
+with a failing case. None of them is fixed yet, because the rebuild that they concern is not
+built; each names the run that must cover it. Loop and noise figures below are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The one-branch first integrator that the budget proposes takes vref b on C1 in p1, before the
+       bit is latched at pc, so it subtracts b[n-2] while the second integrator subtracts b[n-1].
+       From states released at 0 V the ideal loop with that delay takes the first state over
+       -0.278 to 0.285 V and the second up to 0.678 V over 15 to 285 mV (against -0.135 to
+       0.1425 V and 0.181 V as built), 72 mV and 444 mV beyond the cold edges. The loop itself is
+       stable (79.9 dB ideal SQNR).
+     - serious
+     - Not fixed, the rebuild is not built. Preset the pending first-integrator reference at
+       release as if the bit before the last were 1 (ideal loop: -0.146 to 0.135 V and -0.143 to
+       0.162 V), or keep the reference in its own bit's cycle, and redo the state ranges for the
+       loop that is built.
+     - State ranges with the delay and the preset, then ``headroom`` at cold and slow including
+       the release, then the density rows.
+   * - B2
+     - The rebuild leaves the second integrator as it is, with 9.53, 8.31 and 8.38 % of leak at
+       typical, slow and cold (leak bench), and its wider gate switch adds about 0.3 %. The ideal
+       loop with the delay, a first pole of 0.95 and the budget's noise gives 59.4, 60.2 and
+       59.3 dB at typical, slow and fast, before gain mismatch, bend and comparator noise.
+     - serious
+     - Not fixed. The second integrator must be rebuilt too, to at most 5 % extracted, and both
+       poles budgeted together. The candidate rebuild of the design notes (Leak) reached 2.8 to
+       3.7 % with C at 1.5 pF, not adopted yet.
+     - ``leak_second`` and the model bench's SNDR, every corner.
+   * - B3
+     - The budget's noise total counts the second integrator's term as if the first pole were 1.
+       At the rebuild's 5 % leak that term is about 13.6 uVrms and the total at slow about
+       25.4 uVrms against 25.
+     - moderate
+     - Not fixed. Count the second term at the pole reached, which needs a first leak of about 3 %
+       or less (24.2 uVrms at 0.97), or a quieter second integrator.
+     - The model bench's noise figure at slow with the fitted pole.
+   * - B4
+     - The input-to-reference ratio moves over the corners: input gains of 0.459, 0.479 and 0.476
+       a cycle against reference charges of 0.129, 0.122 and 0.127 V give full-scale ratios of
+       1.067, 1.180 and 1.126 at typical, slow and cold, so a trim set at typical is about 11 % off
+       at slow (about 0.05 of density at 150 mV). At cold the leak falls from 11.4 % at 0 V to
+       8.2 % at 0.30 V with the bit at 1, and the input plate is still 10 to 20 mV short of its
+       source as p1 falls. The budget has no row for offset or density.
+     - serious
+     - Not fixed. Settle the input and reference branches at 0.3 V at slow and cold, trim per
+       corner or remove the cause from runs at the loop's own levels with both bits, add a density
+       row for both integrators' offsets and the ratio per corner, and give the model an input
+       gain that depends on the level.
+     - A leak-deck sweep over 0 to 0.3 V at typical, slow and cold with leak, gain, reference charge
+       and offset printed; the model bench's ratio within 1 % at every corner; the DC sweep at cold
+       and slow.
+   * - B5
+     - The budget's unexplained weight of 0.67 on each stray is the charge-sharing denominator.
+       With p = C / (C + S) the four added-capacitor runs fit with no extra factor (gate +1.18 %
+       predicted against +1.11 % measured, plates +1.18 against +1.00, island +0.78 against +0.65,
+       x -0.151 against -0.14), and the strays in the budget's table are about 35 % too high. For
+       the rebuild a femtofarad costs about 0.082 % rather than 0.061 %, and the leak comes to
+       about 5.3 % rather than 5.0 %.
+     - moderate
+     - Not fixed. Use p = C / (C + S) and gains scaled by p throughout, and find where the strays
+       are overstated.
+     - The four added-capacitor runs repeated on the rebuilt extracted netlist, each within 10 % of
+       C / (C + S)^2.
