@@ -254,3 +254,34 @@ configuration's name and a summary after the verdict (``SIGNOFF OPEN modulator (
 ...``), so no verdict was recognised. Cause: the section that picks the worst verdict was tried by
 hand only on made-up lines. Fix: it matches the verdict as the line's first two words, and was
 tried on the three logs of that run (commit cfbb8ef, whose CI run ended OPEN with exit 0).
+
+Capacitor on the drain bootstrap's shift node
+---------------------------------------------
+
+With the gate switches widened for gm Rs of about 1, the follower's output settled cleanly but its
+drain tap, which feeds the second integrator, still overshot by 5.9 % at cold (first integrator
+step, schematic), and by 26.9 % with 60 fF on ``shift``. Cause: the drain node with the tap's load
+is the bootstrap loop's dominant pole, so the 20 fF compensation capacitor on ``shift`` only lowered
+its second pole. Fix: no capacitor on ``shift``; the tap then overshoots by 0.49 %.
+
+Replica join switch widened with the first integrator's
+------------------------------------------------------
+
+With the replica's join switch at 8 um like the first integrator's, no code passed at cold and the
+calibration ended at code 31 with cal_fail (calibration bench, schematic replica, design run on top
+of commit 382dd27). Cause: the replica's kick capacitor xck is trimmed against the series
+resistance of a 1 um switch, so the kicked state no longer lands where the full-reference step
+needs it. Fix for now: the replica keeps its 1 um switch, and calibration at cold ends at 22. The
+replica is then no longer an exact copy of the first follower's network, which stands as an open
+item (``replica_join_switch``) until the kick is trimmed again.
+
+Calibration comparator's strobe gated off with cal_en
+-----------------------------------------------------
+
+To stop the calibration comparator from strobing while the loop runs, its clock was taken through
+a NAND gate with cal_en and an inverter. The typical calibration then ended at code 8 instead of
+12, with the smallest passing code 6 instead of 10 (design run on top of commit a74b088). Cause:
+the two gates delay the strobe, and the replica's follower, which rings, crosses the trip level
+earlier in its phase than it settles, so more time lets lower codes pass. Fix: the strobe is left
+as it was, and the comparator's two inputs are pulled to ground outside calibration instead, which
+keeps the codes at 12 and 24 at typical and cold.
