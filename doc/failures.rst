@@ -265,7 +265,7 @@ is the bootstrap loop's dominant pole, so the 20 fF compensation capacitor on ``
 its second pole. Fix: no capacitor on ``shift``; the tap then overshoots by 0.49 %.
 
 Replica join switch widened with the first integrator's
-------------------------------------------------------
+-------------------------------------------------------
 
 With the replica's join switch at 8 um like the first integrator's, no code passed at cold and the
 calibration ended at code 31 with cal_fail (calibration bench, schematic replica, design run on top
