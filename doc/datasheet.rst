@@ -104,8 +104,9 @@ bd3724a). The replica's result lags a code change by up to two cycles.
 .. image:: follower_step.png
 
 The first follower through the transfer phase after a 150 mV step (first_integrator_step, typical,
-extracted, code 12, design run of commit dfd659c). It overshoots by 12 % and is 0.65 % from its
-final value at 2.2 ns, against the specification's 0.2 %.
+extracted, code 11, CI run of commit 0c0f65b). With its gate switch sized for gm Rs of about 1 it
+overshoots by 0.13 %, and it is 0.40 % from its final value at 2.2 ns and 0.28 % at 3 ns, against
+the specification's 0.2 %; the rest is the step's kick on the cascode bias.
 
 Performance
 -----------

@@ -75,7 +75,7 @@ class Datasheet(unittest.TestCase):
         self.assertEqual(self.cells(table, "power")[3], "2, worst 1.4")
 
     def test_row_not_run(self):
-        self.assertIn("not run", self.cells(self.build("power,typical,1.0,mW,schematic\n"), "startup"))
+        self.assertIn("no value", self.cells(self.build("power,typical,1.0,mW,schematic\n"), "startup"))
 
     def test_bad_inputs_fail(self):
         for text in ("power,typical,abc,mW,schematic\n", "power,typical,nan,mW,schematic\n",

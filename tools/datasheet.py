@@ -89,8 +89,9 @@ def table(corners, rows, values, run):
     header = ["row", "limit"] + corners + ["samples", "worst margin", "view", "status"]
     lines = []
     for name, spec in rows.items():
+        # a row that the sign-off gave no value, because its bench was not run or a run of it failed
         if name not in found:
-            lines.append([name, limit_text(spec)] + ["not run"] * len(corners) + ["", "", "", "not run"])
+            lines.append([name, limit_text(spec)] + ["no value"] * len(corners) + ["", "", "", "no value"])
             continue
         cells = {corner: [] for corner in corners}
         samples = []

@@ -53,39 +53,39 @@ final value, so that the bias reference has started; a new low pulse reruns the 
 
 ## Results
 
-Figures after the repairs of the first cut and the redrawn integrators. The run and view that made
-each figure are named beside it: "CI run" is the sign-off run of commit 3db6b41 in CI on a clean
-clone, with both integrators extracted; "CI run, schematic" is the sign-off run of commit 886440c,
-before they were drawn. Corners are given as typical, slow, fast, cold. Rows not met are listed in
-`signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) gives every row at each
-corner with its margin.
+Figures of the sign-off run of commit 0c0f65b in CI on a clean clone ("CI run"), with both
+integrators extracted and the followers' gate switches sized for gm Rs of about 1; "CI run,
+schematic" is the sign-off run of commit 886440c, before the integrators were drawn. Corners are
+given as typical, slow, fast, cold. Rows not met are listed in `signoff/pending` with their reasons.
+The datasheet (`doc/datasheet.rst`) gives every row at each corner with its margin.
 
 | row | limit | figure | run, view |
 |---|---|---|---|
-| ones-density error at 75 mV | at most 0.02 | 0.025, 0.06, 0.02, 0.03; not met at typical, slow and cold | CI run, extracted integrators |
+| ones-density error at 75 mV | at most 0.02 | 0.06, 0.085, 0.025, 0.045; not met | CI run, extracted integrators |
 | | | 0.02, 0.04, 0.01, 0.02 | CI run, schematic |
-| ones-density error at 150 mV | at most 0.02 | 0.005, 0.1, 0, 0; not met at slow | CI run, extracted integrators |
+| ones-density error at 150 mV | at most 0.02 | 0.07, 0.125, 0, 0.005; not met at typical and slow | CI run, extracted integrators |
 | | | 0.005, 0.055, 0, 0.005 | CI run, schematic |
 | calibration, cycles from rst_n release to done | at most 64 | 43 at every corner and in the ten mismatch samples | CI run, extracted integrators |
-| calibration, final code against the sweep's smallest passing code plus two | within 1 code | 0 at every corner (final codes 12, 18, 7, 24) and in every mismatch sample | CI run, extracted integrators |
-| calibration, smallest passing code | at most 27 | 10, 16, 5, 22 | CI run, extracted integrators |
-| headroom margin of the followers | at least 0 mV | -85, -229, -41, -197 mV, set by the second follower; not met | CI run, extracted integrators |
+| calibration, final code against the sweep's smallest passing code plus two | within 1 code | 0, 0, 0, 1, and at most 1 in the mismatch samples (final codes 11, 18, 6, 22) | CI run, extracted integrators |
+| calibration, smallest passing code | at most 27 | 9, 16, 4, 21 | CI run, extracted integrators |
+| headroom margin of the followers and the replica, 15 to 285 mV | at least 0 mV | +142, -88, +174, +17 mV; not met at slow | CI run, extracted integrators |
 | reference current 2 us after a 1 us ramp | at least 1 uA | 10.04, 11.10, 9.91, 6.63 uA | CI run |
-| power from vdd and vref, clocked, 150 mV input | at most 1.5 mW | 1.626 mW at typical; not met | CI run, extracted integrators |
-| leak of the first and second integrator | at most 1 % and 5 % | 12.1, 13.0, 12.8, 11.4 % and 9.5, 8.3, 10.1, 8.4 %; not met | CI run, extracted integrators |
-| follower error 2.2 ns after a step, first and second | at most 0.2 % | 0.87, 7.9, 0.88, 6.0 % and 2.8, 2.4, 2.1, 5.3 %; not met | CI run, extracted integrators |
-| follower overshoot, first and second | at most 5 % | 17 to 43 % and 33 to 42 %; not met | CI run, extracted integrators |
+| power from vdd and vref, clocked, 150 mV input | at most 1.5 mW | 1.477 mW at typical | CI run, extracted integrators |
+| leak of the first and second integrator | at most 1 % and 5 % | 12.2, 13.1, 12.8, 11.7 % and 8.9, 6.8, 10.1, 7.9 %; not met | CI run, extracted integrators |
+| follower error 2.2 ns after a step, first and second | at most 0.2 % | 1.7, 7.0, no figure, 6.4 % and 0.18, 0.59, no figure, 0.24 %; not met (at fast the post stopped on a change of the reference selection) | CI run, extracted integrators |
+| follower overshoot, first and second | at most 5 % | 29.7, 9.5, no figure, 34.5 % and 0.72, 0.60, no figure, 0.58 %; not met | CI run, extracted integrators |
+| first follower error at the calibrated code, 2.2 ns | at most 0.2 % | 0.30, 0.17, 0.45, 0.04 %; not met at typical and fast | CI run, extracted integrators |
 | bias line settling after a code step | at most 1 cycle | 5.88, 4.88, 4.88, 4.88 cycles; not met | CI run, extracted integrators |
-| calibration comparator decision | at most 300 ps | 163, 248, 120, 249 ps | CI run |
-| first integrator alone, step error | at most 0.2 % | 0.65, no value (still moving after the final window), 0.18, 0.26 %; not met | CI run, extracted |
-| second integrator alone, step error | at most 0.2 % | 0.91, 0.93, 1.20, 1.94 %; not met | CI run, extracted |
+| calibration comparator decision | at most 300 ps | 163, 250, 120, 250 ps | CI run |
+| first integrator alone, step error | at most 0.2 % | 0.40, 0.15, 0.36, 0.07 %; not met at typical and fast | CI run, extracted |
+| second integrator alone, step error | at most 0.2 % | 0.28, 0.26, 0.22, 0.12 %; not met but at cold | CI run, extracted |
 | kit DRC, both integrators | no error | clean | CI run |
 | LVS, both integrators | match | the twin without the isolbox matches in `make layout`; signoff's own LVS stops on the isolbox | CI run |
-| model SNDR, 1 MHz band, -6 dBFS | at least 60 dB | 49.0 dB at typical, 48.7 dB at fast; not met, set by the integrators' leak | model, design runs of commits b630f40 and 3f08296 |
-| model in-band input-referred noise, an estimate | at most 25 uVrms | 43.6 uVrms at typical, 39.5 at fast; not met | model, design runs of commits b630f40 and 3f08296 |
-| model ones-density at 150 mV against the transistors | within 0.01 | 0.055 at typical, 0.04 at fast; not met | model and extracted integrators, design runs of commits b630f40 and 3f08296 |
-| calibration logic, self-checking bench and reset test | no failure, no unknown output | 0 failures in 169 cases, 0 unknown outputs in 14 cases | Icarus, design run of commit b018a16 |
-| calibration logic through the stock OpenROAD flow | no negative slack, no violation | setup 0.478 and 1.379 ns, hold 0.297 and 0.125 ns at slow and fast, 0 routing violations | design run of commit 39f535d |
+| model SNDR, 1 MHz band, -6 dBFS | at least 60 dB | 46.9, 42.2, 46.4, 46.1 dB; not met, set by the integrators' leak | CI run, model from the extracted integrators |
+| model in-band input-referred noise, an estimate | at most 25 uVrms | 49.1, 55.1, 44.7, 42.1 uVrms; not met | CI run, model from the extracted integrators |
+| model ones-density at 150 mV against the transistors | within 0.01 | 0.04, 0.035, 0.11, 0.115; not met | CI run, model and extracted integrators |
+| calibration logic, self-checking bench and reset test | no failure, no unknown output | 0 failures, 0 unknown outputs | CI run |
+| calibration logic through the stock OpenROAD flow | no negative slack, no violation | setup 0.478 and 1.379 ns, hold 0.297 and 0.125 ns at slow and fast, 0 routing violations | CI run |
 
 ## Tools
 
