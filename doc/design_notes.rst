@@ -1354,7 +1354,8 @@ and reset drivers and the 3 pF branches kept switching every cycle. The power at
 1.626 mW (CI run of commit d645003) to 1.541 mW with the gated chain and kick, and to 1.530 mW with
 the inputs grounded as well, with the calibration still ending at codes 12 and 24 at typical and
 cold (design runs of the power and calibration benches on top of commit a74b088, extracted
-integrators). Gating the comparator's strobe as well, through a NAND gate and an inverter, moved
+integrators). With the wider gate switches the calibration ends at 11 at typical, and the power is
+1.477 mW (CI run of commit 0c0f65b). Gating the comparator's strobe as well, through a NAND gate and an inverter, moved
 the typical code from 12 to 8, because the later strobe gives the ringing replica more time, so
 the strobe is left as it was.
 

@@ -320,7 +320,10 @@ rows stand in ``signoff/pending``.
      - serious
      - The gate switches are 8 um and 4 um in two fingers, gm Rs about 1 at slow and cold, and the
        drain bootstrap has no capacitor on ``shift``. Step overshoot fell to 0.1 to 0.3 % and the
-       second follower's settling at cold from 5.21 to 0.86 % (design runs). Not met yet: the bias
+       second follower's settling at cold from 5.21 to 0.86 % (design runs). In the CI run of
+       commit 0c0f65b the step benches give 0.40, 0.15, 0.36 and 0.07 % (first) and 0.28, 0.26,
+       0.22 and 0.12 % (second) at typical, slow, fast and cold, with at most 2.8 % overshoot, and
+       the second follower's overshoot in the settling bench is 0.6 to 0.7 %. Not met yet: the bias
        kick on the cascode gate, the first follower's step with the bit at 1 (the state itself
        overshoots as the reference branch joins), and the replica, which keeps its 1 um switch
        (``replica_join_switch``). Pending.
@@ -350,8 +353,9 @@ rows stand in ``signoff/pending``.
        large, near 2.6 mW, so the two rows do not close together in this architecture; a first
        integrator with one branch on its island is the nearest change. The replica and its
        comparator no longer switch outside calibration, which took the power at typical from 1.626
-       to 1.530 mW with the same codes (design run). The model bench reads its capacitors from the
-       schematics. Pending.
+       to 1.530 mW with the same codes (design run), and to 1.477 mW at the code 11 that the
+       calibration now ends at (CI run of commit 0c0f65b), so the power row is met. The model bench
+       reads its capacitors from the schematics. The noise row is pending.
      - The model bench's noise estimate and ``power``.
    * - F18
      - The whole CI took 95 minutes on 8 cores and 484 minutes of CPU, more than 240 minutes on a
