@@ -2005,6 +2005,13 @@ as the density rows. The run with the tighter control took 1805 s of CPU against
 it agrees with trtol 1 (0.5 against 0.505) and not with trtol 7 (0.545), so trtol 7 is not
 accurate enough for this loop, while the density's dependence on the code stays (F15).
 
+With the followers' gate switches widened and the calibration at code 11, the density run at
+150 mV and typical gives 0.57 in the sign-off (CI run of commit 0c0f65b), no longer a 1010 pattern.
+The same deck from that run's folder with reltol 1e-4 and a maximum step of 100 ps instead of
+reltol 1e-3 and 500 ps gives 0.57 as well (density error 0.07 both times, 1244 s of CPU; plain
+ngspice run of the sign-off's deck, commit 0c0f65b), so the density at typical now follows the
+loop's gains and leak (about 1.12 u / vref) and not its time-step control.
+
 Model
 -----
 
