@@ -335,8 +335,12 @@ rows stand in ``signoff/pending``.
      - serious
      - Not fixed yet. In the candidate rebuild the reference units trimmed to 1.1 times the input's
        gave fitted ratios of 1.000 and 0.997 at typical, and 1.049 and 1.263 at cold, where the
-       second integrator's first-state branch does not settle (design runs). Pending.
-     - The model bench's gains, the density rows, ``make dc_sweep``.
+       second integrator's first-state branch does not settle (design runs). With the followers
+       damped the density at 150 mV and typical is 0.57 in the sign-off and 0.57 with reltol 1e-4
+       and a 100 ps maximum step (CI run of commit 0c0f65b and a rerun of its deck), so it no
+       longer rests on a limit cycle and shows the imbalance. Pending.
+     - The model bench's gains, the density rows, ``make dc_sweep``, one density run with a tighter
+       time-step control.
    * - F16
      - The headroom row is judged over 25 to 275 mV, and the replica is not in it.
      - serious
