@@ -1691,8 +1691,16 @@ minutes and 422 minutes of CPU (420.2 user and 2.3 system): 41.7 minutes for the
 812 s against 650 s, the calibration's fifth mismatch sample 297 s against 180 s), with nothing
 else of ours running, so this machine's speed varies by about that much, and CI's wall time with it.
 
-The table (written by ``python3 tools/cpu_table.py table cpu.csv --under CLONE`` from that run's
-samples) gives the CPU minutes of every run folder, longest first. Rows that are not sign-off runs:
+The CI run of commit 0c0f65b, with the followers' gate switches widened, the replica gated off
+after calibration and the headroom bench's replica column, took 66.4 minutes (3984 s) on the same
+machine, with its spec group in 35.2 minutes (2114 s) and its faults in 30.7 minutes (1842 s), and
+343 minutes of CPU by the process table. A plain ngspice run of one density deck ran beside it for
+21 minutes of its faults. The fault aimed at model_sndr reran the model bench for 7.9 to 9.0 minutes
+a corner, 34.1 minutes of CPU in all, against 43.5 before. The density runs, at 9.7 to 11.2
+minutes each, are now the longest.
+
+The table (written by ``python3 tools/cpu_table.py table cpu.csv --under CLONE`` from the samples
+of the CI run of commit 0c0f65b) gives the CPU minutes of every run folder, longest first. Rows that are not sign-off runs:
 ``.`` is the clone itself (the build, the gm/ID tables and the unit tests), ``/opt/orfs/flow`` the
 calibration logic's flow, ``/tmp/calibration_rtl_*`` the unit tests of the calibration logic,
 ``/var/tmp/signoff-*`` the copies of the project that the sign-off makes for a planted fault, and
@@ -1704,218 +1712,234 @@ runs and the logic benches, shows as 0.0 or not at all.
 
    * - run
      - CPU minutes
-   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/fast
-     - 12.5
-   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/cold
-     - 11.9
-   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/typical
-     - 10.0
-   * - modulator/spec/density_150mv/cold
-     - 10.0
    * - modulator/spec/density_75mv/cold
-     - 10.0
-   * - modulator/spec/model/cold
-     - 9.9
-   * - modulator/spec/density_150mv/fast
-     - 9.9
-   * - modulator/spec/density_150mv/typical
-     - 9.8
+     - 11.2
    * - modulator/spec/density_75mv/fast
-     - 9.7
-   * - modulator/spec/model/fast
-     - 9.7
+     - 11.2
+   * - modulator/spec/density_150mv/fast
+     - 11.2
+   * - modulator/spec/density_150mv/cold
+     - 11.0
+   * - modulator/spec/density_150mv/typical
+     - 10.9
    * - modulator/spec/density_75mv/typical
-     - 9.5
-   * - modulator/spec/model/typical
-     - 9.4
-   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/slow
-     - 9.1
-   * - modulator/spec/density_150mv/slow
-     - 9.0
+     - 10.6
    * - modulator/spec/density_75mv/slow
+     - 10.1
+   * - modulator/spec/density_150mv/slow
+     - 9.7
+   * - modulator/spec/model/cold
+     - 9.6
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/slow
+     - 9.0
+   * - modulator/spec/model/fast
+     - 9.0
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/typical
      - 8.8
-   * - modulator/spec/model/slow
+   * - modulator/spec/model/typical
      - 8.7
+   * - modulator/spec/model/slow
+     - 8.5
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/fast
+     - 8.4
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/cold
+     - 7.9
+   * - modulator/spec/settling/fast
+     - 5.9
    * - modulator/spec/settling_300mhz/fast
+     - 5.6
+   * - modulator/spec/settling/typical
+     - 5.4
+   * - modulator/spec/settling/cold
      - 5.3
    * - modulator/spec/settling_300mhz/typical
      - 5.2
-   * - modulator/spec/power/typical
-     - 4.8
-   * - modulator/spec/settling_300mhz/slow
-     - 4.7
    * - modulator/spec/settling_300mhz/cold
-     - 4.6
-   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/typical
+     - 5.1
+   * - modulator/spec/settling/slow
+     - 5.0
+   * - modulator/spec/settling_300mhz/slow
+     - 4.8
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/typical
+     - 4.5
+   * - modulator/spec/power/typical
      - 4.4
-   * - modulator/spec/settling/fast
+   * - modulator/spec/calibration/typical_sample_1
+     - 4.3
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/slow
+     - 4.3
+   * - modulator/spec/calibration/fast
      - 4.2
-   * - modulator/spec/settling/typical
-     - 4.2
-   * - modulator/spec/settling/cold
+   * - modulator/spec/calibration/cold
+     - 4.1
+   * - modulator/spec/calibration/typical_sample_2
+     - 4.1
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/typical
      - 4.1
    * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/fast
-     - 4.1
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/fast
-     - 4.1
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/slow
      - 4.0
-   * - modulator/spec/settling/slow
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/slow
      - 3.9
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/typical
-     - 3.4
-   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/cold
-     - 3.2
-   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/slow
-     - 3.2
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/cold
-     - 3.2
-   * - modulator/spec/calibration/cold
-     - 3.1
-   * - modulator/spec/calibration/fast
-     - 3.0
-   * - modulator/spec/calibration/typical_sample_10
-     - 3.0
-   * - modulator/spec/calibration/typical_sample_2
-     - 3.0
-   * - modulator/spec/calibration/typical_sample_6
-     - 3.0
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/fast
+     - 3.8
    * - modulator/spec/calibration/typical
-     - 3.0
-   * - modulator/spec/calibration/typical_sample_3
-     - 3.0
-   * - modulator/spec/calibration/typical_sample_7
-     - 3.0
-   * - modulator/spec/calibration/typical_sample_9
-     - 2.9
-   * - modulator/spec/calibration/typical_sample_1
-     - 2.9
-   * - modulator/spec/calibration/typical_sample_5
-     - 2.9
-   * - modulator/spec/calibration/typical_sample_8
-     - 2.9
-   * - modulator/spec/calibration/typical_sample_4
-     - 2.9
-   * - modulator/spec/headroom/typical
-     - 2.8
-   * - modulator/spec/headroom/fast
-     - 2.8
-   * - modulator/spec/headroom/cold
-     - 2.7
+     - 3.8
+   * - modulator/spec/calibration/typical_sample_6
+     - 3.8
+   * - modulator/spec/calibration/typical_sample_10
+     - 3.8
    * - modulator/spec/calibration/slow
-     - 2.7
+     - 3.8
+   * - modulator/spec/calibration/typical_sample_3
+     - 3.8
+   * - modulator/spec/calibration/typical_sample_5
+     - 3.7
+   * - modulator/spec/calibration/typical_sample_4
+     - 3.7
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/cold
+     - 3.7
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/cold
+     - 3.6
+   * - modulator/spec/calibration/typical_sample_9
+     - 3.6
+   * - modulator/spec/calibration/typical_sample_8
+     - 3.6
+   * - modulator/spec/calibration/typical_sample_7
+     - 3.6
+   * - modulator/spec/headroom/typical
+     - 3.5
+   * - modulator/spec/headroom/fast
+     - 3.5
+   * - modulator/spec/headroom/cold
+     - 3.4
    * - modulator/spec/headroom/slow
-     - 2.5
+     - 3.4
    * - modulator/spec/code_sweep/fast
-     - 2.2
+     - 2.5
    * - modulator/spec/code_sweep/cold
+     - 2.5
+   * - modulator/spec/code_sweep/typical
      - 2.2
    * - modulator/spec/code_step/fast
-     - 2.1
+     - 2.2
    * - modulator/spec/code_step/cold
+     - 2.1
+   * - modulator/spec/leak/fast
      - 2.0
-   * - modulator/spec/code_sweep/typical
+   * - modulator/spec/code_step/typical
+     - 2.0
+   * - modulator/spec/leak/typical
+     - 2.0
+   * - modulator/spec/code_sweep/slow
+     - 2.0
+   * - modulator/spec/leak/cold
      - 1.9
    * - modulator/spec/code_step/slow
-     - 1.9
-   * - modulator/spec/code_step/typical
-     - 1.9
-   * - modulator/spec/leak/typical
      - 1.8
-   * - modulator/spec/code_sweep/slow
-     - 1.8
-   * - modulator/spec/leak/fast
-     - 1.7
    * - modulator/spec/leak/slow
-     - 1.7
-   * - modulator/spec/leak/cold
-     - 1.6
-   * - second_integrator/spec/second_integrator_step/cold
-     - 1.1
-   * - second_integrator/spec/second_integrator_step/fast
-     - 1.1
+     - 1.8
    * - second_integrator/spec/second_integrator_step/slow
-     - 1.0
+     - 1.4
    * - second_integrator/spec/second_integrator_step/typical
-     - 1.0
+     - 1.3
+   * - second_integrator/spec/second_integrator_step/cold
+     - 1.3
+   * - second_integrator/spec/second_integrator_step/fast
+     - 1.2
    * - first_integrator/spec/first_integrator_step/slow
-     - 0.9
+     - 1.1
+   * - .
+     - 1.1
+   * - first_integrator/spec/first_integrator_step/typical
+     - 1.1
+   * - first_integrator/spec/first_integrator_step/fast
+     - 1.0
+   * - first_integrator/spec/first_integrator_step/cold
+     - 1.0
    * - /opt/orfs/flow
      - 0.8
-   * - first_integrator/spec/first_integrator_step/typical
-     - 0.8
-   * - first_integrator/spec/first_integrator_step/cold
-     - 0.8
-   * - first_integrator/spec/first_integrator_step/fast
-     - 0.8
-   * - .
-     - 0.7
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/slow
+     - 0.6
    * - modulator/faults/comparator_latch_miswired/run/spec/comparator/typical
+     - 0.5
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/fast
      - 0.4
-   * - modulator/spec/comparator/typical
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/cold
+     - 0.4
+   * - modulator/spec/comparator/fast
      - 0.4
    * - modulator/spec/comparator/cold
      - 0.4
    * - modulator/spec/comparator/slow
      - 0.4
-   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/slow
-     - 0.3
-   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/cold
-     - 0.3
-   * - modulator/spec/comparator/fast
-     - 0.3
-   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/fast
-     - 0.3
+   * - modulator/spec/comparator/typical
+     - 0.4
    * - first_integrator/drc
-     - 0.2
+     - 0.3
    * - second_integrator/drc
-     - 0.2
+     - 0.3
    * - first_integrator/faults/isolated_well_margin/run/drc
      - 0.2
-   * - /var/tmp/signoff-d0dqfkxp/main
+   * - /var/tmp/signoff-zqs206w3/main
      - 0.2
-   * - /var/tmp/signoff-ckq10shm/main
+   * - /var/tmp/signoff-ymftr657/main
      - 0.1
-   * - /var/tmp/signoff-pmffz1bi/main
+   * - /var/tmp/signoff-whvq08sx/main
      - 0.0
-   * - /var/tmp/signoff-ew_ff9kk/main
+   * - /var/tmp/signoff-zom58t35/main
      - 0.0
-   * - /tmp/calibration_rtl_b4bj6pt8/run_cosim_no_pass
+   * - /tmp/calibration_rtl_e5cxx6te/run_cosim_no_pass
      - 0.0
-   * - /tmp/calibration_rtl_b4bj6pt8/run_cosim_zero_pass
+   * - /tmp/calibration_rtl_e5cxx6te/run_cosim_zero_pass
      - 0.0
-   * - /var/tmp/signoff-1i2lz_3y/main
+   * - /var/tmp/signoff-f42je5ks/main
+     - 0.0
+   * - /tmp/calibration_rtl_e5cxx6te/run_cosim_smoke
+     - 0.0
+   * - modulator/faults/calibration_inputs_swapped/run/cells/second_integrator
+     - 0.0
+   * - build/layout/twin/logs/cells/first_integrator
+     - 0.0
+   * - build/layout/twin/logs/cells/second_integrator
      - 0.0
    * - modulator/faults/calibration_inputs_swapped/run/cells/first_integrator
      - 0.0
-   * - /var/tmp/signoff-ckq10shm/main/build/layout/twin/logs/cells/second_integrator
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/second_integrator
+     - 0.0
+   * - first_integrator/cells/first_integrator
+     - 0.0
+   * - /var/tmp/signoff-wlec6x9y/main
+     - 0.0
+   * - /var/tmp/signoff-zqs206w3/main/build/layout/twin/logs/cells/first_integrator
+     - 0.0
+   * - /var/tmp/signoff-zqs206w3/main/build/layout/twin/logs/cells/second_integrator
      - 0.0
    * - modulator/faults/second_state_capacitor_quarter/run/cells/second_integrator
      - 0.0
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/first_integrator
-     - 0.0
-   * - /var/tmp/signoff-ckq10shm/main/build/layout/twin/logs/cells/first_integrator
-     - 0.0
-   * - modulator/spec/startup/typical
-     - 0.0
-   * - modulator/cells/second_integrator
-     - 0.0
-   * - /var/tmp/signoff-xkd9kdsv/main
-     - 0.0
    * - modulator/spec/startup/slow
-     - 0.0
-   * - modulator/faults/second_state_capacitor_quarter/run/cells/first_integrator
-     - 0.0
-   * - modulator/cells/first_integrator
-     - 0.0
-   * - /var/tmp/signoff-d0dqfkxp/main/build/layout/twin/logs/cells/first_integrator
-     - 0.0
-   * - /var/tmp/signoff-d0dqfkxp/main/build/layout/twin/logs/cells/second_integrator
      - 0.0
    * - second_integrator/cells/second_integrator
      - 0.0
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/first_integrator
+     - 0.0
+   * - modulator/spec/startup/cold
+     - 0.0
+   * - modulator/faults/second_state_capacitor_quarter/run/cells/first_integrator
+     - 0.0
+   * - modulator/cells/second_integrator
+     - 0.0
+   * - /var/tmp/signoff-ymftr657/main/build/layout/twin/logs/cells/first_integrator
+     - 0.0
+   * - modulator/cells/first_integrator
+     - 0.0
+   * - /tmp/gmid_typical_jcdgtagb
+     - 0.0
+   * - /tmp/gmid_slow_894yb4wd
+     - 0.0
+   * - /var/tmp/signoff-ymftr657/main/build/layout/twin/logs/cells/second_integrator
+     - 0.0
 
-Total, as the script prints it: total 315.8 CPU minutes in 105 runs; longest modulator/faults/second_state_capacitor_quarter/run/spec/model/fast, 12.5 minutes.
+Total, as the script prints it: total 343.0 CPU minutes in 113 runs; longest modulator/spec/density_75mv/cold, 11.2 minutes
 
 What was cut, each measured before and after on one bench at one corner:
 
