@@ -1697,7 +1697,8 @@ machine, with its spec group in 35.2 minutes (2114 s) and its faults in 30.7 min
 343 minutes of CPU by the process table. A plain ngspice run of one density deck ran beside it for
 21 minutes of its faults. The fault aimed at model_sndr reran the model bench for 7.9 to 9.0 minutes
 a corner, 34.1 minutes of CPU in all, against 43.5 before. The density runs, at 9.7 to 11.2
-minutes each, are now the longest.
+minutes each, are now the longest. The CI run of commit a8d2444, which changed only documents and
+open items, gave the same figures in every row in 55.4 minutes (3323 s), with nothing else running.
 
 The table (written by ``python3 tools/cpu_table.py table cpu.csv --under CLONE`` from the samples
 of the CI run of commit 0c0f65b) gives the CPU minutes of every run folder, longest first. Rows that are not sign-off runs:
