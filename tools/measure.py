@@ -687,7 +687,6 @@ def run_headroom(args):
     pairs = [(select(args.wave, names, vectors, gate)[ramp], select(args.wave, names, vectors, output)[ramp])
              for gate, output in zip(args.gate, args.column)]
 
-    # the replica's state while calibrating, against the first follower's copy
     # the replica's state as its comparator strobes it while calibrating, against the first follower's copy
     if len({args.replica is None, args.calibrating is None, args.strobe is None}) != 1:
         raise MeasureError("--replica, --calibrating and --strobe go together")
