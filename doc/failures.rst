@@ -285,3 +285,26 @@ the two gates delay the strobe, and the replica's follower, which rings, crosses
 earlier in its phase than it settles, so more time lets lower codes pass. Fix: the strobe is left
 as it was, and the comparator's two inputs are pulled to ground outside calibration instead, which
 keeps the codes at 12 and 24 at typical and cold.
+
+Settling bench's post stopped at fast
+-------------------------------------
+
+With the followers' gate switches widened, the settling bench's post stopped at fast with "the
+reference selection is not one steady bit from 1.37313e-06 to 1.40392e-06", so settling_first,
+settling_second, stability_first and stability_second have no figure at fast (CI run of commit
+0c0f65b; the same in the CI run of commit a8d2444). The post refuses a judged window in which
+the loop's reference selection changes, as it must. Cause: not found yet; the selection is set
+by the loop comparator, whose input the damped second follower now reaches faster. Fix: none
+yet. The four rows stand in ``signoff/pending`` with their figures at the other corners.
+
+Density at 150 mV and typical no longer met
+-------------------------------------------
+
+density_150mv_typical, met at 0.005 before, read 0.07 once the followers' gate switches were
+widened and the calibration ended at code 11 (CI run of commit 0c0f65b). Cause: the first
+integrator's input gain is about 11 % above its reference gain and its leak is about 12 %, so the
+loop's DC density is about 1.12 u / vref; the earlier 0.005 was a 1010 pattern at code 12 that a
+code one higher already moved (F15). A rerun of the deck with reltol 1e-4 and a 100 ps maximum
+step also gives 0.07. Fix: none in the sources yet. The gains are balanced within 0.3 % at
+typical in a candidate rebuild that is not adopted (design notes, Leak), and the row stands in
+``signoff/pending``.
