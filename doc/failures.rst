@@ -293,9 +293,8 @@ With the followers' gate switches widened, the settling bench's post stopped at 
 reference selection is not one steady bit from 1.37313e-06 to 1.40392e-06", so settling_first,
 settling_second, stability_first and stability_second have no figure at fast (CI run of commit
 0c0f65b; the same in the CI run of commit a8d2444). The post refuses a judged window in which
-the loop's reference selection changes, as it must. Cause: not found yet; the selection is set
-by the loop comparator, whose input the damped second follower now reaches faster. Fix: none
-yet. The four rows stand in ``signoff/pending`` with their figures at the other corners.
+the loop's reference selection changes, as it must. Cause: not found yet; the run's waveforms
+have not been read. Fix: none yet. The four rows stand in ``signoff/pending`` with their figures at the other corners.
 
 Density at 150 mV and typical no longer met
 -------------------------------------------
