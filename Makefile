@@ -2,9 +2,9 @@ CONFIG := signoff/modulator.toml
 CORNER ?= typical
 comma := ,
 
-.PHONY: all cosim tables calibrated_codes test density signoff sim sweeps dc_sweep edges crossings clean flow
+.PHONY: all cosim logic tables calibrated_codes test density signoff sim sweeps dc_sweep edges crossings clean flow
 
-all: cosim tables
+all: cosim logic tables
 
 # BUILD
 cosim:
@@ -12,6 +12,14 @@ cosim:
 
 tables:
 	python3 tools/gmid.py --out tables/gmid
+
+# The power bench simulates the logic as the stock flow routes it, on the kit's cells.
+LOGIC_SOURCES := $(wildcard rtl/*.sv) $(wildcard flow/*) tools/build_logic.sh tools/logic_netlist.py
+
+logic: build/logic/calibration_logic.sp
+
+build/logic/calibration_logic.sp: $(LOGIC_SOURCES)
+	tools/build_logic.sh build/logic
 
 # Rewrite the codes that the benches without the calibration take, after a change that moves it.
 # CI fails when the calibration bench of its sign-off ends at another code.
@@ -30,10 +38,10 @@ test: cosim
 density: cosim layout
 	signoff sim $(CONFIG) density_150mv --corner $(CORNER)
 
-sim: cosim layout
+sim: cosim layout logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: cosim layout
+signoff: cosim layout logic
 	signoff run $(CONFIG)
 
 # RUNS OUTSIDE CI

@@ -13,7 +13,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,9 +23,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 import measure  # noqa: E402
+from decks import FAILED, DeckError, figure, simulate, start, write_deck  # noqa: E402
 from model import modulator  # noqa: E402
 
-FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|undefined parameter|failed!", re.I | re.M)
 BOLTZMANN = 1.380649e-23
 VREF = 0.3
 FIT_CYCLES = 40
@@ -53,8 +52,8 @@ COMPARATOR_OFFSET = 0.0
 COMPARATOR_NOISE = 0.6e-3
 
 
-class BenchError(Exception):
-    pass
+# A deck that fails is reported as the bench's own faults are.
+BenchError = DeckError
 
 
 def micrometres(text):
@@ -83,47 +82,6 @@ def drawn_capacitors(path, cell, roles):
     if not inside or missing:
         raise BenchError(f"{path}: no cap_cmim of {', '.join(missing) or 'any role'} in {cell}")
     return found
-
-
-# NGSPICE
-
-def simulate(deck, folder, log_name):
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / log_name).write_text(log)
-    if done.returncode or FAILED.search(log):
-        raise BenchError(f"ngspice failed on {deck}; see {log_name}")
-    return log
-
-
-def start(deck, folder, log_name):
-    log = open(folder / log_name, "w")
-    return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
-
-
-def figure(log, name, where):
-    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
-    if len(found) != 1:
-        raise BenchError(f"{where}: {name} printed {len(found)} times, expected once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"{where}: {name} = {found[0]!r} is not a number")
-    if not np.isfinite(value):
-        raise BenchError(f"{where}: {name} is not finite")
-    return value
-
-
-def write_deck(source, folder, name, header, netlist, parameters):
-    title, body = (ROOT / source).read_text().split("\n", 1)
-    for key, value in parameters.items():
-        body, count = re.subn(rf"(?m)^(\.param\b[^\n]*?\s){key}=\S+", rf"\g<1>{key}={value}", body)
-        if count != 1:
-            raise BenchError(f"{source}: needs one '.param {key}=' line")
-    body = re.sub(r"(?m)^\.include (spice/\S+)$", lambda line: f".include {ROOT / line[1]}", body)
-    deck = folder / name
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    return deck
 
 
 # STIMULUS OF THE INTEGRATOR RUN

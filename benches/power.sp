@@ -1,4 +1,5 @@
-power from vdd and vref, clocked, 150 mV input, after calibration
+power of the analog part from vdd and vref, clocked, 150 mV input, after calibration
+* benches/power.py runs this deck and benches/power_logic.sp, and adds the logic's power.
 .param u=0.15 tclock=1.0u
 .include benches/modulator_tb.inc
 vinsource insource 0 {u}
@@ -25,17 +26,17 @@ let power = -(v(supply)*i(vsupply) + v(refsource)*i(vrefsource))
 let from = t_done + 125n
 let to = from + 200n
 meas tran power_w avg power from=$&from to=$&to
-let total_mw = power_w * 1000
-echo "total_mw = $&total_mw"
+let analog_mw = power_w * 1000
+echo "analog_mw = $&analog_mw"
 
 * SHORTER WINDOWS
 let to = from + 100n
 meas tran power_20_w avg power from=$&from to=$&to
 let to = from + 50n
 meas tran power_10_w avg power from=$&from to=$&to
-let cycles_20_mw = power_20_w * 1000
-let cycles_10_mw = power_10_w * 1000
-echo "cycles_20_mw = $&cycles_20_mw"
-echo "cycles_10_mw = $&cycles_10_mw"
+let analog_20_cycles_mw = power_20_w * 1000
+let analog_10_cycles_mw = power_10_w * 1000
+echo "analog_20_cycles_mw = $&analog_20_cycles_mw"
+echo "analog_10_cycles_mw = $&analog_10_cycles_mw"
 .endc
 .end

@@ -1,0 +1,6 @@
+* Pin orders of two cells, as a kit's standard-cell netlist gives them.
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D
++ RESET_B VDD VSS
+.ends
