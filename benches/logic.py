@@ -17,6 +17,9 @@ BENCHES = {
               ["unknown_outputs", "failures", "cases"]),
 }
 
+# Modules of the logic besides the one under test, which --rtl can replace.
+RTL_MODULES = ["rtl/clock_gate.sv"]
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
 
@@ -75,7 +78,7 @@ def run_bench(kind, folder, rtl, parameters):
     image = folder / f"{top}.vvp"
     if image.exists():
         image.unlink()
-    compile_bench(top, [ROOT / source for source in sources] + [rtl], image, parameters)
+    compile_bench(top, [ROOT / source for source in sources + RTL_MODULES] + [rtl], image, parameters)
     output = simulate(image)
     (folder / f"{top}.log").write_text(output)
     figures = parse_figures(output, names)

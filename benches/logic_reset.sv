@@ -55,6 +55,11 @@ module logic_reset #(
         end
     end
 
+    // GATED CLOCK
+    int gated_edges = 0;
+
+    always @(posedge dut.gated_clk) gated_edges++;
+
     // CHECKS
     int failures = 0;
     int cases = 0;
@@ -105,6 +110,7 @@ module logic_reset #(
     // accepted there.
     task automatic await_result(input bit at_edge);
         int edges = 0;
+        int gated_from;
         int expected = expected_edges(threshold);
         while (!done && edges < MAX_CYCLES + 8) begin
             @(posedge clk);
@@ -120,9 +126,12 @@ module logic_reset #(
         else check(edges == expected, $sformatf("took %0d edges, expected %0d", edges, expected));
         check(int'(code) == expected_code(threshold), $sformatf("final code, expected %0d", expected_code(threshold)));
         check(cal_fail === (threshold >= 32), "cal_fail");
+        gated_from = gated_edges;
         repeat (4) @(posedge clk);
         #0.5;
         check(int'(code) == expected_code(threshold) && done === 1'b1 && cal_en === 1'b0, "result did not hold");
+        check(gated_edges == gated_from, $sformatf("%0d clock edges reached the flip-flops after done",
+                                                   gated_edges - gated_from));
     endtask
 
     task automatic begin_case(input string name, input int th);

@@ -2,7 +2,7 @@ export DESIGN_NAME = calibration
 export DESIGN_NICKNAME = calibration
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/calibration.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/calibration.sv $(PROJECT_ROOT)/rtl/clock_gate.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -23,13 +23,24 @@ module calibration #(
         FINISHED
     } state_t;
 
+    // CLOCK GATE
+    // Nothing here changes once done is high, so the clock is stopped there to save its power.
+    // A new rst_n clears done asynchronously, which opens the gate again.
+    logic gated_clk;
+
+    clock_gate gate (
+        .clk,
+        .enable(!done),
+        .gated_clk
+    );
+
     // RESET RELEASE
     // rst_n comes from outside the clock domain, so its release is synchronized
     // to avoid a recovery violation. Assertion stays asynchronous.
     logic [1:0] reset_sync;
     logic       core_rst_n;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) reset_sync <= 2'b00;
         else reset_sync <= {reset_sync[0], 1'b1};
     end
@@ -62,7 +73,7 @@ module calibration #(
     assign search_over  = (probe == 5'd0) || (probe == 5'd1 && failing_next != 5'd0);
     assign margin_code  = {1'b0, failing_next} + 6'd3;
 
-    always_ff @(posedge clk or negedge core_rst_n) begin
+    always_ff @(posedge gated_clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
             state      <= START;
             failing    <= 5'd0;

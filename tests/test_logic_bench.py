@@ -97,6 +97,15 @@ class LogicScripts(unittest.TestCase):
         self.assertGreater(figures(run.stdout)["unknown_outputs"], 0, run.stdout)
         self.assertIn("UNKNOWN cal_fail", run.stdout)
 
+    def test_clock_left_running_after_done_fails(self):
+        text = RTL.read_text()
+        enable = ".enable(!done),"
+        self.assertEqual(text.count(enable), 1)
+        rtl = self.rtl_copy("ungated", lambda text: text.replace(enable, ".enable(1'b1),"))
+        run = self.run_script("reset", "ungated_run", "--rtl", str(rtl))
+        self.assertEqual(run.returncode, 1)
+        self.assertIn("clock edges reached the flip-flops after done", run.stdout)
+
     def test_reset_fails_when_search_is_wrong(self):
         rtl = self.rtl_copy("margin", lambda text: text.replace("+ 6'd3;", "+ 6'd2;"))
         run = self.run_script("reset", "margin_run", "--rtl", str(rtl))

@@ -44,5 +44,5 @@ EOF
     echo "build_cosim: wrote $out/$top.vvp and $top.inc"
 }
 
-image calibration_cosim calibration_logic "$root/rtl/calibration_cosim.sv" "$root/rtl/calibration.sv"
-image calibration_sweep_cosim calibration_sweep_logic "$root/benches/calibration_sweep.sv" "$root/rtl/calibration.sv"
+image calibration_cosim calibration_logic "$root/rtl/calibration_cosim.sv" "$root/rtl/calibration.sv" "$root/rtl/clock_gate.sv"
+image calibration_sweep_cosim calibration_sweep_logic "$root/benches/calibration_sweep.sv" "$root/rtl/calibration.sv" "$root/rtl/clock_gate.sv"
