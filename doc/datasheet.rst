@@ -108,6 +108,32 @@ extracted, code 11, CI run of commit 0c0f65b). With its gate switch sized for gm
 overshoots by 0.13 %, and it is 0.40 % from its final value at 2.2 ns and 0.28 % at 3 ns, against
 the specification's 0.2 %; the rest is the step's kick on the cascode bias.
 
+Power
+-----
+
+The power row is taken at typical, clocked at 200 MHz after the calibration, with a 150 mV input.
+It counts vdd and vref of the analog part, with both integrators extracted, averaged over 40 cycles
+from 25 after done, and vdd of the calibration logic, averaged over 20 cycles from 5 after done.
+The logic is simulated on transistors as the stock flow routes it, on the kit's cell netlists with
+each net's routed wire capacitance and 10 fF on every output. Once done has risen the logic stops
+its own clock, so only its clock gate's input still switches. clk and vin are not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - power (mW)
+   * - vdd and vref, analog part
+     - 1.477
+   * - vdd, calibration logic after done
+     - 0.003
+   * - total
+     - 1.480
+   * - vdd, calibration logic while it searches
+     - 0.230
+
+Figures of the power bench at typical (design run of commit 4e5f8a8).
+
 Performance
 -----------
 

@@ -1154,7 +1154,9 @@ follower at 348 and 584 uA. After calibration the replica's followers are off, b
 plate drivers and vref switches still run every cycle and take 89 uW, so they must stop with cal_en.
 The threshold follower only sets the comparator's reference and is budgeted at an eighth of the
 second follower. The DAC and the phase generator must give up 25 and 20 uW. That leaves 50 uW for
-the first follower to grow, about 10 %.
+the first follower to grow, about 10 %. The calibration logic is not in the table. With its clock
+stopped after done it draws 3 uW at typical (see Calibration logic through the stock flow), which
+comes out of the same 50 uW.
 
 For the rebuild
 ~~~~~~~~~~~~~~~
@@ -1354,8 +1356,8 @@ and reset drivers and the 3 pF branches kept switching every cycle. The power at
 1.626 mW (CI run of commit d645003) to 1.541 mW with the gated chain and kick, and to 1.530 mW with
 the inputs grounded as well, with the calibration still ending at codes 12 and 24 at typical and
 cold (design runs of the power and calibration benches on top of commit a74b088, extracted
-integrators). With the wider gate switches the calibration ends at 11 at typical, and the power is
-1.477 mW (CI run of commit 0c0f65b). Gating the comparator's strobe as well, through a NAND gate and an inverter, moved
+integrators). With the wider gate switches the calibration ends at 11 at typical, and the analog
+part draws 1.477 mW (CI run of commit 0c0f65b). Gating the comparator's strobe as well, through a NAND gate and an inverter, moved
 the typical code from 12 to 8, because the later strobe gives the ringing replica more time, so
 the strobe is left as it was.
 
@@ -1618,14 +1620,23 @@ The constraints are these:
 - The flow repairs at two corners, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), with the kit's
   Liberty of sg13g2_stdcell and a margin of 0.1 ns for setup and hold.
 
+Once done has risen nothing in the logic changes, so its flip-flops take the clock through the
+kit's latch-based clock gate (sg13g2_lgcp_1), enabled by not done. The gate's latch is open while
+clk is low, so the gate closes after the edge that raises done and can only open again in a low
+phase, and the gated clock never carries a runt pulse. rst_n clears done asynchronously, which
+opens the gate again for a rerun. The reset synchronizer sits behind the gate too, because rst_n
+clears its stages without a clock. ``rtl/clock_gate.sv`` instantiates the kit's cell when
+SYNTHESIS is defined and is a latch and an AND gate otherwise, for Icarus and the co-simulation.
+The reset test counts the gated clock's edges after done and fails on any.
+
 Two settings follow from the kit. Liberty limits every net to a fanout of 8, the clock too, so the
 tree's leaves are clustered by 8 at most and its root is buffered every 100 um. The platform's
 routing tracks miss the cells' grid, so Metal1 to Metal5 get tracks of 0.48 um in x and 0.42 um in
 y, and global routing a layer adjustment of 0.3. Decap cells are left out of the fill. The core is
 placed at 35 % utilization, which gives a die of 118 um by 118 um.
 
-The logic maps to 168 cells, 26 of them flip-flops, with a clock tree of 5 buffers. Figures of the
-design run of commit 39f535d (``signoff sim signoff/modulator.toml flow --samples 0 -j 1``):
+The logic maps to 179 cells, 26 of them flip-flops, with the clock gate and a tree of 5 buffers
+behind it. Figures of the design run of ``flow/run.py`` on commit 4e5f8a8:
 
 .. list-table::
    :header-rows: 1
@@ -1634,19 +1645,57 @@ design run of commit 39f535d (``signoff sim signoff/modulator.toml flow --sample
      - slow
      - fast
    * - worst setup slack
-     - 0.478 ns
-     - 1.379 ns
+     - 0.528 ns
+     - 1.391 ns
    * - worst hold slack
-     - 0.297 ns
-     - 0.125 ns
+     - 0.292 ns
+     - 0.123 ns
 
-The detailed router ended with no violation. The flow's own final report gives 0.478 ns for setup and 0.125 ns for hold over both corners,
-the same as the two sessions. Setup at slow is set by cal_pass: from its 3 ns arrival the trial
+The detailed router ended with no violation. Before the clock gate the same flow gave 0.478 and
+1.379 ns for setup and 0.297 and 0.125 ns for hold (design run of commit 39f535d). Setup at slow
+is set by cal_pass: from its 3 ns arrival the trial
 decision reaches the code registers with under 0.5 ns to spare, so a comparator that decides half
 a nanosecond later than the port table allows would fail at slow. Hold at fast is set by the
 direct path between the two stages of the reset synchronizer, which the repair left just above its
 0.1 ns margin. The whole run took 108 s of CPU (88 s user and 21 s system) and 91 s of wall
 time with at most two threads, and gave the same figures as an earlier run of the same sources.
+
+Power of the logic
+~~~~~~~~~~~~~~~~~~
+
+The power row counts the logic as it is built. ``make logic`` runs the stock flow, has it write
+the routed netlist as CDL with the pin order of the kit's cells, and ``tools/logic_netlist.py``
+turns that into a subcircuit of the kit's cell netlists, with each net's routed wire capacitance
+from the flow's SPEF lumped to ground. The power bench (``benches/power.py``) simulates it in a run
+of its own at the corner (``benches/power_logic.sp``): clk at 200 MHz through 50 ohm with 50 ps
+edges, 10 fF on every output as in the flow's constraints, and cal_pass replaying the replica's
+answers of a search whose smallest passing code is 9. The search then ends at code 11 after 43
+cycles, as the modulator's does at typical, and the bench refuses the logic's figure if the
+routed netlist ends anywhere else. The logic's supply power over 20 cycles from 5 after done is
+added to the analog part's vdd and vref.
+
+The logic is simulated apart because its 1,658 transistors are more than four times the
+modulator's 372, and in one run with the modulator every one of them would be evaluated at each of
+the loop's timepoints over the whole 1.6 us. Alone, its 380 ns took 4.4 minutes of CPU against the
+analog part's 4.1 minutes (design run of commit 4e5f8a8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - logic, typical
+     - after done (mW)
+     - searching (mW)
+     - power row (mW)
+   * - flip-flops clocked throughout (design run of commit 59a707e)
+     - 0.179
+     - 0.220
+     - 1.656
+   * - clock gated after done (design run of commit 4e5f8a8)
+     - 0.003
+     - 0.230
+     - 1.480
+
+The analog part drew 1.477 mW in both runs.
 
 CPU time
 --------

@@ -356,10 +356,11 @@ rows stand in ``signoff/pending``.
        needs every first-integrator capacitor and the first follower's current about 3.1 times as
        large, near 2.6 mW, so the two rows do not close together in this architecture; a first
        integrator with one branch on its island is the nearest change. The replica and its
-       comparator no longer switch outside calibration, which took the power at typical from 1.626
-       to 1.530 mW with the same codes (design run), and to 1.477 mW at the code 11 that the
-       calibration now ends at (CI run of commit 0c0f65b), so the power row is met. The model bench
-       reads its capacitors from the schematics. The noise row is pending.
+       comparator no longer switch outside calibration, which took the analog part's power at
+       typical from 1.626 to 1.530 mW with the same codes (design run), and to 1.477 mW at the code
+       11 that the calibration now ends at (CI run of commit 0c0f65b). With the calibration logic
+       counted the power row is met at 1.480 mW (L1). The model bench reads its capacitors from the
+       schematics. The noise row is pending.
      - The model bench's noise estimate and ``power``.
    * - F18
      - The whole CI took 95 minutes on 8 cores and 484 minutes of CPU, more than 240 minutes on a
@@ -457,3 +458,22 @@ built; each names the run that must cover it. Loop and noise figures below are e
        are overstated.
      - The four added-capacitor runs repeated on the rebuilt extracted netlist, each within 10 % of
        C / (C + S)^2.
+
+Found after the second landing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The power row counted vdd and vref alone. The calibration logic, still clocked after done,
+       added 0.179 mW, so 1.656 mW.
+     - serious
+     - The logic's clock is gated off after done (1.480 mW).
+     - ``power``, ``logic_reset``

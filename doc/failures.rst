@@ -307,3 +307,14 @@ code one higher already moved (F15). A rerun of the deck with reltol 1e-4 and a 
 step also gives 0.07. Fix: none in the sources yet. The gains are balanced within 0.3 % at
 typical in a candidate rebuild that is not adopted (design notes, Leak), and the row stands in
 ``signoff/pending``.
+
+Calibration logic clocked after done
+------------------------------------
+
+Once the power bench counted the calibration logic on transistors, the power row read 1.656 mW at
+typical against 1.5 mW, with 1.477 mW from the analog part and 0.179 mW from the logic (design run
+of the power bench on commit 59a707e). Cause: nothing stopped the logic's clock after done, so its
+26 flip-flops and its clock tree kept switching at 200 MHz. The bench had counted vdd and vref of
+the analog part alone, while the logic ran in d_cosim, which draws no supply current. Fix: the
+flip-flops take their clock through the kit's clock gate, enabled by not done. The logic then
+draws 0.003 mW after done and the row reads 1.480 mW (design run of commit 4e5f8a8).
