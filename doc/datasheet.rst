@@ -34,7 +34,7 @@ Pins
      - 300 mV
    * - bit
      - output
-     - ones-density vin / vref, valid from 3 ns after a rising clk edge to the next rising edge
+     - ones-density vin / vref; changes while clk is low and is read on the next rising clk edge
    * - rst_n
      - input
      - low starts a calibration, asynchronous assertion

@@ -34,8 +34,8 @@ Phases
 
 p1 follows clk high and p2 clk low. The first integrator resets its follower and samples in p1
 and transfers in p2. The second integrator and the replica transfer in p1 and reset in p2. Both
-comparators strobe on pc near the end of p1, so bit and cal_pass change about 2.5 to 3 ns after a
-rising clk edge and are read on the next one.
+comparators strobe on pc just after p1 has ended, so bit and cal_pass change while clk is low and
+are read on the next rising edge.
 
 The plan had both integrators transfer in p2, the second taking the first follower's output
 through a capacitor in the same phase. That path is passive: the first state is only valid at the
@@ -1607,8 +1607,9 @@ violations is read from the flow's route metrics.
 The constraints are these:
 
 - The clock is 200 MHz (5 ns), propagated once the tree is built.
-- cal_pass is valid from 2.5 to 3 ns after the rising clk edge, so its input delay is 2.5 ns
-  (min) and 3 ns (max). The replica comparator is strobed from the clk pin ahead of the tree, so
+- cal_pass has an input delay of 2.5 ns (min) and 3 ns (max) after the rising clk edge. Its
+  arrival in the whole circuit has not been measured against that window yet (open item
+  ``cal_pass_timing``). The replica comparator is strobed from the clk pin ahead of the tree, so
   the window counts from the clock source, not from the registers' mean arrival, and the tree's
   latency is credit for setup and a cost for hold.
 - rst_n only clears the two-stage reset synchronizer. Its removal check is dropped and its path
@@ -1655,7 +1656,7 @@ The detailed router ended with no violation. Before the clock gate the same flow
 1.379 ns for setup and 0.297 and 0.125 ns for hold (design run of commit 39f535d). Setup at slow
 is set by cal_pass: from its 3 ns arrival the trial
 decision reaches the code registers with under 0.5 ns to spare, so a comparator that decides half
-a nanosecond later than the port table allows would fail at slow. Hold at fast is set by the
+a nanosecond later than its input delay allows would fail at slow. Hold at fast is set by the
 direct path between the two stages of the reset synchronizer, which the repair left just above its
 0.1 ns margin. The whole run took 108 s of CPU (88 s user and 21 s system) and 91 s of wall
 time with at most two threads, and gave the same figures as an earlier run of the same sources.

@@ -130,8 +130,8 @@ Cases from the second reading
    * - C3
      - The edge of bit and cal_pass has no defined relation to clk.
      - serious
-     - p1 follows clk high; both comparators strobe near the falling edge; bit and cal_pass
-       change 2.5 to 3 ns after the rising edge and are sampled on the next rising edge.
+     - p1 follows clk high, and both comparators strobe just after the falling edge, so bit and
+       cal_pass change while clk is low and are sampled on the next rising edge.
      - Phase generator bench; the logic's input delay in the flow is pending.
    * - C4
      - The settling row has no settled value to compare with.

@@ -13,7 +13,7 @@ set_load 0.01 [all_outputs]
 
 # CALIBRATION INPUT
 # The replica comparator is strobed from the clk pin itself, ahead of the tree, so
-# cal_pass's valid window (2.5 to 3 ns after the rising edge) counts from the source.
+# cal_pass's input delay counts from the source.
 set_input_delay -clock clk -min 2.5 [get_ports cal_pass]
 set_input_delay -clock clk -max 3.0 [get_ports cal_pass]
 

@@ -42,7 +42,7 @@ blocks are simulated as schematics with estimated wire loads.
 | clk | input | 200 MHz, 50 % duty, CMOS levels; p1 follows clk high |
 | vin | input | 15 to 285 mV, sampled at the end of p1 and of p2 |
 | vref | input | 300 mV |
-| bit | output | ones-density u / vref; changes 2.5 to 3 ns after a rising clk edge, read on the next rising edge |
+| bit | output | ones-density u / vref; changes after the falling clk edge and is read on the next rising edge |
 | cal_pass | output | replica test result, timed like bit |
 | code[4:0] | input | bias code from the calibration logic |
 | cal_en | input | high while calibrating: replica on, integrator states held at zero |
