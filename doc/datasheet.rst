@@ -116,7 +116,7 @@ It counts vdd and vref of the analog part, with both integrators extracted, aver
 from 25 after done, and vdd of the calibration logic, averaged over 20 cycles from 5 after done.
 The logic is simulated on transistors as the stock flow routes it, on the kit's cell netlists with
 each net's routed wire capacitance and 10 fF on every output. Once done has risen the logic stops
-its own clock, so only its clock gate's input still switches. clk and vin are not counted.
+its own clock, so only its clock gate still switches. clk and vin are not counted.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ its own clock, so only its clock gate's input still switches. clk and vin are no
    * - vdd, calibration logic while it searches
      - 0.230
 
-Figures of the power bench at typical (design run of commit 4e5f8a8).
+Figures of the power bench at typical (CI run of commit 5643f70).
 
 Performance
 -----------

@@ -1637,7 +1637,8 @@ y, and global routing a layer adjustment of 0.3. Decap cells are left out of the
 placed at 35 % utilization, which gives a die of 118 um by 118 um.
 
 The logic maps to 179 cells, 26 of them flip-flops, with the clock gate and a tree of 5 buffers
-behind it. Figures of the design run of ``flow/run.py`` on commit 4e5f8a8:
+behind it. Figures of the design run of ``flow/run.py`` on commit 4e5f8a8, the same in the CI
+run of commit 5643f70:
 
 .. list-table::
    :header-rows: 1
@@ -1696,7 +1697,8 @@ analog part's 4.1 minutes (design run of commit 4e5f8a8).
      - 0.230
      - 1.480
 
-The analog part drew 1.477 mW in both runs.
+The analog part drew 1.477 mW in both runs. The CI run of commit 5643f70 gave the same figures as
+the second.
 
 CPU time
 --------
@@ -1750,8 +1752,17 @@ a corner, 34.1 minutes of CPU in all, against 43.5 before. The density runs, at 
 minutes each, are now the longest. The CI run of commit a8d2444, which changed only documents and
 open items, gave the same figures in every row in 55.4 minutes (3323 s), with nothing else running.
 
+The CI run of commit 5643f70, in which the power bench also simulates the calibration logic on the
+kit's cells and the build runs the logic's flow once more for it, took 67.0 minutes on the same
+machine (339.9 minutes user and 2.2 system by ``time``), with its spec group in 35.3 minutes (2116
+s) and its faults in 30.0 minutes (1797 s), and 338.9 minutes of CPU by the process table. The
+power bench took 10.2 minutes of CPU against 4.4 before, and the two flow runs 2.3 against 0.8. The
+fault aimed at model_sndr reran the model bench for 7.4 to 9.4 minutes a corner, and the model
+bench of the spec group, at 9.3 to 10.4 minutes a corner, is now the longest run.
+
 The table (written by ``python3 tools/cpu_table.py table cpu.csv --under CLONE`` from the samples
-of the CI run of commit 0c0f65b) gives the CPU minutes of every run folder, longest first. Rows that are not sign-off runs:
+of the CI run of commit 5643f70) gives the CPU minutes of every run folder, longest first. Rows
+that are not sign-off runs:
 ``.`` is the clone itself (the build, the gm/ID tables and the unit tests), ``/opt/orfs/flow`` the
 calibration logic's flow, ``/tmp/calibration_rtl_*`` the unit tests of the calibration logic,
 ``/var/tmp/signoff-*`` the copies of the project that the sign-off makes for a planted fault, and
@@ -1763,234 +1774,224 @@ runs and the logic benches, shows as 0.0 or not at all.
 
    * - run
      - CPU minutes
-   * - modulator/spec/density_75mv/cold
-     - 11.2
-   * - modulator/spec/density_75mv/fast
-     - 11.2
-   * - modulator/spec/density_150mv/fast
-     - 11.2
-   * - modulator/spec/density_150mv/cold
-     - 11.0
-   * - modulator/spec/density_150mv/typical
-     - 10.9
-   * - modulator/spec/density_75mv/typical
-     - 10.6
-   * - modulator/spec/density_75mv/slow
-     - 10.1
-   * - modulator/spec/density_150mv/slow
-     - 9.7
-   * - modulator/spec/model/cold
-     - 9.6
-   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/slow
-     - 9.0
    * - modulator/spec/model/fast
-     - 9.0
-   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/typical
-     - 8.8
-   * - modulator/spec/model/typical
-     - 8.7
-   * - modulator/spec/model/slow
-     - 8.5
-   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/fast
-     - 8.4
-   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/cold
-     - 7.9
-   * - modulator/spec/settling/fast
-     - 5.9
-   * - modulator/spec/settling_300mhz/fast
-     - 5.6
-   * - modulator/spec/settling/typical
-     - 5.4
-   * - modulator/spec/settling/cold
-     - 5.3
-   * - modulator/spec/settling_300mhz/typical
-     - 5.2
-   * - modulator/spec/settling_300mhz/cold
-     - 5.1
-   * - modulator/spec/settling/slow
-     - 5.0
-   * - modulator/spec/settling_300mhz/slow
-     - 4.8
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/typical
-     - 4.5
+     - 10.4
    * - modulator/spec/power/typical
-     - 4.4
-   * - modulator/spec/calibration/typical_sample_1
-     - 4.3
+     - 10.2
+   * - modulator/spec/model/cold
+     - 10.1
+   * - modulator/spec/model/typical
+     - 9.8
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/cold
+     - 9.4
+   * - modulator/spec/model/slow
+     - 9.3
+   * - modulator/spec/density_150mv/fast
+     - 9.2
+   * - modulator/spec/density_150mv/cold
+     - 8.9
+   * - modulator/spec/density_75mv/cold
+     - 8.9
+   * - modulator/spec/density_75mv/fast
+     - 8.8
+   * - modulator/spec/density_75mv/typical
+     - 8.8
+   * - modulator/spec/density_150mv/typical
+     - 8.8
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/slow
+     - 8.3
+   * - modulator/spec/density_75mv/slow
+     - 8.2
+   * - modulator/spec/density_150mv/slow
+     - 8.0
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/typical
+     - 7.9
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/fast
+     - 7.4
+   * - modulator/spec/settling_300mhz/typical
+     - 6.5
+   * - modulator/spec/settling_300mhz/fast
+     - 6.4
+   * - modulator/spec/settling_300mhz/slow
+     - 5.5
+   * - modulator/spec/settling_300mhz/cold
+     - 5.3
+   * - modulator/spec/settling/fast
+     - 4.8
+   * - modulator/spec/settling/cold
+     - 4.8
+   * - modulator/spec/settling/typical
+     - 4.6
    * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/slow
+     - 4.5
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/typical
      - 4.3
-   * - modulator/spec/calibration/fast
+   * - modulator/spec/calibration/typical_sample_4
+     - 4.3
+   * - modulator/spec/settling/slow
+     - 4.3
+   * - modulator/spec/calibration/typical_sample_7
+     - 4.2
+   * - modulator/spec/calibration/typical_sample_2
      - 4.2
    * - modulator/spec/calibration/cold
      - 4.1
-   * - modulator/spec/calibration/typical_sample_2
-     - 4.1
    * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/typical
      - 4.1
-   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/fast
+   * - modulator/spec/calibration/typical_sample_10
+     - 4.1
+   * - modulator/spec/calibration/fast
+     - 4.1
+   * - modulator/spec/calibration/typical_sample_9
      - 4.0
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/slow
+   * - modulator/spec/calibration/typical_sample_1
+     - 4.0
+   * - modulator/spec/calibration/typical_sample_3
      - 3.9
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/fast
-     - 3.8
-   * - modulator/spec/calibration/typical
+   * - modulator/spec/calibration/typical_sample_5
+     - 3.9
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/fast
+     - 3.9
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/slow
      - 3.8
    * - modulator/spec/calibration/typical_sample_6
      - 3.8
-   * - modulator/spec/calibration/typical_sample_10
-     - 3.8
-   * - modulator/spec/calibration/slow
-     - 3.8
-   * - modulator/spec/calibration/typical_sample_3
-     - 3.8
-   * - modulator/spec/calibration/typical_sample_5
-     - 3.7
-   * - modulator/spec/calibration/typical_sample_4
-     - 3.7
-   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/cold
-     - 3.7
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/cold
-     - 3.6
-   * - modulator/spec/calibration/typical_sample_9
-     - 3.6
    * - modulator/spec/calibration/typical_sample_8
-     - 3.6
-   * - modulator/spec/calibration/typical_sample_7
-     - 3.6
-   * - modulator/spec/headroom/typical
+     - 3.8
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/fast
+     - 3.7
+   * - modulator/spec/calibration/typical
+     - 3.7
+   * - modulator/spec/calibration/slow
      - 3.5
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/cold
+     - 3.2
    * - modulator/spec/headroom/fast
-     - 3.5
+     - 3.2
+   * - modulator/spec/headroom/typical
+     - 3.1
    * - modulator/spec/headroom/cold
-     - 3.4
+     - 3.1
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/cold
+     - 3.0
+   * - modulator/spec/code_sweep/cold
+     - 3.0
+   * - modulator/spec/code_sweep/typical
+     - 2.8
    * - modulator/spec/headroom/slow
-     - 3.4
+     - 2.8
+   * - modulator/spec/code_step/typical
+     - 2.6
+   * - modulator/spec/leak/cold
+     - 2.6
+   * - modulator/spec/code_step/fast
+     - 2.6
    * - modulator/spec/code_sweep/fast
      - 2.5
-   * - modulator/spec/code_sweep/cold
-     - 2.5
-   * - modulator/spec/code_sweep/typical
-     - 2.2
-   * - modulator/spec/code_step/fast
-     - 2.2
-   * - modulator/spec/code_step/cold
-     - 2.1
-   * - modulator/spec/leak/fast
-     - 2.0
-   * - modulator/spec/code_step/typical
-     - 2.0
-   * - modulator/spec/leak/typical
-     - 2.0
-   * - modulator/spec/code_sweep/slow
-     - 2.0
-   * - modulator/spec/leak/cold
-     - 1.9
    * - modulator/spec/code_step/slow
-     - 1.8
+     - 2.4
+   * - modulator/spec/code_step/cold
+     - 2.4
+   * - modulator/spec/leak/typical
+     - 2.4
+   * - /opt/orfs/flow
+     - 2.3
+   * - modulator/spec/leak/fast
+     - 2.3
    * - modulator/spec/leak/slow
-     - 1.8
-   * - second_integrator/spec/second_integrator_step/slow
-     - 1.4
-   * - second_integrator/spec/second_integrator_step/typical
-     - 1.3
+     - 2.2
+   * - modulator/spec/code_sweep/slow
+     - 2.2
    * - second_integrator/spec/second_integrator_step/cold
-     - 1.3
+     - 1.1
+   * - second_integrator/spec/second_integrator_step/slow
+     - 1.1
    * - second_integrator/spec/second_integrator_step/fast
-     - 1.2
-   * - first_integrator/spec/first_integrator_step/slow
+     - 1.1
+   * - second_integrator/spec/second_integrator_step/typical
      - 1.1
    * - .
-     - 1.1
+     - 1.0
    * - first_integrator/spec/first_integrator_step/typical
-     - 1.1
-   * - first_integrator/spec/first_integrator_step/fast
-     - 1.0
+     - 0.9
    * - first_integrator/spec/first_integrator_step/cold
-     - 1.0
-   * - /opt/orfs/flow
-     - 0.8
-   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/slow
+     - 0.9
+   * - first_integrator/spec/first_integrator_step/slow
+     - 0.9
+   * - first_integrator/spec/first_integrator_step/fast
+     - 0.9
+   * - modulator/spec/comparator/cold
      - 0.6
-   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/typical
+   * - modulator/spec/comparator/fast
      - 0.5
    * - modulator/faults/comparator_latch_miswired/run/spec/comparator/fast
+     - 0.5
+   * - modulator/spec/comparator/slow
+     - 0.5
+   * - modulator/spec/comparator/typical
+     - 0.4
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/slow
+     - 0.4
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/typical
      - 0.4
    * - modulator/faults/comparator_latch_miswired/run/spec/comparator/cold
-     - 0.4
-   * - modulator/spec/comparator/fast
-     - 0.4
-   * - modulator/spec/comparator/cold
-     - 0.4
-   * - modulator/spec/comparator/slow
-     - 0.4
-   * - modulator/spec/comparator/typical
      - 0.4
    * - first_integrator/drc
      - 0.3
    * - second_integrator/drc
-     - 0.3
+     - 0.2
    * - first_integrator/faults/isolated_well_margin/run/drc
      - 0.2
-   * - /var/tmp/signoff-zqs206w3/main
+   * - /var/tmp/signoff-30teqyzm/main
      - 0.2
-   * - /var/tmp/signoff-ymftr657/main
+   * - /var/tmp/signoff-tmm9lx9v/main
      - 0.1
-   * - /var/tmp/signoff-whvq08sx/main
+   * - /var/tmp/signoff-9vgo1ryp/main
      - 0.0
-   * - /var/tmp/signoff-zom58t35/main
+   * - /var/tmp/signoff-fryugbcl/main
      - 0.0
-   * - /tmp/calibration_rtl_e5cxx6te/run_cosim_no_pass
+   * - /var/tmp/signoff-604cngb_/main
      - 0.0
-   * - /tmp/calibration_rtl_e5cxx6te/run_cosim_zero_pass
+   * - /var/tmp/signoff-g46bxx8r/main
      - 0.0
-   * - /var/tmp/signoff-f42je5ks/main
-     - 0.0
-   * - /tmp/calibration_rtl_e5cxx6te/run_cosim_smoke
-     - 0.0
-   * - modulator/faults/calibration_inputs_swapped/run/cells/second_integrator
-     - 0.0
-   * - build/layout/twin/logs/cells/first_integrator
-     - 0.0
-   * - build/layout/twin/logs/cells/second_integrator
-     - 0.0
-   * - modulator/faults/calibration_inputs_swapped/run/cells/first_integrator
-     - 0.0
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/second_integrator
-     - 0.0
-   * - first_integrator/cells/first_integrator
-     - 0.0
-   * - /var/tmp/signoff-wlec6x9y/main
-     - 0.0
-   * - /var/tmp/signoff-zqs206w3/main/build/layout/twin/logs/cells/first_integrator
-     - 0.0
-   * - /var/tmp/signoff-zqs206w3/main/build/layout/twin/logs/cells/second_integrator
-     - 0.0
-   * - modulator/faults/second_state_capacitor_quarter/run/cells/second_integrator
-     - 0.0
-   * - modulator/spec/startup/slow
-     - 0.0
-   * - second_integrator/cells/second_integrator
-     - 0.0
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/first_integrator
-     - 0.0
-   * - modulator/spec/startup/cold
-     - 0.0
-   * - modulator/faults/second_state_capacitor_quarter/run/cells/first_integrator
-     - 0.0
-   * - modulator/cells/second_integrator
-     - 0.0
-   * - /var/tmp/signoff-ymftr657/main/build/layout/twin/logs/cells/first_integrator
+   * - modulator/spec/startup/fast
      - 0.0
    * - modulator/cells/first_integrator
      - 0.0
-   * - /tmp/gmid_typical_jcdgtagb
+   * - modulator/cells/second_integrator
      - 0.0
-   * - /tmp/gmid_slow_894yb4wd
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/second_integrator
      - 0.0
-   * - /var/tmp/signoff-ymftr657/main/build/layout/twin/logs/cells/second_integrator
+   * - modulator/spec/startup/slow
+     - 0.0
+   * - modulator/faults/calibration_inputs_swapped/run/cells/first_integrator
+     - 0.0
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/first_integrator
+     - 0.0
+   * - /var/tmp/signoff-tmm9lx9v/main/build/layout/twin/logs/cells/second_integrator
+     - 0.0
+   * - modulator/spec/startup/typical
+     - 0.0
+   * - /var/tmp/signoff-tmm9lx9v/main/build/layout/twin/logs/cells/first_integrator
+     - 0.0
+   * - second_integrator/cells/second_integrator
+     - 0.0
+   * - /tmp
+     - 0.0
+   * - /tmp/calibration_rtl_a31g_7dj/run_cosim_smoke
+     - 0.0
+   * - /tmp/calibration_rtl_a31g_7dj/run_cosim_no_pass
+     - 0.0
+   * - /tmp/calibration_rtl_a31g_7dj/run_cosim_zero_pass
+     - 0.0
+   * - modulator/faults/second_state_capacitor_quarter/run/cells/first_integrator/given
+     - 0.0
+   * - /var/tmp/signoff-30teqyzm/main/build/layout/twin/logs/cells/first_integrator
+     - 0.0
+   * - /var/tmp/signoff-30teqyzm/main/build/layout/twin/logs/cells/second_integrator
      - 0.0
 
-Total, as the script prints it: total 343.0 CPU minutes in 113 runs; longest modulator/spec/density_75mv/cold, 11.2 minutes
+Total, as the script prints it: total 338.9 CPU minutes in 108 runs; longest modulator/spec/model/fast, 10.4 minutes
 
 What was cut, each measured before and after on one bench at one corner:
 

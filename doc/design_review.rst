@@ -359,7 +359,7 @@ rows stand in ``signoff/pending``.
        comparator no longer switch outside calibration, which took the analog part's power at
        typical from 1.626 to 1.530 mW with the same codes (design run), and to 1.477 mW at the code
        11 that the calibration now ends at (CI run of commit 0c0f65b). With the calibration logic
-       counted the power row is met at 1.480 mW (L1). The model bench reads its capacitors from the
+       counted the power row is met at 1.480 mW (L1, CI run of commit 5643f70). The model bench reads its capacitors from the
        schematics. The noise row is pending.
      - The model bench's noise estimate and ``power``.
    * - F18
@@ -472,8 +472,8 @@ Found after the second landing
      - Fix, or reason for none
      - Covered by
    * - L1
-     - The power row counted vdd and vref alone. The calibration logic, still clocked after done,
-       added 0.179 mW, so 1.656 mW.
+     - The power row left out the calibration logic, which stayed clocked after done and adds
+       0.179 mW (design run of commit 59a707e).
      - serious
-     - The logic's clock is gated off after done (1.480 mW).
+     - The logic's clock stops after done (1.480 mW, CI run of commit 5643f70).
      - ``power``, ``logic_reset``

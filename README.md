@@ -54,9 +54,10 @@ Once done has risen the logic stops its own clock with the kit's clock gate (sg1
 
 ## Results
 
-Figures of the sign-off run of commit 0c0f65b in CI on a clean clone ("CI run"), with both
-integrators extracted and the followers' gate switches sized for gm Rs of about 1; "CI run,
-schematic" is the sign-off run of commit 886440c, before the integrators were drawn. Corners are
+Figures of the sign-off run of commit 5643f70 in CI on a clean clone ("CI run"), with both
+integrators extracted and the followers' gate switches sized for gm Rs of about 1. Every row but
+the power row and the flow's slacks gave the same figure, to four digits, in the CI run of commit
+0c0f65b. "CI run, schematic" is the sign-off run of commit 886440c, before the integrators were drawn. Corners are
 given as typical, slow, fast, cold. Rows not met are listed in `signoff/pending` with their reasons.
 The datasheet (`doc/datasheet.rst`) gives every row at each corner with its margin.
 
@@ -71,7 +72,7 @@ The datasheet (`doc/datasheet.rst`) gives every row at each corner with its marg
 | calibration, smallest passing code | at most 27 | 9, 16, 4, 21 | CI run, extracted integrators |
 | headroom margin of the followers and the replica, 15 to 285 mV | at least 0 mV | +142, -88, +174, +17 mV; not met at slow | CI run, extracted integrators |
 | reference current 2 us after a 1 us ramp | at least 1 uA | 10.04, 11.10, 9.91, 6.63 uA | CI run |
-| power at typical, clocked at 200 MHz after calibration, 150 mV input, the calibration logic included | at most 1.5 mW | 1.480 mW: 1.477 mW from vdd and vref of the analog part and 0.003 mW from vdd of the logic | design run of commit 4e5f8a8; analog part with extracted integrators, logic as routed by the stock flow on the kit's cell netlists with its wire capacitance |
+| power at typical, clocked at 200 MHz after calibration, 150 mV input, the calibration logic included | at most 1.5 mW | 1.480 mW: 1.477 mW from vdd and vref of the analog part and 0.003 mW from vdd of the logic | CI run; analog part with extracted integrators, logic as routed by the stock flow on the kit's cell netlists with its wire capacitance |
 | leak of the first and second integrator | at most 1 % and 5 % | 12.2, 13.1, 12.8, 11.7 % and 8.9, 6.8, 10.1, 7.9 %; not met | CI run, extracted integrators |
 | follower error 2.2 ns after a step, first and second | at most 0.2 % | 1.7, 7.0, no figure, 6.4 % and 0.18, 0.59, no figure, 0.24 %; not met (at fast the post stopped on a change of the reference selection) | CI run, extracted integrators |
 | follower overshoot, first and second | at most 5 % | 29.7, 9.5, no figure, 34.5 % and 0.72, 0.60, no figure, 0.58 %; not met | CI run, extracted integrators |
@@ -86,7 +87,7 @@ The datasheet (`doc/datasheet.rst`) gives every row at each corner with its marg
 | model in-band input-referred noise, an estimate | at most 25 uVrms | 49.1, 55.1, 44.7, 42.1 uVrms; not met | CI run, model from the extracted integrators |
 | model ones-density at 150 mV against the transistors | within 0.01 | 0.04, 0.035, 0.11, 0.115; not met | CI run, model and extracted integrators |
 | calibration logic, self-checking bench and reset test | no failure, no unknown output | 0 failures, 0 unknown outputs | CI run |
-| calibration logic through the stock OpenROAD flow | no negative slack, no violation | setup 0.478 and 1.379 ns, hold 0.297 and 0.125 ns at slow and fast, 0 routing violations | CI run |
+| calibration logic through the stock OpenROAD flow | no negative slack, no violation | setup 0.528 and 1.391 ns, hold 0.292 and 0.123 ns at slow and fast, 0 routing violations | CI run |
 
 ## Tools
 
