@@ -22,7 +22,7 @@ class Convert(unittest.TestCase):
     def convert(self, cdl=None, spef=None, cells=None, ports="q[0] clk rst_n", edit=None):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
-            files = {"cdl": cdl or case("divider.cdl"), "spef": spef or case("divider.spef"),
+            files = {"cdl": cdl or case("divider.cdl"), "spef": spef or case("divider_spef.txt"),
                      "cells": cells or case("cells.spice")}
             if edit:
                 files = edit(files)
@@ -62,13 +62,13 @@ class Convert(unittest.TestCase):
     def test_escapes_placed_differently(self):
         # The flow's CDL writes a hierarchical net plain and its SPEF escapes the dot.
         run, out = self.convert(cdl=case("divider.cdl").replace("next", "gate.next"),
-                                spef=case("divider.spef").replace("*1 next", "*1 gate\\.next"))
+                                spef=case("divider_spef.txt").replace("*1 next", "*1 gate\\.next"))
         self.assertEqual(run.returncode, 0, run.stderr)
         self.assertIn("x_1_ gate_next q_0___reg vdd vss sg13g2_inv_1", out)
         self.assertIn("gate_next vss 1.5000e-15", out)
 
     def test_capacitance_unit(self):
-        run, out = self.convert(spef=case("divider.spef").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+        run, out = self.convert(spef=case("divider_spef.txt").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
         self.assertEqual(run.returncode, 0, run.stderr)
         self.assertIn("cw0 clk vss 4.0000e-18", out)
 
@@ -105,7 +105,7 @@ class Convert(unittest.TestCase):
         }
         for what, edit in edits.items():
             with self.subTest(what=what):
-                run, out = self.convert(spef=edit(case("divider.spef")))
+                run, out = self.convert(spef=edit(case("divider_spef.txt")))
                 self.assertEqual(run.returncode, 1, what)
                 self.assertTrue(run.stderr.startswith("logic_netlist: "), run.stderr)
                 self.assertIsNone(out)
@@ -133,7 +133,7 @@ class Convert(unittest.TestCase):
     def test_missing_file(self):
         with tempfile.TemporaryDirectory() as folder:
             run = subprocess.run([sys.executable, str(SCRIPT), "--cdl", str(Path(folder) / "none.cdl"),
-                                  "--spef", str(CASES / "divider.spef"), "--cells", str(CASES / "cells.spice"),
+                                  "--spef", str(CASES / "divider_spef.txt"), "--cells", str(CASES / "cells.spice"),
                                   "--name", "x", "--ports", "clk", "--out", str(Path(folder) / "out.sp")],
                                  capture_output=True, text=True)
             self.assertEqual(run.returncode, 1)
