@@ -96,6 +96,7 @@ class Convert(unittest.TestCase):
     def test_garbled_or_missing_wires(self):
         edits = {
             "unreadable total": lambda text: text.replace("*D_NET *3 0.004", "*D_NET *3 four"),
+            "two points": lambda text: text.replace("*D_NET *3 0.004", "*D_NET *3 0.0.4"),
             "unmapped net": lambda text: text.replace("*4 q[0]\n", ""),
             "net twice": lambda text: text.replace("*D_NET *4 0.001", "*D_NET *3 0.001"),
             "no unit": lambda text: text.replace("*C_UNIT 1 PF\n", ""),

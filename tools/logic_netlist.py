@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)((?:\s+\S+)*)\s*$", re.IGNORECASE)
-NUMBER = re.compile(r"^[0-9.]+(?:[eE][-+]?[0-9]+)?$")
+NUMBER = re.compile(r"^(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
 class NetlistError(Exception):
