@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+from decks import FAILED  # noqa: E402
 
-FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|undefined parameter|failed!", re.I | re.M)
 FIGURES = ("settle_ns", "settle_cycles", "ripple_pct")
 
 

@@ -136,8 +136,9 @@ def write_subcircuit(name, order, top_ports, instances, cell_pins, capacitance, 
     def spice_node(net):
         return supplies.get(net, node(net))
 
+    netlist_nets = set(top_ports) | {net for _, nets, _ in instances for net in nets}
     seen = {}
-    for net in set(top_ports) | {net for _, nets, _ in instances for net in nets} | set(capacitance):
+    for net in netlist_nets | set(capacitance):
         converted = spice_node(net)
         if seen.setdefault(converted, net) != net:
             raise NetlistError(f"nets {seen[converted]} and {net} both become {converted}")
@@ -151,7 +152,6 @@ def write_subcircuit(name, order, top_ports, instances, cell_pins, capacitance, 
                                f"pins of {master}")
         lines.append(f"x{node(instance[1:])} {' '.join(spice_node(net) for net in nets)} {master}")
 
-    netlist_nets = set(top_ports) | {net for _, nets, _ in instances for net in nets}
     unknown = sorted(set(capacitance) - netlist_nets)
     if unknown:
         raise NetlistError(f"wire capacitance for nets not in the netlist: {' '.join(unknown[:5])}")
