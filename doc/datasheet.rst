@@ -140,7 +140,9 @@ Performance
 Every row of the specification at each corner. "Worst margin" is the distance to the limit, negative
 where the row is not met. Transistor rows are judged over 200 cycles after a real calibration. The
 model's noise is an estimate from .noise and kT/C. Rows not met are listed with their reasons and
-best figures in the open items of the sign-off (``signoff/pending``).
+best figures in the open items of the sign-off (``signoff/pending``). The flow's slack rows time
+cal_pass at 3 ns after the rising clk edge; in the whole circuit at slow it changes later than
+that, and setup at slow fails with its real arrival (open item ``cal_pass_timing``).
 
 .. include:: datasheet_rows.rst
 

@@ -1607,11 +1607,11 @@ violations is read from the flow's route metrics.
 The constraints are these:
 
 - The clock is 200 MHz (5 ns), propagated once the tree is built.
-- cal_pass has an input delay of 2.5 ns (min) and 3 ns (max) after the rising clk edge. Its
-  arrival in the whole circuit has not been measured against that window yet (open item
-  ``cal_pass_timing``). The replica comparator is strobed from the clk pin ahead of the tree, so
-  the window counts from the clock source, not from the registers' mean arrival, and the tree's
-  latency is credit for setup and a cost for hold.
+- cal_pass has an input delay of 2.5 ns (min) and 3 ns (max) after the rising clk edge. In the
+  whole circuit it arrives later than that at slow, so setup at slow fails with its real arrival
+  (open item ``cal_pass_timing``). The replica comparator is strobed from the clk pin ahead of
+  the tree, so the window counts from the clock source, not from the registers' mean arrival, and
+  the tree's latency is credit for setup and a cost for hold.
 - rst_n only clears the two-stage reset synchronizer. Its removal check is dropped and its path
   is held to 5 ns, because the release is resynchronized inside the logic.
 - The outputs feed the bias DAC and the integrators' hold as levels, so they are held to the cycle
@@ -1655,12 +1655,13 @@ run of commit 5643f70:
 
 The detailed router ended with no violation. Before the clock gate the same flow gave 0.478 and
 1.379 ns for setup and 0.297 and 0.125 ns for hold (design run of commit 39f535d). Setup at slow
-is set by cal_pass: from its 3 ns arrival the trial
-decision reaches the code registers with under 0.5 ns to spare, so a comparator that decides half
-a nanosecond later than its input delay allows would fail at slow. Hold at fast is set by the
-direct path between the two stages of the reset synchronizer, which the repair left just above its
-0.1 ns margin. The whole run took 108 s of CPU (88 s user and 21 s system) and 91 s of wall
-time with at most two threads, and gave the same figures as an earlier run of the same sources.
+is set by cal_pass: from its 3 ns arrival the trial decision reaches the code registers with
+under 0.5 ns to spare, so a comparator that decides half a nanosecond later than its input delay
+allows would fail at slow, and at slow the calibration comparator does decide that late. Hold at
+fast is set by the direct path between the two stages of the reset synchronizer, which the repair
+left just above its 0.1 ns margin. The whole run took 108 s of CPU (88 s user and 21 s system)
+and 91 s of wall time with at most two threads, and gave the same figures as an earlier run of the
+same sources.
 
 Power of the logic
 ~~~~~~~~~~~~~~~~~~

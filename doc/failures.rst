@@ -318,3 +318,17 @@ of the power bench on commit 59a707e). Cause: nothing stopped the logic's clock 
 the analog part alone, while the logic ran in d_cosim, which draws no supply current. Fix: the
 flip-flops take their clock through the kit's clock gate, enabled by not done. The logic then
 draws 0.003 mW after done and the row reads 1.480 mW (design run of commit 4e5f8a8).
+
+cal_pass later than the flow's input delay at slow
+--------------------------------------------------
+
+The flow times cal_pass with an input delay of at most 3 ns after the rising clk edge, and setup at
+slow, which cal_pass sets, keeps 0.528 ns of slack with it (design run of flow/run.py on commit
+4e5f8a8). In the whole circuit at slow cal_pass changes later than the 3.5 ns that this slack
+allows, and later still when the replica's margin is small, so setup at slow fails with its real
+arrival. Cause: the calibration comparator is strobed after the falling clk edge, as the loop's
+comparator is, and at slow it decides about a nanosecond after that edge, more slowly near its
+threshold. The 3 ns was the window that the documents once gave bit and cal_pass; no bench
+measures cal_pass's arrival. The calibration row is still met at every corner, because the
+co-simulation gives the logic no delay. Fix: none yet; the open item ``cal_pass_timing`` stands in
+``signoff/pending``.

@@ -87,7 +87,7 @@ The datasheet (`doc/datasheet.rst`) gives every row at each corner with its marg
 | model in-band input-referred noise, an estimate | at most 25 uVrms | 49.1, 55.1, 44.7, 42.1 uVrms; not met | CI run, model from the extracted integrators |
 | model ones-density at 150 mV against the transistors | within 0.01 | 0.04, 0.035, 0.11, 0.115; not met | CI run, model and extracted integrators |
 | calibration logic, self-checking bench and reset test | no failure, no unknown output | 0 failures, 0 unknown outputs | CI run |
-| calibration logic through the stock OpenROAD flow | no negative slack, no violation | setup 0.528 and 1.391 ns, hold 0.292 and 0.123 ns at slow and fast, 0 routing violations | CI run |
+| calibration logic through the stock OpenROAD flow | no negative slack, no violation | setup 0.528 and 1.391 ns, hold 0.292 and 0.123 ns at slow and fast, 0 routing violations, with cal_pass timed at 3 ns after the rising edge; with its arrival in the whole circuit, setup at slow fails (pending cal_pass_timing) | CI run |
 
 ## Tools
 
