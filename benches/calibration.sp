@@ -35,13 +35,13 @@ alogicout [finished_d sweeping_d cal_fail_d done_d cal_en_d code4_d code3_d code
 .control
 set num_threads=1
 set wr_vecnames
-save v(clk) v(rst_n) v(done) v(cal_fail) v(cal_pass) v(sweeping) v(finished) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(clk) v(rst_n) v(vdd) v(done) v(cal_fail) v(cal_pass) v(sweeping) v(finished) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(result0) v(result1) v(result2) v(result3) v(result4)
 
 * The run ends once the sweep has finished. The stop time allows ten swept codes after a search of
-* 43 cycles, so that only a search that ended far too low is cut short.
+* 48 cycles, so that only a search that ended far too low is cut short.
 stop when v(finished) > 0.6
-tran 100p 1.64u 0 500p uic
+tran 100p 1.67u 0 500p uic
 
 * SEARCH
 meas tran t_release when v(rst_n)=0.6 rise=1
@@ -57,6 +57,10 @@ let fail = v(cal_fail)
 let sweeping = v(sweeping)
 let code = 16*(v(code4) gt 0.6) + 8*(v(code3) gt 0.6) + 4*(v(code2) gt 0.6) + 2*(v(code1) gt 0.6) + (v(code0) gt 0.6)
 let result = 16*(v(result4) gt 0.6) + 8*(v(result3) gt 0.6) + 4*(v(result2) gt 0.6) + 2*(v(result1) gt 0.6) + (v(result0) gt 0.6)
-wrdata sweep.txt clock pass done fail sweeping code result
+* cal_pass's changes after each rising clk edge, read at half the supply, against the flow's
+* input delay of cal_pass
+let supply = v(vdd)
+let release = v(rst_n)
+wrdata sweep.txt clock pass done fail sweeping code result supply release
 .endc
 .end

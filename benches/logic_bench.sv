@@ -9,7 +9,8 @@ module logic_bench #(
 
     localparam real PERIOD     = 5.0;
     localparam int  SAMPLES    = 4;
-    localparam int  TRIAL      = WAIT + SAMPLES;
+    localparam int  JUDGED     = WAIT + SAMPLES;  // decisions after a code change, up to the last judged one
+    localparam int  TRIAL      = JUDGED + 1;      // cycles a code is held: cal_pass is read registered
     localparam int  SYNC       = 3;   // edges from release to the first trial code
     localparam int  NO_PASS    = 32;  // threshold that no code reaches
     localparam int  MAX_CYCLES = 64;
@@ -64,7 +65,7 @@ module logic_bench #(
     bit final_fail;
 
     function automatic bit trial_passes(input int trial_code);
-        if (trial_code == fault_code && fault_sample > WAIT && fault_sample <= TRIAL) return 1'b0;
+        if (trial_code == fault_code && fault_sample > WAIT && fault_sample <= JUDGED) return 1'b0;
         return trial_code >= threshold;
     endfunction
 
@@ -170,14 +171,17 @@ module logic_bench #(
 
         // ONE FAILING SAMPLE FAILS A TRIAL
         // With threshold 11 the trial at 16 passes, so one failed sample there
-        // moves the result from 13 to 19. A failure during the wait must not
-        // count.
+        // moves the result from 13 to 19. A failure during the wait, or in the
+        // trial's last cycle, whose decision is not judged, must not count.
         run_case(11, LAG_FIRST, 16, WAIT + 1);
         check(final_code == 19, "reference with the first sample forced low");
         run_case(11, LAG_FIRST, 16, WAIT + 2);
-        run_case(11, LAG_FIRST, 16, TRIAL);
+        run_case(11, LAG_FIRST, 16, JUDGED);
+        check(final_code == 19, "reference with the last sample forced low");
         run_case(11, LAG_FIRST, 16, WAIT);
         check(final_code == 13, "reference with a wait cycle forced low");
+        run_case(11, LAG_FIRST, 16, TRIAL);
+        check(final_code == 13, "reference with the unjudged last cycle forced low");
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

@@ -8,7 +8,7 @@ module logic_reset #(
 
     localparam real PERIOD     = 5.0;
     localparam real STEP       = 0.05;  // ns between samples of the outputs
-    localparam int  TRIAL      = WAIT + 4;
+    localparam int  TRIAL      = WAIT + 5;  // wait, four samples and the cycle of the registered input
     localparam int  SYNC       = 3;     // edges from release to the first trial code
     localparam int  MAX_CYCLES = 64;
 
@@ -175,25 +175,25 @@ module logic_reset #(
         end
 
         // ASSERTION DURING A SEARCH
-        // With threshold 11 the third trial (code 12) waits at edge 20 and takes
-        // its last sample at edge 26. Assertion is tried with the edge, 1 ps
+        // With threshold 11 the third trial (code 12) waits at edge 22 and takes
+        // its last sample at edge 29. Assertion is tried with the edge, 1 ps
         // after it and mid-cycle.
-        begin_case("assertion with edge 20", 11);
+        begin_case("assertion with edge 22", 11);
         @(negedge clk);
         assert_reset();
         repeat (2) @(posedge clk);
-        search_until(20);
-        check(code === 5'd12 && done === 1'b0, "third trial not running at edge 20");
+        search_until(22);
+        check(code === 5'd12 && done === 1'b0, "third trial not running at edge 22");
         assert_reset();
         repeat (2) @(posedge clk);
         release_at(-2.5);
         await_result(1'b0);
 
-        begin_case("assertion 1 ps after edge 26", 11);
+        begin_case("assertion 1 ps after edge 29", 11);
         @(negedge clk);
         assert_reset();
         repeat (2) @(posedge clk);
-        search_until(26);
+        search_until(29);
         #0.001;
         assert_reset();
         repeat (2) @(posedge clk);

@@ -1,7 +1,7 @@
 power of the calibration logic from vdd, clocked at 200 MHz after done
 * The logic is the stock flow's routed netlist on the kit's cells, with its wire capacitance. cal_pass
 * replays the replica's answers of a search whose smallest passing code is 9: every trial passes but
-* the second (code 8), so done rises 43 cycles after rst_n and the code ends at 11, as at typical.
+* the second (code 8), so done rises 48 cycles after rst_n and the code ends at 11, as at typical.
 .param tclock=20n
 .csparam tclock={tclock}
 .csparam half={vdd/2}
@@ -15,10 +15,10 @@ vreset resetsource 0 pwl(0 0 {tclock+17.5n} 0 {tclock+17.55n} {vdd})
 rreset resetsource rst_n 50
 
 * REPLICA ANSWER
-* The second trial sets code 8 on the 11th rising edge after the release and samples on the 16th
-* to 19th, so cal_pass is low from just after the 12th edge to just after the 20th, changing while
-* clk is low as the replica comparator's output does.
-vpass passsource 0 pwl(0 {vdd} {tclock+77.5n} {vdd} {tclock+77.55n} 0 {tclock+117.5n} 0 {tclock+117.55n} {vdd})
+* The second trial sets code 8 on the 12th rising edge after the release, and the logic registers
+* cal_pass for its samples on the 17th to 20th, so cal_pass is low from just after the 13th edge to
+* just after the 21st, changing while clk is low as the replica comparator's output does.
+vpass passsource 0 pwl(0 {vdd} {tclock+82.5n} {vdd} {tclock+82.55n} 0 {tclock+122.5n} 0 {tclock+122.55n} {vdd})
 rpass passsource cal_pass 50
 
 * LOGIC
@@ -39,7 +39,7 @@ cloadfail cal_fail 0 10f
 .control
 set num_threads=1
 save v(supply) i(vsupply) v(done) v(cal_fail) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100p 380n 0 500p uic
+tran 100p 405n 0 500p uic
 
 * 20 CYCLES FROM 5 AFTER DONE
 meas tran t_done when v(done)=0.6 rise=1

@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 
 module calibration #(
-    parameter int WAIT = 4  // settling cycles before the first sample of a trial
+    parameter int WAIT = 4  // settling cycles before the first sample of a trial, at most 5 within 64 cycles
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -14,7 +14,8 @@ module calibration #(
 );
 
     localparam int SAMPLES = 4;
-    localparam int LAST = WAIT + SAMPLES - 1;
+    localparam int FIRST = WAIT + 1;  // count at which the registered first sample is read
+    localparam int LAST = FIRST + SAMPLES - 1;
     localparam int COUNT_BITS = $clog2(LAST + 1);
 
     typedef enum logic [1:0] {
@@ -47,6 +48,18 @@ module calibration #(
 
     assign core_rst_n = reset_sync[1];
 
+    // CALIBRATION INPUT
+    // The replica comparator is strobed after the falling clk edge and at slow decides late in
+    // the low phase, later still near its threshold. cal_pass therefore only meets one flip-flop
+    // here, and the search reads the value registered a cycle earlier. Each trial lasts one cycle
+    // more than its wait and samples, and judges the replica's decisions of the same cycles.
+    logic cal_pass_q;
+
+    always_ff @(posedge gated_clk or negedge core_rst_n) begin
+        if (!core_rst_n) cal_pass_q <= 1'b0;
+        else cal_pass_q <= cal_pass;
+    end
+
     // SEARCH STATE
     state_t                state;
     logic [4:0]            failing;  // largest failing code found so far
@@ -63,8 +76,8 @@ module calibration #(
     logic       search_over;
     logic [5:0] margin_code;
 
-    assign sampling     = (count >= COUNT_BITS'(WAIT));
-    assign trial_passed = cal_pass && (count == COUNT_BITS'(WAIT) || all_passed);
+    assign sampling     = (count >= COUNT_BITS'(FIRST));
+    assign trial_passed = cal_pass_q && (count == COUNT_BITS'(FIRST) || all_passed);
     assign trial_code   = failing | probe;
     assign failing_next = trial_passed ? failing : trial_code;
     assign probe_next   = probe >> 1;

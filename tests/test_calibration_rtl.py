@@ -12,9 +12,9 @@ TIMEOUT = 120
 
 # deck, final_code, cal_fail, cycles from rst_n release to done
 COSIM_CASES = [
-    ("cosim_smoke", 13, 0, 43),
-    ("cosim_no_pass", 31, 1, 43),
-    ("cosim_zero_pass", 2, 0, 51),
+    ("cosim_smoke", 13, 0, 48),
+    ("cosim_no_pass", 31, 1, 48),
+    ("cosim_zero_pass", 2, 0, 57),
 ]
 
 

@@ -1,4 +1,6 @@
 import importlib.util
+import re
+import tomllib
 import tempfile
 import unittest
 from pathlib import Path
@@ -87,6 +89,23 @@ class Reports(unittest.TestCase):
             path.write_text("\n")
             with self.assertRaises(FlowError):
                 flow.read_report(path)
+
+
+class CalPassWindow(unittest.TestCase):
+    """The calibration bench holds cal_pass's changes to the input delay that the flow times."""
+
+    def test_bench_window_is_the_constraint(self):
+        root = SCRIPT.parents[1]
+        sdc = (root / "flow" / "constraint.sdc").read_text()
+        delays = dict(re.findall(r"(?m)^set_input_delay -clock clk -(min|max) (\S+) \[get_ports cal_pass\]$", sdc))
+        self.assertEqual(sorted(delays), ["max", "min"])
+        with open(root / "signoff" / "modulator.toml", "rb") as file:
+            benches = {bench["name"]: bench for bench in tomllib.load(file)["bench"]}
+        windows = re.findall(r"--window (\S+) (\S+)", benches["calibration"]["post"])
+        self.assertEqual(len(windows), 1)
+        earliest, latest = (float(value) * 1e9 for value in windows[0])
+        self.assertAlmostEqual(earliest, float(delays["min"]))
+        self.assertAlmostEqual(latest, float(delays["max"]))
 
 
 if __name__ == "__main__":

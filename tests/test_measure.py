@@ -1013,5 +1013,102 @@ class CommandLine(unittest.TestCase):
                                         "--vmid", 0.15, "--state-max", 0.35))
 
 
+class Arrival(unittest.TestCase):
+    """Delay of an input's changes after the rising clock edge, read at half the supply."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "sweep.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def wave(self, delays, supply=1.08, release=15e-9, glitch=None):
+        # 5 ns clock with 50 ps edges rising at 2.5 ns + k * 5 ns, which cross half the supply 25 ps
+        # after they start; the input toggles after each edge from the third on by the delay given
+        # for it, the first of them before the release.
+        t = np.arange(0, 60e-9, 10e-12)
+        phase = np.mod(t - 2.5e-9, 5e-9)
+        clock = supply * np.clip(np.minimum(phase / 50e-12, (2.5e-9 - phase) / 50e-12 + 1), 0, 1)
+        signal = np.zeros_like(t)
+        level = 0.0
+        for k, delay in enumerate(delays):
+            change = 2.5e-9 + (k + 2) * 5e-9 + delay
+            level = supply - level
+            signal[t >= change] = level
+        if glitch is not None:
+            signal[(t >= glitch[0]) & (t < glitch[1])] = supply - signal[(t >= glitch[0]) & (t < glitch[1])]
+        reset = np.where(t >= release, supply, 0.0)
+        # before the release the input moves with no relation to the clock
+        signal[(t > 1e-9) & (t < 1.7e-9)] = supply
+        write_wrdata(self.path, t, [signal, clock, np.full_like(t, supply), reset],
+                     ["pass", "clock", "supply", "rst_n"])
+        return self.path
+
+    def run_arrival(self, window=(2.5e-9, 4.5e-9)):
+        args = ["arrival", "--wave", self.path, "--signal", "pass", "--clock", "clock", "--supply", "supply",
+                "--release", "rst_n", "--window", *window, "--prefix", "cal_pass_"]
+        output, errors = io.StringIO(), io.StringIO()
+        with redirect_stdout(output), redirect_stderr(errors):
+            status = measure.main([str(arg) for arg in args])
+        figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        return status, {key: float(value) for key, value in figures.items()}, errors.getvalue()
+
+    def test_earliest_and_latest_after_the_release(self):
+        self.wave([1e-9, 3.56e-9, 2.93e-9, 3.97e-9, 3.2e-9])
+        status, figures, errors = self.run_arrival()
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(figures["cal_pass_changes"], 4)
+        self.assertAlmostEqual(figures["cal_pass_earliest_ns"], 2.93 - 0.025, delta=0.015)
+        self.assertAlmostEqual(figures["cal_pass_latest_ns"], 3.97 - 0.025, delta=0.015)
+
+    def test_read_at_half_the_supply(self):
+        # the clock's 50 ps ramp crosses half the supply 25 ps after it starts, at any supply
+        for supply in (1.08, 1.32):
+            with self.subTest(supply=supply):
+                self.wave([1e-9, 3e-9, 3e-9, 3e-9], supply=supply)
+                status, figures, errors = self.run_arrival()
+                self.assertEqual(status, 0, errors)
+                self.assertAlmostEqual(figures["cal_pass_latest_ns"], 3 - 0.025, delta=0.015)
+
+    def test_glitch_counts_both_changes(self):
+        # a pulse from 3.70 to 3.97 ns after the edge at 22.5 ns
+        self.wave([1e-9, 3e-9, 3e-9, 3e-9, 3e-9], glitch=(26.2e-9, 26.47e-9))
+        status, figures, errors = self.run_arrival()
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(figures["cal_pass_changes"], 6)
+        self.assertAlmostEqual(figures["cal_pass_latest_ns"], 3.97 - 0.025, delta=0.015)
+
+    def test_late_change_fails(self):
+        self.wave([1e-9, 3e-9, 4.6e-9, 3e-9])
+        status, figures, errors = self.run_arrival()
+        self.assertNotEqual(status, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("outside the input delay window of 2.5 to 4.5 ns", errors)
+        self.assertIn("1 of 3 changes outside", errors)
+
+    def test_early_change_fails(self):
+        self.wave([1e-9, 3e-9, 2.3e-9, 3e-9])
+        status, _, errors = self.run_arrival()
+        self.assertNotEqual(status, 0)
+        self.assertRegex(errors, r"changes 2\.2[6-8]\d ns after")
+        self.assertIn("1 of 3 changes outside", errors)
+
+    def test_no_change_fails(self):
+        self.wave([1e-9])
+        status, figures, errors = self.run_arrival()
+        self.assertNotEqual(status, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("never changes after the release", errors)
+
+    def test_missing_vector_fails(self):
+        self.wave([1e-9, 3e-9, 3e-9])
+        text = self.path.read_text().replace("rst_n", "reset")
+        self.path.write_text(text)
+        status, _, errors = self.run_arrival()
+        self.assertNotEqual(status, 0)
+        self.assertIn("'rst_n' found 0 times", errors)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -297,6 +297,28 @@ def rising_edges(t, clock, threshold):
     return t[index] + (threshold - clock[index]) / (clock[index + 1] - clock[index]) * (t[index + 1] - t[index])
 
 
+def arrivals(t, signal, reference, clock, start):
+    """Time from the last rising clock edge to each change of signal, both read against reference.
+
+    reference is half the supply at each point, so that the edges and the changes are taken at half
+    the supply whatever the corner. Changes before start, or before the first edge after it, are
+    left out. Returns the times of the changes and their delays after the edge.
+    """
+    t, signal = trace(t, signal, 3, "signal")
+    reference = trace(t, reference, 3, "reference")[1]
+    edges = rising_edges(t, trace(t, clock, 3, "clock")[1] - reference, 0.0)
+    level = signal - reference
+    high = level > 0
+    index = np.nonzero((t[1:] > start) & (high[:-1] != high[1:]))[0]
+    changes = t[index] - level[index] / (level[index + 1] - level[index]) * (t[index + 1] - t[index])
+    edges = edges[edges > start]
+    if edges.size == 0:
+        raise MeasureError(f"arrival: no rising clock edge after {start:g}")
+    changes = changes[changes > edges[0]]
+    last = edges[np.searchsorted(edges, changes, side="right") - 1]
+    return changes, changes - last
+
+
 def sweep_trials(codes, passes, sweeping, trial, samples):
     """Pass or fail of each swept code, from values read at successive rising clock edges.
 
@@ -739,6 +761,25 @@ def run_sweep(args):
             ("sweep_monotonic", int(monotonic))]
 
 
+def run_arrival(args):
+    names, time, vectors = read_wrdata(args.wave)
+    signal, clock, supply, release = (select(args.wave, names, vectors, key)
+                                      for key in (args.signal, args.clock, args.supply, args.release))
+    start = rising_crossing(time, release - supply / 2, 0.0, time[0])
+    changes, delays = arrivals(time, signal, supply / 2, clock, start)
+    if delays.size == 0:
+        raise MeasureError(f"{args.wave}: {args.signal} never changes after the release, so its arrival is not measured")
+    earliest, latest = args.window
+    outside = np.nonzero((delays < earliest) | (delays > latest))[0]
+    if outside.size:
+        i = outside[np.argmax(np.abs(delays[outside] - (earliest + latest) / 2))]
+        raise MeasureError(f"{args.wave}: {args.signal} changes {delays[i] * 1e9:.3f} ns after the rising clock edge at "
+                           f"{changes[i]:.6g} s, outside the input delay window of {earliest * 1e9:g} to "
+                           f"{latest * 1e9:g} ns ({outside.size} of {delays.size} changes outside)")
+    return [(args.prefix + "changes", delays.size), (args.prefix + "earliest_ns", 1e9 * delays.min()),
+            (args.prefix + "latest_ns", 1e9 * delays.max())]
+
+
 def run_leak(args):
     names, time, vectors = read_wrdata(args.wave)
     states = sample_sweep(time, select(args.wave, names, vectors, args.column), args.start, args.period, 0.0, args.cycles)
@@ -881,6 +922,17 @@ def parser():
     sweep.add_argument("--samples", type=int, default=4, help="last edges of a trial at which it must pass")
     sweep.add_argument("--threshold", type=float, default=0.6)
     sweep.set_defaults(run=run_sweep)
+
+    arrival = commands.add_parser("arrival", help="delay of a logic input's changes after the rising clock edge")
+    arrival.add_argument("--wave", required=True, help="wrdata file with the input, the clock, the supply and the release")
+    arrival.add_argument("--signal", required=True)
+    arrival.add_argument("--clock", required=True)
+    arrival.add_argument("--supply", required=True, help="supply vector; edges and changes are read at its half")
+    arrival.add_argument("--release", required=True, help="reset vector; changes before its release are left out")
+    arrival.add_argument("--window", required=True, type=float, nargs=2, metavar=("EARLIEST", "LATEST"),
+                         help="input delay window in s; a change outside it fails")
+    arrival.add_argument("--prefix", default="")
+    arrival.set_defaults(run=run_arrival)
 
     decay = commands.add_parser("leak", help="leak and offset per cycle of a state left alone")
     decay.add_argument("--wave", required=True)
