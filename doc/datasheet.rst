@@ -88,18 +88,20 @@ Calibration
 rst_n must stay low for at least 1 us after vdd has reached its final value, so that the bias
 reference has started. After rst_n rises the logic holds both integrator states at zero (cal_en
 high) and searches the bias code by successive approximation. Each trial runs the replica follower
-for eight cycles against three times the sampling load with a full-reference step, and the replica
-passes when it comes within 10 % of its final value by the end of the half period. The search keeps
-the largest failing code and ends at the smallest passing code plus two, at most 31. done rises 43
-cycles after rst_n (51 when every trial passed and code 0 is tried), and bit follows the input from
-the next cycle. cal_fail rises with done when code 31 fails. A new low pulse on rst_n reruns the
-calibration.
+for nine cycles against three times the sampling load with a full-reference step, and the replica
+passes when it comes within 10 % of its final value by the end of the half period in the fifth to
+eighth of them; the logic reads cal_pass through a flip-flop, so the ninth cycle reads the last
+decision. The search keeps the largest failing code and ends at the smallest passing code plus
+two, at most 31. done rises 48 cycles after rst_n (57 when every trial passed and code 0 is
+tried), and bit follows the input from the next cycle. cal_fail rises with done when code 31
+fails. A new low pulse on rst_n reruns the calibration.
 
 .. image:: calibration_search.png
 
 The search and the bench's own sweep of the codes below its result, on the same replica,
 comparator and DAC (calibration bench, typical, extracted integrators, design run of commit
-bd3724a). The replica's result lags a code change by up to two cycles.
+5096bd7). Each trial holds its code for nine cycles. The replica's result lags a code change by up
+to two cycles.
 
 .. image:: follower_step.png
 
@@ -141,8 +143,8 @@ Every row of the specification at each corner. "Worst margin" is the distance to
 where the row is not met. Transistor rows are judged over 200 cycles after a real calibration. The
 model's noise is an estimate from .noise and kT/C. Rows not met are listed with their reasons and
 best figures in the open items of the sign-off (``signoff/pending``). The flow's slack rows time
-cal_pass at 3 ns after the rising clk edge; in the whole circuit at slow it changes later than
-that, and setup at slow fails with its real arrival (open item ``cal_pass_timing``).
+cal_pass with an input delay of 2.5 to 4.5 ns after the rising clk edge, and the calibration bench
+fails on any change of cal_pass outside that window.
 
 .. include:: datasheet_rows.rst
 

@@ -1362,8 +1362,9 @@ the typical code from 12 to 8, because the later strobe gives the ringing replic
 the strobe is left as it was.
 
 After the search the calibration bench holds cal_en and sweeps the same replica, comparator, DAC
-and lines, each code for one search trial (four cycles to settle and four samples), from four codes
-below the result upwards. Figures of the CI run of commit 886440c:
+and lines, each code for eight cycles (four to settle and four samples, the decisions that a
+search trial judges), from four codes below the result upwards. The sweep reads cal_pass directly,
+without the search's flip-flop, which in the co-simulation makes no difference. Figures of the CI run of commit 886440c:
 
 .. list-table::
    :header-rows: 1
@@ -1420,16 +1421,26 @@ The ten mismatch samples at typical all ran (smallest passing code 8 to 10, code
 cycles, design run of commit dd62fb8, which has the same circuit). The comparator decides pass with
 the replica about 9 mV below the trip follower, about one code at code 8.
 
+The logic registers cal_pass in one flip-flop and the search reads the registered value, so that
+the comparator's late decisions at slow only meet that flip-flop (see the flow's constraints
+below). The samples of a trial are still the replica's decisions in its cycles WAIT to WAIT + 3
+after the code change; the trial holds its code for one cycle more, WAIT + 5 in all, while the
+last of them is read. A search of five trials therefore takes 48 cycles, and 57 when code 0 is
+tried. Until this change a trial lasted WAIT + 4 cycles and a search 43 (51), and the plan's
+allowance of a wait of 6 within 64 cycles no longer holds: six trials with WAIT = 6 take 69
+cycles, so WAIT may grow to 5 at most.
+
 We check the search itself in Icarus, against a behavioural replica test that passes from a
 smallest passing code upwards and whose result lags the code by a set number of cycles, as the
 bias lines do. cal_pass changes 2.75 ns after a rising edge. The logic bench runs every smallest
 passing code from 0 to 31 and the case where none passes, at lags of 0 to 4 cycles, and compares
 code, done, cal_en and cal_fail after every edge with a reference search. Each trial must hold its
-code for WAIT + 4 cycles, and done must rise on edge 43 after the release (51 when code 0 is
-tried) and hold its code after. Four more cases force one failing sample into the trial at code
-16, which must fail the trial in the sampling window and be ignored in the wait. With WAIT = 4
-the first sample comes five edges after a code change, so a lag of 4 is the longest that the
-search takes. A lag of 5 gives wrong codes, and a unit test keeps that so. Note that the bias line
+code for WAIT + 5 cycles, and done must rise on edge 48 after the release (57 when code 0 is
+tried) and hold its code after. Five more cases force one failing sample into the trial at code
+16, which must fail the trial in the sampling window and be ignored in the wait and in the
+trial's last cycle, whose decision is not read. The bench passes with WAIT = 4 and 5, and a unit
+test keeps that with WAIT = 6 it reports the 69 cycles. With WAIT = 4 the first sample comes five
+edges after a code change, so a lag of 4 is the longest that the search takes. A lag of 5 gives wrong codes, and a unit test keeps that so. Note that the bias line
 settling row, which asks for 1 % of the final current, gives 4.9 to 5.9 cycles (CI run of commit
 3db6b41), longer than the wait. How many cycles the replica's decision itself lags on transistors
 has not been measured.
@@ -1607,11 +1618,18 @@ violations is read from the flow's route metrics.
 The constraints are these:
 
 - The clock is 200 MHz (5 ns), propagated once the tree is built.
-- cal_pass has an input delay of 2.5 ns (min) and 3 ns (max) after the rising clk edge. In the
-  whole circuit it arrives later than that at slow, so setup at slow fails with its real arrival
-  (open item ``cal_pass_timing``). The replica comparator is strobed from the clk pin ahead of
-  the tree, so the window counts from the clock source, not from the registers' mean arrival, and
-  the tree's latency is credit for setup and a cost for hold.
+- cal_pass has an input delay of 2.5 ns (min) and 4.5 ns (max) after the rising clk edge. The
+  replica comparator is strobed after the falling edge, so cal_pass cannot change before 2.5 ns.
+  It changed 3.09 to 3.15 ns after the edge at typical and 3.41 to 3.67 ns at slow, and up to
+  3.93 ns over ten mismatch samples at slow, where the replica's margin is smallest (design runs
+  of the calibration bench on the sources of commit 5096bd7); the maximum leaves about 0.5 ns
+  beyond that. The calibration bench measures every change of cal_pass after the
+  release, read at half the supply from the rising edge at the clk pin, and fails on one outside
+  this window, at every corner and mismatch sample that it runs. The logic registers cal_pass in
+  one flip-flop before the search reads it, so only that flip-flop's setup has to be met. The
+  replica comparator is strobed from the clk pin ahead of the tree, so the window counts from the
+  clock source, not from the registers' mean arrival, and the tree's latency is credit for setup
+  and a cost for hold.
 - rst_n only clears the two-stage reset synchronizer. Its removal check is dropped and its path
   is held to 5 ns, because the release is resynchronized inside the logic.
 - The outputs feed the bias DAC and the integrators' hold as levels, so they are held to the cycle
@@ -1636,9 +1654,8 @@ routing tracks miss the cells' grid, so Metal1 to Metal5 get tracks of 0.48 um i
 y, and global routing a layer adjustment of 0.3. Decap cells are left out of the fill. The core is
 placed at 35 % utilization, which gives a die of 118 um by 118 um.
 
-The logic maps to 179 cells, 26 of them flip-flops, with the clock gate and a tree of 5 buffers
-behind it. Figures of the design run of ``flow/run.py`` on commit 4e5f8a8, the same in the CI
-run of commit 5643f70:
+Synthesis maps the logic to 192 cells, 28 of them flip-flops, with the clock gate and a tree of 5
+buffers behind it. Figures of the design run of ``flow/run.py`` on the sources of commit 5096bd7:
 
 .. list-table::
    :header-rows: 1
@@ -1647,21 +1664,21 @@ run of commit 5643f70:
      - slow
      - fast
    * - worst setup slack
-     - 0.528 ns
-     - 1.391 ns
+     - 0.685 ns
+     - 0.585 ns
    * - worst hold slack
-     - 0.292 ns
-     - 0.123 ns
+     - 0.298 ns
+     - 0.126 ns
 
-The detailed router ended with no violation. Before the clock gate the same flow gave 0.478 and
-1.379 ns for setup and 0.297 and 0.125 ns for hold (design run of commit 39f535d). Setup at slow
-is set by cal_pass: from its 3 ns arrival the trial decision reaches the code registers with
-under 0.5 ns to spare, so a comparator that decides half a nanosecond later than its input delay
-allows would fail at slow, and at slow the calibration comparator does decide that late. Hold at
-fast is set by the direct path between the two stages of the reset synchronizer, which the repair
-left just above its 0.1 ns margin. The whole run took 108 s of CPU (88 s user and 21 s system)
-and 91 s of wall time with at most two threads, and gave the same figures as an earlier run of the
-same sources.
+The detailed router ended with no violation. Setup at both corners is set by cal_pass into its
+flip-flop: from the 4.5 ns arrival an input buffer and the flip-flop's setup leave the slack, with
+the tree's latency as credit. Inside the logic every register path keeps more than 3 ns at slow.
+Before cal_pass was registered it went through the trial decision and the margin adder to the
+code registers, 1.72 ns at slow (flow/run.py on commit 87eb6b2), and with a 3 ns input delay
+setup at slow kept 0.528 ns (design run of commit 4e5f8a8). The calibration comparator decides later than that allowed at slow (see
+the design failures). Hold at fast is set by the direct path between the two stages of the reset
+synchronizer, which the repair left just above its 0.1 ns margin. The whole run took 117 s of CPU
+(99 s user and 19 s system) and 99 s of wall time.
 
 Power of the logic
 ~~~~~~~~~~~~~~~~~~

@@ -131,8 +131,11 @@ Cases from the second reading
      - The edge of bit and cal_pass has no defined relation to clk.
      - serious
      - p1 follows clk high, and both comparators strobe just after the falling edge, so bit and
-       cal_pass change while clk is low and are sampled on the next rising edge.
-     - Phase generator bench; the logic's input delay in the flow is pending.
+       cal_pass change while clk is low and are sampled on the next rising edge. The logic
+       registers cal_pass in one flip-flop, which the flow times with an input delay of 2.5 to
+       4.5 ns.
+     - Phase generator bench; the calibration bench fails on a change of cal_pass outside that
+       window; the flow bench.
    * - C4
      - The settling row has no settled value to compare with.
      - serious

@@ -322,13 +322,19 @@ draws 0.003 mW after done and the row reads 1.480 mW (design run of commit 4e5f8
 cal_pass later than the flow's input delay at slow
 --------------------------------------------------
 
-The flow times cal_pass with an input delay of at most 3 ns after the rising clk edge, and setup at
-slow, which cal_pass sets, keeps 0.528 ns of slack with it (design run of flow/run.py on commit
-4e5f8a8). In the whole circuit at slow cal_pass changes later than the 3.5 ns that this slack
-allows, and later still when the replica's margin is small, so setup at slow fails with its real
-arrival. Cause: the calibration comparator is strobed after the falling clk edge, as the loop's
-comparator is, and at slow it decides about a nanosecond after that edge, more slowly near its
-threshold. The 3 ns was the window that the documents once gave bit and cal_pass; no bench
-measures cal_pass's arrival. The calibration row is still met at every corner, because the
-co-simulation gives the logic no delay. Fix: none yet; the open item ``cal_pass_timing`` stands in
-``signoff/pending``.
+The flow timed cal_pass with an input delay of at most 3 ns after the rising clk edge, and setup at
+slow, which cal_pass set through the trial decision and the margin adder to the code registers,
+kept 0.528 ns of slack with it (design run of flow/run.py on commit 4e5f8a8). In the whole
+circuit at slow cal_pass changed later than the 3.5 ns that this slack allowed, and later still
+when the replica's margin was small, so setup at slow failed with its real arrival. Cause: the
+calibration comparator is strobed after the falling clk edge, as the loop's comparator is, and at
+slow it decides about a nanosecond after that edge, more slowly near its threshold. The 3 ns was the window that the documents once gave bit and cal_pass, and no bench
+measured cal_pass's arrival. The calibration row was still met at every corner, because the
+co-simulation gives the logic no delay. Fix: the logic registers cal_pass in one flip-flop before
+the search reads it, so each trial lasts one cycle more (48 cycles to done instead of 43), and the
+flow times cal_pass with a maximum input delay of 4.5 ns. The calibration bench now measures
+every change of cal_pass after the release and fails on one outside 2.5 to 4.5 ns after the
+rising edge. At slow the changes came 3.41 to 3.67 ns after the edge, and 3.40 to 3.93 ns over
+the ten mismatch samples, with the same final code 18 (design run of the calibration bench at
+slow on the sources of commit 5096bd7). Setup at slow then keeps 0.685 ns (design run of
+flow/run.py on the same sources).

@@ -14,8 +14,10 @@ set_load 0.01 [all_outputs]
 # CALIBRATION INPUT
 # The replica comparator is strobed from the clk pin itself, ahead of the tree, so
 # cal_pass's input delay counts from the source. It is strobed after the falling edge,
-# so nothing changes before 2.5 ns; at slow it decides up to about 4 ns, later near its
-# threshold, so the maximum leaves 0.5 ns beyond that. cal_pass meets one flip-flop.
+# so nothing changes before 2.5 ns; at slow it changed up to 3.93 ns after the edge over
+# ten mismatch samples (design run of the calibration bench on commit 5096bd7), later near
+# its threshold, so the maximum leaves about 0.5 ns beyond that. The calibration bench fails
+# on a change outside this window. cal_pass meets one flip-flop.
 set_input_delay -clock clk -min 2.5 [get_ports cal_pass]
 set_input_delay -clock clk -max 4.5 [get_ports cal_pass]
 
