@@ -293,8 +293,18 @@ With the followers' gate switches widened, the settling bench's post stopped at 
 reference selection is not one steady bit from 1.37313e-06 to 1.40392e-06", so settling_first,
 settling_second, stability_first and stability_second have no figure at fast (CI run of commit
 0c0f65b; the same in the CI run of commit a8d2444). The post refuses a judged window in which
-the loop's reference selection changes, as it must. Cause: not found yet; the run's waveforms
-have not been read. Fix: none yet. The four rows stand in ``signoff/pending`` with their figures at the other corners.
+the loop's reference selection changes, as it must. Cause, read from the waveforms of a design run
+of the settling bench at fast on commit 93c0557 (the same stop, 25 ns later with the longer
+search): the window is the first held p2, whose bit the comparator decides on a second state of a
+few millivolts, as the bench's comments say. At fast it resolves after p2d has risen. The reference
+switch gates q and qb with p2d alone, and the comparator's SR latch holds the last bit until the
+decision, so rb rose first with the old bit, ra rose as the decision came, and both stood above
+half the supply from 1398.10 to 1398.14 ns, while p2 rose; rb then fell. The selection is therefore
+not one bit at the phase's rise, and for about 40 ps both reference branches are joined. Fix: none
+yet. Gating each selection with the other side low as well (break before make) would remove the
+overlap but not the late decision, so the post would still refuse the window; the bench's first
+held decision would have to be a clear one. The four rows stand in ``signoff/pending`` with their
+figures at the other corners.
 
 Density at 150 mV and typical no longer met
 -------------------------------------------
