@@ -41,6 +41,15 @@ def follower(vin, knee, gain=0.98, curvature=0.5, offset=0.45):
     return offset + gain * vin - curvature * excess ** 2
 
 
+def run_main(args):
+    """measure.main on args, with its exit status, its printed figures and its error text."""
+    output, errors = io.StringIO(), io.StringIO()
+    with redirect_stdout(output), redirect_stderr(errors):
+        status = measure.main([str(arg) for arg in args])
+    figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
+    return status, {key: float(value) for key, value in figures.items()}, errors.getvalue()
+
+
 def write_wrdata(path, scale, vectors, names=None, scale_name="time"):
     lines = []
     if names:
@@ -249,11 +258,7 @@ class HeldSteps(unittest.TestCase):
     def run_steps(self, path, *extra):
         args = ["settling", "--wave", path, "--column", "first", "--phase", "p2", "--marker", "mark",
                 "--delay", 2.2e-9, "--final-span", 2e-9, "--final-guard", 0.5e-9, "--prefix", "first_", *extra]
-        output, errors = io.StringIO(), io.StringIO()
-        with redirect_stdout(output), redirect_stderr(errors):
-            status = measure.main([str(arg) for arg in args])
-        figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
-        return status, {key: float(value) for key, value in figures.items()}, errors.getvalue()
+        return run_main(args)
 
     def test_each_step_and_the_worst_in_either_order(self):
         slow, fast = 100 * math.exp(-2.2 / 0.4), 100 * math.exp(-2.2 / 0.3)
@@ -444,11 +449,7 @@ class CodeSweep(unittest.TestCase):
                          [first, phase, np.full_like(t, 1.2 if step_pass else 0.0)], ["first", "p2", "pass"])
 
     def run_sweep(self):
-        output, errors = io.StringIO(), io.StringIO()
-        with redirect_stdout(output), redirect_stderr(errors):
-            status = measure.main(["codesweep", "--folder", str(self.folder), "--read-at", "19.5e-9", "--after", "22e-9"])
-        return status, {key: float(value) for key, value in
-                        (line.split(" = ") for line in output.getvalue().splitlines())}
+        return run_main(["codesweep", "--folder", self.folder, "--read-at", "19.5e-9", "--after", "22e-9"])[:2]
 
     TRIALS = {16: True, 8: False, 12: False, 14: True, 13: True}
 
@@ -1048,11 +1049,7 @@ class Arrival(unittest.TestCase):
     def run_arrival(self, window=(2.5e-9, 4.5e-9)):
         args = ["arrival", "--wave", self.path, "--signal", "pass", "--clock", "clock", "--supply", "supply",
                 "--release", "rst_n", "--window", *window, "--prefix", "cal_pass_"]
-        output, errors = io.StringIO(), io.StringIO()
-        with redirect_stdout(output), redirect_stderr(errors):
-            status = measure.main([str(arg) for arg in args])
-        figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
-        return status, {key: float(value) for key, value in figures.items()}, errors.getvalue()
+        return run_main(args)
 
     def test_earliest_and_latest_after_the_release(self):
         self.wave([1e-9, 3.56e-9, 2.93e-9, 3.97e-9, 3.2e-9])
