@@ -1625,7 +1625,8 @@ The constraints are these:
   of the calibration bench on the sources of commit 5096bd7); the maximum leaves about 0.5 ns
   beyond that. The calibration bench measures every change of cal_pass after the
   release, read at half the supply from the rising edge at the clk pin, and fails on one outside
-  this window, at every corner and mismatch sample that it runs. The logic registers cal_pass in
+  this window, at every corner and mismatch sample that it runs. A run in which cal_pass never
+  changes reports no change and passes this check, since the calibration rows judge it. The logic registers cal_pass in
   one flip-flop before the search reads it, so only that flip-flop's setup has to be met. The
   replica comparator is strobed from the clk pin ahead of the tree, so the window counts from the
   clock source, not from the registers' mean arrival, and the tree's latency is credit for setup

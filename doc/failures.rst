@@ -348,3 +348,16 @@ rising edge. At slow the changes came 3.41 to 3.67 ns after the edge, and 3.40 t
 the ten mismatch samples, with the same final code 18 (design run of the calibration bench at
 slow on the sources of commit 5096bd7). Setup at slow then keeps 0.685 ns (design run of
 flow/run.py on the same sources).
+
+Arrival check that voided the calibration faults
+------------------------------------------------
+
+The first version of the calibration bench's arrival check failed when cal_pass never changed after
+the release. With the calibration comparator's inputs swapped, cal_pass stays put at typical, slow
+and fast, so the whole post failed there and both faults aimed at the calibration rows found no
+figure to go from pass to fail (CI run of commit ddaea9c, whose sign-off failed on its faults).
+Cause: a stuck input was treated as a check that could not run, though the check is whether any
+change falls outside the window, and the calibration rows judge a stuck input themselves. Fix: the
+check reports cal_pass_changes = 0 and passes; a change outside the window still fails the post.
+Run again on that CI run's records of the faults, the posts give cal_fail = 1 at typical, slow
+and fast, as before the check was added.

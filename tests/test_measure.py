@@ -1091,12 +1091,12 @@ class Arrival(unittest.TestCase):
         self.assertRegex(errors, r"changes 2\.2[6-8]\d ns after")
         self.assertIn("1 of 3 changes outside", errors)
 
-    def test_no_change_fails(self):
+    def test_no_change_is_counted(self):
+        # a stuck input voids no other figure of the run: it reports no change and no delay
         self.wave([1e-9])
         status, figures, errors = self.run_arrival()
-        self.assertNotEqual(status, 0)
-        self.assertEqual(figures, {})
-        self.assertIn("never changes after the release", errors)
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(figures, {"cal_pass_changes": 0})
 
     def test_missing_vector_fails(self):
         self.wave([1e-9, 3e-9, 3e-9])

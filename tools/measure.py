@@ -768,7 +768,9 @@ def run_arrival(args):
     start = rising_crossing(time, release - supply / 2, 0.0, time[0])
     changes, delays = arrivals(time, signal, supply / 2, clock, start)
     if delays.size == 0:
-        raise MeasureError(f"{args.wave}: {args.signal} never changes after the release, so its arrival is not measured")
+        # nothing changed, so nothing arrived outside the window; the count says so, and the rows
+        # of the run judge a stuck input themselves
+        return [(args.prefix + "changes", 0)]
     earliest, latest = args.window
     outside = np.nonzero((delays < earliest) | (delays > latest))[0]
     if outside.size:
