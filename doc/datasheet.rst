@@ -132,9 +132,9 @@ its own clock, so only its clock gate still switches. clk and vin are not counte
    * - total
      - 1.480
    * - vdd, calibration logic while it searches
-     - 0.230
+     - 0.253
 
-Figures of the power bench at typical (CI run of commit 5643f70).
+Figures of the power bench at typical (CI run of commit d9217c0).
 
 Performance
 -----------

@@ -1623,7 +1623,8 @@ The constraints are these:
   It changed 3.09 to 3.15 ns after the edge at typical and 3.41 to 3.67 ns at slow, and up to
   3.93 ns over ten mismatch samples at slow, where the replica's margin is smallest (design runs
   of the calibration bench on the sources of commit 5096bd7); the maximum leaves about 0.5 ns
-  beyond that. The calibration bench measures every change of cal_pass after the
+  beyond that. The CI run of commit d9217c0 gave the same at typical, slow, fast (2.90 to 2.95
+  ns) and cold (3.44 to 3.67 ns), and 3.09 to 3.41 ns over the ten mismatch samples at typical. The calibration bench measures every change of cal_pass after the
   release, read at half the supply from the rising edge at the clk pin, and fails on one outside
   this window, at every corner and mismatch sample that it runs. A run in which cal_pass never
   changes reports no change and passes this check, since the calibration rows judge it. The logic registers cal_pass in
@@ -1656,7 +1657,8 @@ y, and global routing a layer adjustment of 0.3. Decap cells are left out of the
 placed at 35 % utilization, which gives a die of 118 um by 118 um.
 
 Synthesis maps the logic to 192 cells, 28 of them flip-flops, with the clock gate and a tree of 5
-buffers behind it. Figures of the design run of ``flow/run.py`` on the sources of commit 5096bd7:
+buffers behind it. Figures of the design run of ``flow/run.py`` on the sources of commit 5096bd7,
+the same in the CI run of commit d9217c0:
 
 .. list-table::
    :header-rows: 1
@@ -1690,15 +1692,17 @@ turns that into a subcircuit of the kit's cell netlists, with each net's routed 
 from the flow's SPEF lumped to ground. The power bench (``benches/power.py``) simulates it in a run
 of its own at the corner (``benches/power_logic.sp``): clk at 200 MHz through 50 ohm with 50 ps
 edges, 10 fF on every output as in the flow's constraints, and cal_pass replaying the replica's
-answers of a search whose smallest passing code is 9. The search then ends at code 11 after 43
+answers of a search whose smallest passing code is 9. The search then ends at code 11 after 48
 cycles, as the modulator's does at typical, and the bench refuses the logic's figure if the
 routed netlist ends anywhere else. The logic's supply power over 20 cycles from 5 after done is
 added to the analog part's vdd and vref.
 
-The logic is simulated apart because its 1,658 transistors are more than four times the
-modulator's 372, and in one run with the modulator every one of them would be evaluated at each of
-the loop's timepoints over the whole 1.6 us. Alone, its 380 ns took 4.4 minutes of CPU against the
-analog part's 4.1 minutes (design run of commit 4e5f8a8).
+The logic is simulated apart because its 1,936 transistors (1,658 before cal_pass was registered)
+are more than five times the modulator's 372, and in one run with the modulator every one of them
+would be evaluated at each of the loop's timepoints over the whole 1.6 us. Alone, its 380 ns took
+4.4 minutes of CPU against the analog part's 4.1 minutes (design run of commit 4e5f8a8); it now
+runs 405 ns, and the whole power bench took 12.3 minutes of CPU alone on the machine (design run
+of commit 5096bd7).
 
 .. list-table::
    :header-rows: 1
@@ -1715,8 +1719,12 @@ analog part's 4.1 minutes (design run of commit 4e5f8a8).
      - 0.003
      - 0.230
      - 1.480
+   * - cal_pass registered, 48 cycles to done (CI run of commit d9217c0)
+     - 0.003
+     - 0.253
+     - 1.480
 
-The analog part drew 1.477 mW in both runs. The CI run of commit 5643f70 gave the same figures as
+The analog part drew 1.477 mW in every run. The CI run of commit 5643f70 gave the same figures as
 the second.
 
 CPU time
@@ -1779,8 +1787,19 @@ power bench took 10.2 minutes of CPU against 4.4 before, and the two flow runs 2
 fault aimed at model_sndr reran the model bench for 7.4 to 9.4 minutes a corner, and the model
 bench of the spec group, at 9.3 to 10.4 minutes a corner, is now the longest run.
 
+The CI run of commit d9217c0, in which each calibration trial lasts a cycle more, took 81.6 minutes
+(422.3 minutes user and 2.6 system by ``time``, 421.5 minutes of CPU by the process table), with
+its spec group in 44.9 minutes (2694 s) and its faults in 34.4 minutes (2064 s). The benches that
+co-simulate the logic and run the loop after it took 1.5 to 1.9 times their CPU of the CI run of
+commit 5643f70 (density 11.9 to 13.7 minutes, settling 7.2 to 7.7, headroom 5.2 to 5.6), and those
+without the logic 0.9 to 1.2 times. The longer search is not the cause: density_150mv at typical
+took 644 s of CPU with this commit's logic and 657 s with the logic of commit 87eb6b2, with the
+same density, run side by side with nothing else of ours running (design runs on the sources of
+commit d9217c0). A CI run of commit ddaea9c, with the same benches, took 76.3 minutes and 386.6
+minutes of CPU on the same machine earlier the same day.
+
 The table (written by ``python3 tools/cpu_table.py table cpu.csv --under CLONE`` from the samples
-of the CI run of commit 5643f70) gives the CPU minutes of every run folder, longest first. Rows
+of the CI run of commit d9217c0) gives the CPU minutes of every run folder, longest first. Rows
 that are not sign-off runs:
 ``.`` is the clone itself (the build, the gm/ID tables and the unit tests), ``/opt/orfs/flow`` the
 calibration logic's flow, ``/tmp/calibration_rtl_*`` the unit tests of the calibration logic,
@@ -1793,224 +1812,232 @@ runs and the logic benches, shows as 0.0 or not at all.
 
    * - run
      - CPU minutes
-   * - modulator/spec/model/fast
-     - 10.4
-   * - modulator/spec/power/typical
-     - 10.2
-   * - modulator/spec/model/cold
-     - 10.1
-   * - modulator/spec/model/typical
-     - 9.8
-   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/cold
-     - 9.4
-   * - modulator/spec/model/slow
-     - 9.3
-   * - modulator/spec/density_150mv/fast
-     - 9.2
    * - modulator/spec/density_150mv/cold
-     - 8.9
+     - 13.7
    * - modulator/spec/density_75mv/cold
-     - 8.9
-   * - modulator/spec/density_75mv/fast
-     - 8.8
+     - 13.7
+   * - modulator/spec/density_150mv/fast
+     - 13.6
    * - modulator/spec/density_75mv/typical
-     - 8.8
+     - 13.5
    * - modulator/spec/density_150mv/typical
-     - 8.8
-   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/slow
-     - 8.3
+     - 13.4
+   * - modulator/spec/density_75mv/fast
+     - 13.2
    * - modulator/spec/density_75mv/slow
-     - 8.2
+     - 12.3
    * - modulator/spec/density_150mv/slow
-     - 8.0
+     - 11.9
+   * - modulator/spec/power/typical
+     - 11.3
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/cold
+     - 10.2
+   * - modulator/spec/model/fast
+     - 9.8
+   * - modulator/spec/model/cold
+     - 9.6
    * - modulator/faults/second_state_capacitor_quarter/run/spec/model/typical
-     - 7.9
+     - 9.4
    * - modulator/faults/second_state_capacitor_quarter/run/spec/model/fast
+     - 9.4
+   * - modulator/spec/model/typical
+     - 9.3
+   * - modulator/faults/second_state_capacitor_quarter/run/spec/model/slow
+     - 8.9
+   * - modulator/spec/model/slow
+     - 8.4
+   * - modulator/spec/settling/cold
+     - 7.7
+   * - modulator/spec/settling/typical
+     - 7.5
+   * - modulator/spec/settling/fast
      - 7.4
-   * - modulator/spec/settling_300mhz/typical
-     - 6.5
+   * - modulator/spec/settling/slow
+     - 7.2
    * - modulator/spec/settling_300mhz/fast
      - 6.4
-   * - modulator/spec/settling_300mhz/slow
-     - 5.5
    * - modulator/spec/settling_300mhz/cold
+     - 6.2
+   * - modulator/spec/settling_300mhz/typical
+     - 6.1
+   * - modulator/spec/headroom/cold
+     - 5.6
+   * - modulator/spec/headroom/typical
+     - 5.5
+   * - modulator/spec/headroom/fast
+     - 5.5
+   * - modulator/spec/settling_300mhz/slow
+     - 5.4
+   * - modulator/spec/calibration/cold
      - 5.3
-   * - modulator/spec/settling/fast
+   * - modulator/spec/calibration/typical
+     - 5.3
+   * - modulator/spec/headroom/slow
+     - 5.2
+   * - modulator/spec/calibration/typical_sample_3
+     - 5.1
+   * - modulator/spec/calibration/fast
+     - 5.1
+   * - modulator/spec/calibration/typical_sample_1
+     - 5.1
+   * - modulator/spec/calibration/typical_sample_2
+     - 5.0
+   * - modulator/spec/calibration/slow
+     - 4.9
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/fast
+     - 4.9
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/fast
      - 4.8
-   * - modulator/spec/settling/cold
-     - 4.8
-   * - modulator/spec/settling/typical
+   * - modulator/spec/calibration/typical_sample_4
+     - 4.7
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/typical
      - 4.6
    * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/slow
      - 4.5
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/typical
-     - 4.3
-   * - modulator/spec/calibration/typical_sample_4
-     - 4.3
-   * - modulator/spec/settling/slow
+   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/typical
+     - 4.5
+   * - modulator/spec/calibration/typical_sample_10
+     - 4.5
+   * - modulator/spec/calibration/typical_sample_5
+     - 4.4
+   * - modulator/spec/calibration/typical_sample_8
+     - 4.4
+   * - modulator/spec/calibration/typical_sample_6
      - 4.3
    * - modulator/spec/calibration/typical_sample_7
-     - 4.2
-   * - modulator/spec/calibration/typical_sample_2
-     - 4.2
-   * - modulator/spec/calibration/cold
-     - 4.1
-   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/typical
-     - 4.1
-   * - modulator/spec/calibration/typical_sample_10
-     - 4.1
-   * - modulator/spec/calibration/fast
-     - 4.1
+     - 4.3
    * - modulator/spec/calibration/typical_sample_9
-     - 4.0
-   * - modulator/spec/calibration/typical_sample_1
-     - 4.0
-   * - modulator/spec/calibration/typical_sample_3
-     - 3.9
-   * - modulator/spec/calibration/typical_sample_5
-     - 3.9
-   * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/fast
-     - 3.9
+     - 4.3
    * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/slow
-     - 3.8
-   * - modulator/spec/calibration/typical_sample_6
-     - 3.8
-   * - modulator/spec/calibration/typical_sample_8
-     - 3.8
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/fast
-     - 3.7
-   * - modulator/spec/calibration/typical
-     - 3.7
-   * - modulator/spec/calibration/slow
-     - 3.5
+     - 4.3
    * - modulator/faults/calibration_inputs_swapped_outcome/run/spec/calibration/cold
-     - 3.2
-   * - modulator/spec/headroom/fast
-     - 3.2
-   * - modulator/spec/headroom/typical
-     - 3.1
-   * - modulator/spec/headroom/cold
-     - 3.1
+     - 4.2
    * - modulator/faults/calibration_inputs_swapped/run/spec/calibration/cold
-     - 3.0
-   * - modulator/spec/code_sweep/cold
+     - 4.2
+   * - modulator/spec/code_sweep/fast
      - 3.0
    * - modulator/spec/code_sweep/typical
+     - 3.0
+   * - modulator/spec/code_sweep/cold
      - 2.8
-   * - modulator/spec/headroom/slow
+   * - modulator/spec/code_step/fast
      - 2.8
+   * - /opt/orfs/flow
+     - 2.7
+   * - modulator/spec/code_sweep/slow
+     - 2.7
    * - modulator/spec/code_step/typical
      - 2.6
-   * - modulator/spec/leak/cold
+   * - modulator/spec/leak/fast
      - 2.6
-   * - modulator/spec/code_step/fast
-     - 2.6
-   * - modulator/spec/code_sweep/fast
+   * - modulator/spec/code_step/cold
      - 2.5
    * - modulator/spec/code_step/slow
-     - 2.4
-   * - modulator/spec/code_step/cold
-     - 2.4
-   * - modulator/spec/leak/typical
-     - 2.4
-   * - /opt/orfs/flow
+     - 2.5
+   * - modulator/spec/leak/cold
      - 2.3
-   * - modulator/spec/leak/fast
+   * - modulator/spec/leak/typical
      - 2.3
    * - modulator/spec/leak/slow
-     - 2.2
-   * - modulator/spec/code_sweep/slow
-     - 2.2
+     - 2.3
    * - second_integrator/spec/second_integrator_step/cold
-     - 1.1
-   * - second_integrator/spec/second_integrator_step/slow
-     - 1.1
-   * - second_integrator/spec/second_integrator_step/fast
-     - 1.1
+     - 1.6
    * - second_integrator/spec/second_integrator_step/typical
-     - 1.1
+     - 1.6
+   * - second_integrator/spec/second_integrator_step/slow
+     - 1.5
+   * - second_integrator/spec/second_integrator_step/fast
+     - 1.5
    * - .
-     - 1.0
-   * - first_integrator/spec/first_integrator_step/typical
-     - 0.9
-   * - first_integrator/spec/first_integrator_step/cold
-     - 0.9
+     - 1.4
    * - first_integrator/spec/first_integrator_step/slow
-     - 0.9
+     - 1.3
+   * - first_integrator/spec/first_integrator_step/cold
+     - 1.2
    * - first_integrator/spec/first_integrator_step/fast
-     - 0.9
-   * - modulator/spec/comparator/cold
-     - 0.6
+     - 1.2
+   * - first_integrator/spec/first_integrator_step/typical
+     - 1.1
    * - modulator/spec/comparator/fast
      - 0.5
-   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/fast
-     - 0.5
    * - modulator/spec/comparator/slow
-     - 0.5
+     - 0.4
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/fast
+     - 0.4
+   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/typical
+     - 0.4
    * - modulator/spec/comparator/typical
      - 0.4
    * - modulator/faults/comparator_latch_miswired/run/spec/comparator/slow
      - 0.4
-   * - modulator/faults/comparator_latch_miswired/run/spec/comparator/typical
+   * - modulator/spec/comparator/cold
      - 0.4
    * - modulator/faults/comparator_latch_miswired/run/spec/comparator/cold
      - 0.4
+   * - second_integrator/drc
+     - 0.3
    * - first_integrator/drc
      - 0.3
-   * - second_integrator/drc
-     - 0.2
    * - first_integrator/faults/isolated_well_margin/run/drc
+     - 0.3
+   * - /var/tmp/signoff-xa5_u941/main
      - 0.2
-   * - /var/tmp/signoff-30teqyzm/main
-     - 0.2
-   * - /var/tmp/signoff-tmm9lx9v/main
+   * - /var/tmp/signoff-qtx1cb0v/main
      - 0.1
-   * - /var/tmp/signoff-9vgo1ryp/main
+   * - /var/tmp/signoff-pao0djlu/main
+     - 0.1
+   * - /var/tmp/signoff-v0llifr7/main
+     - 0.1
+   * - /var/tmp/signoff-a0pm75t_/main
      - 0.0
-   * - /var/tmp/signoff-fryugbcl/main
-     - 0.0
-   * - /var/tmp/signoff-604cngb_/main
-     - 0.0
-   * - /var/tmp/signoff-g46bxx8r/main
-     - 0.0
-   * - modulator/spec/startup/fast
-     - 0.0
-   * - modulator/cells/first_integrator
-     - 0.0
-   * - modulator/cells/second_integrator
-     - 0.0
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/second_integrator
-     - 0.0
-   * - modulator/spec/startup/slow
-     - 0.0
-   * - modulator/faults/calibration_inputs_swapped/run/cells/first_integrator
-     - 0.0
-   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/first_integrator
-     - 0.0
-   * - /var/tmp/signoff-tmm9lx9v/main/build/layout/twin/logs/cells/second_integrator
-     - 0.0
-   * - modulator/spec/startup/typical
-     - 0.0
-   * - /var/tmp/signoff-tmm9lx9v/main/build/layout/twin/logs/cells/first_integrator
+   * - /var/tmp/signoff-gf0mjyvv/main
      - 0.0
    * - second_integrator/cells/second_integrator
      - 0.0
+   * - modulator/spec/startup/slow
+     - 0.0
+   * - /var/tmp/signoff-qtx1cb0v/main/build/layout/twin/logs/cells/second_integrator
+     - 0.0
+   * - modulator/faults/calibration_inputs_swapped/run/cells/second_integrator
+     - 0.0
+   * - modulator/spec/startup/cold
+     - 0.0
+   * - modulator/cells/second_integrator
+     - 0.0
+   * - modulator/faults/second_state_capacitor_quarter/run/cells/second_integrator
+     - 0.0
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/second_integrator
+     - 0.0
+   * - modulator/faults/second_state_capacitor_quarter/run/cells/first_integrator
+     - 0.0
+   * - modulator/spec/startup/typical
+     - 0.0
+   * - build/layout/twin/logs/cells/first_integrator
+     - 0.0
+   * - build/layout/twin/logs/cells/second_integrator
+     - 0.0
+   * - modulator/faults/calibration_inputs_swapped/run/cells/first_integrator
+     - 0.0
+   * - /tmp/calibration_rtl_9e_fbn71/run_cosim_no_pass
+     - 0.0
    * - /tmp
      - 0.0
-   * - /tmp/calibration_rtl_a31g_7dj/run_cosim_smoke
+   * - /tmp/calibration_rtl_9e_fbn71/run_cosim_smoke
      - 0.0
-   * - /tmp/calibration_rtl_a31g_7dj/run_cosim_no_pass
+   * - modulator/faults/calibration_inputs_swapped_outcome/run/cells/first_integrator
      - 0.0
-   * - /tmp/calibration_rtl_a31g_7dj/run_cosim_zero_pass
+   * - /var/tmp/signoff-xa5_u941/main/build/layout/twin/logs/cells/first_integrator
      - 0.0
-   * - modulator/faults/second_state_capacitor_quarter/run/cells/first_integrator/given
+   * - /var/tmp/signoff-xa5_u941/main/build/layout/twin/logs/cells/second_integrator
      - 0.0
-   * - /var/tmp/signoff-30teqyzm/main/build/layout/twin/logs/cells/first_integrator
+   * - /tmp/calibration_rtl_9e_fbn71/run_cosim_zero_pass
      - 0.0
-   * - /var/tmp/signoff-30teqyzm/main/build/layout/twin/logs/cells/second_integrator
+   * - modulator/cells/first_integrator
+     - 0.0
+   * - /var/tmp/signoff-qtx1cb0v/main/build/layout/twin/logs/cells/first_integrator
      - 0.0
 
-Total, as the script prints it: total 338.9 CPU minutes in 108 runs; longest modulator/spec/model/fast, 10.4 minutes
+Total, as the script prints it: total 421.5 CPU minutes in 112 runs; longest modulator/spec/density_150mv/cold, 13.7 minutes
 
 What was cut, each measured before and after on one bench at one corner:
 

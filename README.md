@@ -43,7 +43,7 @@ blocks are simulated as schematics with estimated wire loads.
 | vin | input | 15 to 285 mV, sampled at the end of p1 and of p2 |
 | vref | input | 300 mV |
 | bit | output | ones-density u / vref; changes after the falling clk edge and is read on the next rising edge |
-| cal_pass | output | replica test result, timed like bit |
+| cal_pass | output | replica test result; changes after the falling clk edge, 2.5 to 4.5 ns after the rising edge, and is registered by the logic |
 | code[4:0] | input | bias code from the calibration logic |
 | cal_en | input | high while calibrating: replica on, integrator states held at zero |
 
@@ -54,25 +54,28 @@ Once done has risen the logic stops its own clock with the kit's clock gate (sg1
 
 ## Results
 
-Figures of the sign-off run of commit 5643f70 in CI on a clean clone ("CI run"), with both
-integrators extracted and the followers' gate switches sized for gm Rs of about 1. Every row but
-the power row and the flow's slacks gave the same figure, to four digits, in the CI run of commit
-0c0f65b. "CI run, schematic" is the sign-off run of commit 886440c, before the integrators were drawn. Corners are
-given as typical, slow, fast, cold. Rows not met are listed in `signoff/pending` with their reasons.
+Figures of the sign-off run of commit d9217c0 in CI on a clean clone ("CI run"), with both
+integrators extracted and the followers' gate switches sized for gm Rs of about 1. That commit
+registers cal_pass in the calibration logic, which adds a cycle to each trial; every row but the
+calibration's cycles, the flow's slacks, the density at 150 mV and slow (0.12 against 0.125), the
+stretch rows at 300 MHz at cold and the power's last digits gave the same figure, to four digits,
+in the CI run of commit 5643f70. "CI run, schematic" is the sign-off run of commit 886440c, before
+the integrators were drawn. Corners are given as typical, slow, fast, cold. Rows not met are listed in `signoff/pending` with their reasons.
 The datasheet (`doc/datasheet.rst`) gives every row at each corner with its margin.
 
 | row | limit | figure | run, view |
 |---|---|---|---|
 | ones-density error at 75 mV | at most 0.02 | 0.06, 0.085, 0.025, 0.045; not met | CI run, extracted integrators |
 | | | 0.02, 0.04, 0.01, 0.02 | CI run, schematic |
-| ones-density error at 150 mV | at most 0.02 | 0.07, 0.125, 0, 0.005; not met at typical and slow | CI run, extracted integrators |
+| ones-density error at 150 mV | at most 0.02 | 0.07, 0.12, 0, 0.005; not met at typical and slow | CI run, extracted integrators |
 | | | 0.005, 0.055, 0, 0.005 | CI run, schematic |
-| calibration, cycles from rst_n release to done | at most 64 | 43 at every corner and in the ten mismatch samples | CI run, extracted integrators |
+| calibration, cycles from rst_n release to done | at most 64 | 48 at every corner and in the ten mismatch samples | CI run, extracted integrators |
+| cal_pass changes after the rising clk edge, whole circuit, against the flow's input delay | within 2.5 to 4.5 ns | 3.09 to 3.15, 3.41 to 3.67, 2.90 to 2.95, 3.44 to 3.67 ns, and 3.09 to 3.41 ns in the mismatch samples | CI run, extracted integrators |
 | calibration, final code against the sweep's smallest passing code plus two | within 1 code | 0, 0, 0, 1, and at most 1 in the mismatch samples (final codes 11, 18, 6, 22) | CI run, extracted integrators |
 | calibration, smallest passing code | at most 27 | 9, 16, 4, 21 | CI run, extracted integrators |
 | headroom margin of the followers and the replica, 15 to 285 mV | at least 0 mV | +142, -88, +174, +17 mV; not met at slow | CI run, extracted integrators |
 | reference current 2 us after a 1 us ramp | at least 1 uA | 10.04, 11.10, 9.91, 6.63 uA | CI run |
-| power at typical, clocked at 200 MHz after calibration, 150 mV input, the calibration logic included | at most 1.5 mW | 1.480 mW: 1.477 mW from vdd and vref of the analog part and 0.003 mW from vdd of the logic | CI run; analog part with extracted integrators, logic as routed by the stock flow on the kit's cell netlists with its wire capacitance |
+| power at typical, clocked at 200 MHz after calibration, 150 mV input, the calibration logic included | at most 1.5 mW | 1.480 mW: 1.477 mW from vdd and vref of the analog part and 0.003 mW from vdd of the logic (0.253 mW while it searches) | CI run; analog part with extracted integrators, logic as routed by the stock flow on the kit's cell netlists with its wire capacitance |
 | leak of the first and second integrator | at most 1 % and 5 % | 12.2, 13.1, 12.8, 11.7 % and 8.9, 6.8, 10.1, 7.9 %; not met | CI run, extracted integrators |
 | follower error 2.2 ns after a step, first and second | at most 0.2 % | 1.7, 7.0, no figure, 6.4 % and 0.18, 0.59, no figure, 0.24 %; not met (at fast the post stopped on a change of the reference selection) | CI run, extracted integrators |
 | follower overshoot, first and second | at most 5 % | 29.7, 9.5, no figure, 34.5 % and 0.72, 0.60, no figure, 0.58 %; not met | CI run, extracted integrators |
@@ -87,7 +90,7 @@ The datasheet (`doc/datasheet.rst`) gives every row at each corner with its marg
 | model in-band input-referred noise, an estimate | at most 25 uVrms | 49.1, 55.1, 44.7, 42.1 uVrms; not met | CI run, model from the extracted integrators |
 | model ones-density at 150 mV against the transistors | within 0.01 | 0.04, 0.035, 0.11, 0.115; not met | CI run, model and extracted integrators |
 | calibration logic, self-checking bench and reset test | no failure, no unknown output | 0 failures, 0 unknown outputs | CI run |
-| calibration logic through the stock OpenROAD flow | no negative slack, no violation | setup 0.528 and 1.391 ns, hold 0.292 and 0.123 ns at slow and fast, 0 routing violations, with cal_pass timed at 3 ns after the rising edge; with its arrival in the whole circuit, setup at slow fails (pending cal_pass_timing) | CI run |
+| calibration logic through the stock OpenROAD flow | no negative slack, no violation | setup 0.685 and 0.585 ns, hold 0.298 and 0.126 ns at slow and fast, 0 routing violations, with cal_pass registered and timed from 2.5 to 4.5 ns after the rising edge | CI run |
 
 ## Tools
 
