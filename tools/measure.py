@@ -307,10 +307,9 @@ def arrivals(t, signal, reference, clock, start):
     t, signal = trace(t, signal, 3, "signal")
     reference = trace(t, reference, 3, "reference")[1]
     edges = rising_edges(t, trace(t, clock, 3, "clock")[1] - reference, 0.0)
+    # a fall of the signal is a rise of its negative
     level = signal - reference
-    high = level > 0
-    index = np.nonzero((t[1:] > start) & (high[:-1] != high[1:]))[0]
-    changes = t[index] - level[index] / (level[index + 1] - level[index]) * (t[index + 1] - t[index])
+    changes = np.sort(np.concatenate([rising_edges(t, level, 0.0), rising_edges(t, -level, 0.0)]))
     edges = edges[edges > start]
     if edges.size == 0:
         raise MeasureError(f"arrival: no rising clock edge after {start:g}")
